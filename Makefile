@@ -1,0 +1,21 @@
+# SAR ADC build
+
+CELLS := sar_switch sar_cdac sar_drivers sar_comparator sar_pd
+PYTHON ?= python3
+XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+# Netlist a leaf schematic
+# xschem can exit 0 without writing a netlist, so the output is checked for its subcircuit.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
