@@ -1,0 +1,44 @@
+* SAR ADC sixteen conversions of a 1 Vpp sine
+
+.include macro.spice
+
+.param clk_delay=17.1667n
+
+* Three cycles in sixteen samples at 1 MS/s
+vin_src vin_ext 0 sin(0.6 0.5 187.5k 0 0 20)
+
+vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
+
+.csparam half_supply={vdd/2}
+.csparam supply={vdd}
+.csparam reference={vref}
+
+.control
+tran 0.5n 16.4u
+
+* Supply power over the sixteen conversions, with the charge drawn from the reference decoupling
+meas tran ivdd avg i(vdd) from=350.5n to=16350.5n
+meas tran ivref avg i(vref_src) from=350.5n to=16350.5n
+meas tran vref_start find v(vref) at=350.5n
+meas tran vref_end find v(vref) at=16350.5n
+let power = -1e6*(supply*ivdd + reference*(ivref + 100e-9*(vref_end-vref_start)/16e-6))
+echo "power_uw = $&power"
+
+* Read each code and random bit as VALID falls, and the residue before each random decision
+let index = 0
+while index < 16
+  let falls = index + 1
+  let decision_time = 1266.5e-9 + index*1e-6
+  meas tran code find v(code) when v(valid)=$&half_supply fall=$&falls
+  meas tran bit find v(rnd) when v(valid)=$&half_supply fall=$&falls
+  meas tran top find v(xadc.top) at=$&decision_time
+  meas tran vcm find v(xadc.vcm) at=$&decision_time
+  let residue = 1024*(top - vcm)/reference
+  echo "code_$&index = $&code"
+  echo "rnd_$&index = $&bit"
+  echo "residue_$&index = $&residue"
+  let index = index + 1
+end
+.endc
+
+.end

@@ -1,0 +1,164 @@
+# SAR ADC measurements
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BITS = 10
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+TRANSFER_CONVERSIONS = 8
+SINE_CONVERSIONS = 16
+SINE_CYCLES = 3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_figures(text):
+    """Every 'name = number' line; a name given twice keeps its last value."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"unreadable value in line: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"value is not finite in line: {line.strip()}")
+        figures[match[1]] = value
+    return figures
+
+
+def series(figures, prefix, count):
+    missing = [f"{prefix}_{index}" for index in range(count) if f"{prefix}_{index}" not in figures]
+    if missing:
+        raise MeasureError(f"missing from the run: {', '.join(missing)}")
+    return np.array([figures[f"{prefix}_{index}"] for index in range(count)])
+
+
+def codes_of(values):
+    """Codes as read from the bench's probe, which gives whole numbers."""
+    codes = np.rint(values)
+    if np.any(np.abs(values - codes) > 0.05) or np.any(codes < 0) or np.any(codes > 2**BITS - 1):
+        raise MeasureError(f"not a {BITS}-bit code: {values}")
+    return codes.astype(int)
+
+
+def end_point_inl(levels, codes, vref):
+    """End-point INL of codes taken at DC levels, with the gain and the input range it implies."""
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if levels.shape != codes.shape or levels.size < 3:
+        raise MeasureError("need at least three levels, each with one code")
+    order = np.argsort(levels)
+    levels, codes = levels[order], codes[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("two conversions at the same level")
+    if np.any(np.diff(codes) < 0):
+        raise MeasureError(f"transfer is not monotonic: codes {codes.astype(int).tolist()} at levels {levels.tolist()}")
+    lsb = vref / 2**BITS
+    ideal_span = (levels[-1] - levels[0]) / lsb
+    span = codes[-1] - codes[0]
+    if span < ideal_span / 2:
+        raise MeasureError(f"codes span {span:.0f} LSB, under half the ideal {ideal_span:.0f}")
+
+    # Fit the line through the two end points
+    slope = span / (levels[-1] - levels[0])
+    line = codes[0] + slope * (levels - levels[0])
+    inl = codes - line
+
+    return {
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "gain": float(slope * lsb),
+        "vin_min_v": float(levels[0] - codes[0] / slope),
+        "vin_max_v": float(levels[0] + (2**BITS - 1 - codes[0]) / slope),
+    }
+
+
+def coherent_sndr(codes, cycles):
+    """SNDR of a coherently sampled sine: the signal bin against every other bin but DC."""
+    codes = np.asarray(codes, dtype=float)
+    count = codes.size
+    if count < 8:
+        raise MeasureError(f"a record of {count} samples is too short")
+    if not 0 < cycles < count / 2 or math.gcd(cycles, count) != 1:
+        raise MeasureError(f"{cycles} cycles in {count} samples is not coherent")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = spectrum[cycles]
+    rest = spectrum[1:].sum() - signal
+    if signal <= 0:
+        raise MeasureError("no signal in the record")
+    if rest <= 0:
+        return math.inf
+    return float(10 * math.log10(signal / rest))
+
+
+def transfer(figures, vref):
+    levels = series(figures, "level", TRANSFER_CONVERSIONS)
+    codes = codes_of(series(figures, "code", TRANSFER_CONVERSIONS))
+    return end_point_inl(levels, codes, vref)
+
+
+def sine(figures, vdd):
+    codes = codes_of(series(figures, "code", SINE_CONVERSIONS))
+    residues = series(figures, "residue", SINE_CONVERSIONS)
+    bits = series(figures, "rnd", SINE_CONVERSIONS)
+    return {
+        "sndr_db": coherent_sndr(codes, SINE_CYCLES),
+        "residue_span_lsb": float(residues.max() - residues.min()),
+        "residue_mean_lsb": float(residues.mean()),
+        "rnd_ones": int(np.sum(bits > vdd / 2)),
+    }
+
+
+def corner_volts(name):
+    try:
+        volts = float(os.environ[name])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{name} does not hold the corner's voltage") from None
+    if not 0 < volts < 5:
+        raise MeasureError(f"{name} = {volts} is no supply voltage")
+    return volts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a SAR ADC bench from its ngspice output")
+    parser.add_argument("bench", choices=["transfer", "sine"])
+    parser.add_argument("log", nargs="?", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    # Find the run's output
+    if arguments.log:
+        path = Path(arguments.log)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        parser.error("no log given and SIGNOFF_DIR is not set")
+    print(f"reading {path}", file=sys.stderr)
+
+    try:
+        figures = read_figures(path.read_text())
+        if arguments.bench == "transfer":
+            results = transfer(figures, corner_volts("SIGNOFF_VREF"))
+        else:
+            results = sine(figures, corner_volts("SIGNOFF_VDD"))
+    except (OSError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Print each figure for the sign-off
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+# Tests of the SAR ADC measurements
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import adc_measure as measure  # noqa: E402
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "adc_measure.py"
+VREF = 1.2
+LSB = VREF / 1024
+LEVELS = [0.1, 1.1, 0.2981, 0.9027, 0.4481, 0.7527, 0.5971, 0.6029]
+
+
+def ideal_codes(levels, gain=1.0, offset=0.0, bow=0.0):
+    codes = []
+    for level in levels:
+        x = level / VREF
+        code = math.floor(1024 * (gain * (level - 0.6) + 0.6) / VREF + offset + bow * 4 * x * (1 - x))
+        codes.append(min(max(code, 0), 1023))
+    return codes
+
+
+def transfer_log(levels, codes):
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    for index, (level, code) in enumerate(zip(levels, codes)):
+        lines += [f"level_{index} = {level}", f"code_{index} = {code}"]
+    return "\n".join(lines)
+
+
+# End-point INL
+
+def test_inl_of_ideal_transfer_is_under_one_lsb():
+    result = measure.end_point_inl(LEVELS, ideal_codes(LEVELS), VREF)
+    assert result["inl_lsb"] <= 1.0
+    assert result["gain"] == pytest.approx(1.0, abs=0.003)
+    assert result["vin_min_v"] == pytest.approx(0.0, abs=0.003)
+    assert result["vin_max_v"] == pytest.approx(1.2, abs=0.003)
+
+
+def test_inl_sees_a_bow():
+    # A 6 LSB bow is 6 * (1 - 4 * x * (1 - x)) = 4.17 LSB above the line through 0.1 and 1.1 V
+    result = measure.end_point_inl(LEVELS, ideal_codes(LEVELS, bow=6.0), VREF)
+    assert result["inl_lsb"] == pytest.approx(4.17, abs=1.0)
+
+
+def test_bow_of_either_sign_gives_the_same_inl():
+    up = measure.end_point_inl(LEVELS, ideal_codes(LEVELS, bow=6.0), VREF)["inl_lsb"]
+    down = measure.end_point_inl(LEVELS, ideal_codes(LEVELS, bow=-6.0), VREF)["inl_lsb"]
+    assert up == pytest.approx(down, abs=1.0)
+
+
+def test_gain_error_of_ten_percent_shrinks_the_range():
+    result = measure.end_point_inl(LEVELS, ideal_codes(LEVELS, gain=0.9), VREF)
+    assert result["gain"] == pytest.approx(0.9, abs=0.003)
+    assert result["vin_min_v"] == pytest.approx(0.6 - 0.6 / 0.9, abs=0.003)
+    assert result["vin_max_v"] == pytest.approx(0.6 + 0.6 / 0.9, abs=0.003)
+
+
+def test_gain_of_two_is_not_taken_for_one():
+    result = measure.end_point_inl(LEVELS, ideal_codes(LEVELS, gain=0.5), VREF)
+    assert result["gain"] == pytest.approx(0.5, abs=0.003)
+
+
+def test_offset_moves_the_range_the_right_way():
+    result = measure.end_point_inl(LEVELS, ideal_codes(LEVELS, offset=20), VREF)
+    assert result["vin_min_v"] == pytest.approx(-20 * LSB, abs=0.002)
+    assert result["vin_max_v"] < 1.2
+
+
+def test_order_of_conversions_does_not_matter():
+    codes = ideal_codes(LEVELS, bow=4.0)
+    forward = measure.end_point_inl(LEVELS, codes, VREF)
+    backward = measure.end_point_inl(LEVELS[::-1], codes[::-1], VREF)
+    assert forward == backward
+
+
+def test_non_monotonic_transfer_fails():
+    codes = ideal_codes(LEVELS)
+    codes[LEVELS.index(0.5971)], codes[LEVELS.index(0.6029)] = codes[LEVELS.index(0.6029)], codes[LEVELS.index(0.5971)]
+    with pytest.raises(measure.MeasureError, match="monotonic"):
+        measure.end_point_inl(LEVELS, codes, VREF)
+
+
+def test_transfer_under_half_the_range_fails():
+    with pytest.raises(measure.MeasureError, match="under half"):
+        measure.end_point_inl(LEVELS, ideal_codes(LEVELS, gain=0.4), VREF)
+
+
+def test_swapped_codes_of_the_end_points_fail():
+    codes = ideal_codes(LEVELS)
+    codes[0], codes[1] = codes[1], codes[0]
+    with pytest.raises(measure.MeasureError):
+        measure.end_point_inl(LEVELS, codes, VREF)
+
+
+# SNDR of a short coherent record
+
+def sine_codes(bits, amplitude=0.5, cycles=3, count=16):
+    phase = 2 * np.pi * cycles * np.arange(count) / count + 0.35
+    volts = 0.6 + amplitude * np.sin(phase)
+    return np.floor(volts / (VREF / 2**bits))
+
+
+def test_sndr_of_a_ten_bit_sine_is_near_ideal():
+    # 1 Vpp of 1.2 V is 1.6 dB under full scale, so the ideal is about 60.4 dB
+    assert measure.coherent_sndr(sine_codes(10), 3) == pytest.approx(60.4, abs=4.0)
+
+
+def test_sndr_falls_six_db_a_bit():
+    ten = np.mean([measure.coherent_sndr(sine_codes(10, cycles=c), c) for c in (1, 3, 5, 7)])
+    eight = np.mean([measure.coherent_sndr(sine_codes(8, cycles=c), c) for c in (1, 3, 5, 7)])
+    assert ten - eight == pytest.approx(12.0, abs=3.0)
+
+
+def test_sndr_sees_a_large_error():
+    codes = sine_codes(10)
+    codes[5] += 20
+    assert measure.coherent_sndr(codes, 3) < 40
+
+
+def test_sndr_on_wrong_bin_is_low():
+    assert measure.coherent_sndr(sine_codes(10, cycles=3), 5) < 0
+
+
+def test_incoherent_record_fails():
+    with pytest.raises(measure.MeasureError, match="coherent"):
+        measure.coherent_sndr(sine_codes(10), 4)
+
+
+def test_constant_record_fails():
+    with pytest.raises(measure.MeasureError, match="no signal"):
+        measure.coherent_sndr(np.full(16, 512.0), 3)
+
+
+# Reading the simulator's output
+
+def test_missing_code_fails():
+    figures = measure.read_figures(transfer_log(LEVELS, ideal_codes(LEVELS)).replace("code_3 =", "cod_3 ="))
+    with pytest.raises(measure.MeasureError, match="code_3"):
+        measure.transfer(figures, VREF)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_figures("code_0 = 51x2")
+
+
+def test_code_that_is_no_whole_number_fails():
+    with pytest.raises(measure.MeasureError, match="not a 10-bit code"):
+        measure.codes_of(np.array([512.4]))
+
+
+def test_command_prints_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(transfer_log(LEVELS, ideal_codes(LEVELS)))
+    done = subprocess.run([sys.executable, str(SCRIPT), "transfer", str(log)], capture_output=True, text=True,
+                          env={"SIGNOFF_VREF": "1.2", "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    figures = measure.read_figures(done.stdout)
+    assert figures["inl_lsb"] <= 1.0
+    assert set(figures) == {"inl_lsb", "gain", "vin_min_v", "vin_max_v"}
+
+
+def test_command_fails_on_a_missing_log(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "transfer", str(tmp_path / "none.log")], capture_output=True,
+                          text=True, env={"SIGNOFF_VREF": "1.2", "PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+
+
+def test_command_fails_without_the_corner(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(transfer_log(LEVELS, ideal_codes(LEVELS)))
+    done = subprocess.run([sys.executable, str(SCRIPT), "transfer", str(log)], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+
+
+def test_sine_figures_from_a_log():
+    codes = sine_codes(10)
+    lines = []
+    for index, code in enumerate(codes):
+        lines += [f"code_{index} = {int(code)}", f"rnd_{index} = {1.8 if index % 3 else 0.0}",
+                  f"residue_{index} = {0.4 - 0.05 * index}"]
+    result = measure.sine(measure.read_figures("\n".join(lines)), 1.8)
+    assert result["rnd_ones"] == 10
+    assert result["residue_span_lsb"] == pytest.approx(0.75)
+    assert result["sndr_db"] > 54
