@@ -4,9 +4,20 @@ CELLS := sar_switch sar_cdac sar_drivers sar_comparator sar_pd
 PYTHON ?= python3
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists clean
+.PHONY: all netlists check test signoff clean
 
 all: netlists
+
+# Run the tests, then the sign-off, which must not end in FAIL or ERROR
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@mkdir -p build
+	signoff run signoff/sar_adc.toml 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "sign-off did not pass"; exit 1; }
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
