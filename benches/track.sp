@@ -1,0 +1,133 @@
+* SAR ADC tracking, sampling pedestal and hold droop
+
+.param lsb={vref/1024}
+
+* Tighten truncation control, because the pedestal is a few fC moved within 0.3 ns
+* and the default tolerances misplace it by up to 1 LSB
+.options trtol=1 reltol=1e-4
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vref_src vref_ext 0 {vref}
+rref vref_ext vref 10
+cref vref 0 100n
+
+* Input steps at each rising trk edge: 0, 1.2, 0, 0.67, 0.81, 0.1, 1.1 V
+vin_src vin_ext 0 pwl(0 0 400n 0 401n 1.2 1500n 1.2 1501n 0
++ 2600n 0 2601n 0.67 2900n 0.67 2901n 0.81 3200n 0.81 3201n 0.1
++ 3500n 0.1 3501n 1.1)
+rin vin_ext vin 500
+
+* One clock of tracking in every frame, 1 ns edges
+vtrk trk_ext 0 pwl(0 0 100n 0 101n {vdd} 183.3n {vdd} 184.3n 0
++ 400n 0 401n {vdd} 483.3n {vdd} 484.3n 0 1500n 0 1501n {vdd} 1583.3n {vdd} 1584.3n 0
++ 2600n 0 2601n {vdd} 2683.3n {vdd} 2684.3n 0 2900n 0 2901n {vdd} 2983.3n {vdd} 2984.3n 0
++ 3200n 0 3201n {vdd} 3283.3n {vdd} 3284.3n 0 3500n 0 3501n {vdd} 3583.3n {vdd} 3584.3n 0)
+rtrk trk_ext trk 100
+
+* Control bits held at the reset pattern
+vhigh ctl_high 0 {vdd}
+vlow ctl_low 0 0
+rctlp8 ctl_high ctlp8 100
+rctlp7 ctl_high ctlp7 100
+rctlp6 ctl_high ctlp6 100
+rctlp5 ctl_high ctlp5 100
+rctlp4 ctl_high ctlp4 100
+rctlp3 ctl_high ctlp3 100
+rctlp2 ctl_high ctlp2 100
+rctlp1 ctl_high ctlp1 100
+rctlp0 ctl_high ctlp0 100
+rctln8 ctl_low ctln8 100
+rctln7 ctl_low ctln7 100
+rctln6 ctl_low ctln6 100
+rctln5 ctl_low ctln5 100
+rctln4 ctl_low ctln4 100
+rctln3 ctl_low ctln3 100
+rctln2 ctl_low ctln2 100
+rctln1 ctl_low ctln1 100
+rctln0 ctl_low ctln0 100
+rctlhp ctl_high ctlhp 100
+rctlhn ctl_low ctlhn 100
+
+* Switch, array and drivers
+xswitch vin top trk vdd 0 sar_switch
+xdac top botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
++ botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 bothp bothn 0 sar_cdac
+xdrivers ctlp8 ctlp7 ctlp6 ctlp5 ctlp4 ctlp3 ctlp2 ctlp1 ctlp0
++ ctln8 ctln7 ctln6 ctln5 ctln4 ctln3 ctln2 ctln1 ctln0 ctlhp ctlhn
++ botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
++ botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 bothp bothn vref vdd 0 sar_drivers
+
+* Top-plate route to the comparator and its input, wire estimate
+ctop_wire top 0 40f
+
+.tran 0.5n 3800n
+.save v(top) v(trk) v(vdd) v(vin_ext) v(xswitch.hold) v(xswitch.late) v(xswitch.nand_mid) v(xswitch.ramp) v(xswitch.switch_gate) v(xswitch.trk_inverted)
+
+* Held top plate 10 ns after each falling trk edge, against the source
+.meas tran held1 find v(top) at=493.8n
+.meas tran error1 param='abs(held1-1.2)/lsb'
+.meas tran held2 find v(top) at=1593.8n
+.meas tran error2 param='abs(held2-0)/lsb'
+.meas tran held3 find v(top) at=2693.8n
+.meas tran error3 param='abs(held3-0.67)/lsb'
+.meas tran held4 find v(top) at=2993.8n
+.meas tran error4 param='abs(held4-0.81)/lsb'
+.meas tran held5 find v(top) at=3293.8n
+.meas tran error5 param='abs(held5-0.1)/lsb'
+.meas tran held6 find v(top) at=3593.8n
+.meas tran error6 param='abs(held6-1.1)/lsb'
+.meas tran track_error_lsb param='max(max(max(max(max(error1,error2),error3),error4),error5),error6)'
+
+* Top plate 1 ns before each falling trk edge, the settling part of the error
+.meas tran tracked1 find v(top) at=482.8n
+.meas tran settle1 param='abs(tracked1-1.2)/lsb'
+.meas tran tracked2 find v(top) at=1582.8n
+.meas tran settle2 param='abs(tracked2-0)/lsb'
+.meas tran tracked3 find v(top) at=2682.8n
+.meas tran settle3 param='abs(tracked3-0.67)/lsb'
+.meas tran tracked4 find v(top) at=2982.8n
+.meas tran settle4 param='abs(tracked4-0.81)/lsb'
+.meas tran tracked5 find v(top) at=3282.8n
+.meas tran settle5 param='abs(tracked5-0.1)/lsb'
+.meas tran tracked6 find v(top) at=3582.8n
+.meas tran settle6 param='abs(tracked6-1.1)/lsb'
+.meas tran settle_error_lsb param='max(max(max(max(max(settle1,settle2),settle3),settle4),settle5),settle6)'
+
+* Droop over 0.92 us of hold after the samples at 1.2 V and 0 V
+.meas tran after1 find v(top) at=1413.8n
+.meas tran droop1 param='abs(after1-held1)/lsb'
+.meas tran after2 find v(top) at=2513.8n
+.meas tran droop2 param='abs(after2-held2)/lsb'
+.meas tran droop_lsb param='max(droop1,droop2)'
+
+* Closing and opening delays of the switch gate in the frame at 0 V
+.meas tran trk_rise when v(trk)={vdd/2} rise=1 from=1499n
+.meas tran gate_rise when v(xswitch.switch_gate)={vdd/2} rise=1 from=1499n
+.meas tran trk_fall when v(trk)={vdd/2} fall=1 from=1510n
+.meas tran gate_fall when v(xswitch.switch_gate)={vdd/2} fall=1 from=1510n
+.meas tran close_delay_ns param='(gate_rise-trk_rise)*1e9'
+.meas tran open_delay_ns param='(gate_fall-trk_fall)*1e9'
+
+* Largest voltage across two terminals of a thin-oxide device in the switch, step 0.1 to 1.1 V
+.meas tran thin0 max par('abs(v(xswitch.hold)-v(xswitch.late))') from=3495n to=3800n
+.meas tran thin1 max par('abs(v(xswitch.hold)-v(xswitch.nand_mid))') from=3495n to=3800n
+.meas tran thin2 max par('abs(v(xswitch.hold)-v(trk))') from=3495n to=3800n
+.meas tran thin3 max par('abs(v(xswitch.hold)-v(vdd))') from=3495n to=3800n
+.meas tran thin4 max par('abs(v(xswitch.hold))') from=3495n to=3800n
+.meas tran thin5 max par('abs(v(xswitch.late)-v(xswitch.nand_mid))') from=3495n to=3800n
+.meas tran thin6 max par('abs(v(xswitch.late)-v(xswitch.ramp))') from=3495n to=3800n
+.meas tran thin7 max par('abs(v(xswitch.late)-v(vdd))') from=3495n to=3800n
+.meas tran thin8 max par('abs(v(xswitch.late))') from=3495n to=3800n
+.meas tran thin9 max par('abs(v(xswitch.nand_mid)-v(trk))') from=3495n to=3800n
+.meas tran thin10 max par('abs(v(xswitch.nand_mid))') from=3495n to=3800n
+.meas tran thin11 max par('abs(v(xswitch.ramp)-v(vdd))') from=3495n to=3800n
+.meas tran thin12 max par('abs(v(xswitch.ramp))') from=3495n to=3800n
+.meas tran thin13 max par('abs(v(trk)-v(xswitch.trk_inverted))') from=3495n to=3800n
+.meas tran thin14 max par('abs(v(trk)-v(vdd))') from=3495n to=3800n
+.meas tran thin15 max par('abs(v(trk))') from=3495n to=3800n
+.meas tran thin16 max par('abs(v(xswitch.trk_inverted)-v(vdd))') from=3495n to=3800n
+.meas tran thin17 max par('abs(v(xswitch.trk_inverted))') from=3495n to=3800n
+.meas tran max_thin_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(thin0,thin1),thin2),thin3),thin4),thin5),thin6),thin7),thin8),thin9),thin10),thin11),thin12),thin13),thin14),thin15),thin16),thin17)'
+
+.end
