@@ -62,7 +62,7 @@ xdrivers ctlp8 ctlp7 ctlp6 ctlp5 ctlp4 ctlp3 ctlp2 ctlp1 ctlp0
 ctop_wire top 0 40f
 
 .tran 0.5n 3800n
-.save v(top) v(trk) v(vdd) v(vin_ext) v(xswitch.hold) v(xswitch.late) v(xswitch.nand_mid) v(xswitch.ramp) v(xswitch.switch_gate) v(xswitch.trk_inverted)
+.save v(bothn) v(bothp) v(botn0) v(botn1) v(botn2) v(botn3) v(botn4) v(botn5) v(botn6) v(botn7) v(botn8) v(botp0) v(botp1) v(botp2) v(botp3) v(botp4) v(botp5) v(botp6) v(botp7) v(botp8) v(top) v(trk) v(vdd) v(vin_ext) v(xswitch.hold) v(xswitch.late) v(xswitch.nand_mid) v(xswitch.ramp) v(xswitch.switch_gate) v(xswitch.trk_inverted)
 
 * Held top plate 10 ns after each falling trk edge, against the source
 .meas tran held1 find v(top) at=493.8n
@@ -129,5 +129,70 @@ ctop_wire top 0 40f
 .meas tran thin16 max par('abs(v(xswitch.trk_inverted)-v(vdd))') from=3495n to=3800n
 .meas tran thin17 max par('abs(v(xswitch.trk_inverted))') from=3495n to=3800n
 .meas tran max_thin_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(thin0,thin1),thin2),thin3),thin4),thin5),thin6),thin7),thin8),thin9),thin10),thin11),thin12),thin13),thin14),thin15),thin16),thin17)'
+
+* Largest voltage across two terminals of a thin-oxide driver device over every step
+* Each output device has its gate at 0 or VDD and its source at VSS or VREF, so the extremes of
+* the bottom plate, which the top plate kicks through the array, set the worst pair.
+.meas tran high_botp8 max v(botp8) from=395n to=3800n
+.meas tran low_botp8 min v(botp8) from=395n to=3800n
+.meas tran span_botp8 param='max(high_botp8,vdd-low_botp8)'
+.meas tran high_botp7 max v(botp7) from=395n to=3800n
+.meas tran low_botp7 min v(botp7) from=395n to=3800n
+.meas tran span_botp7 param='max(high_botp7,vdd-low_botp7)'
+.meas tran high_botp6 max v(botp6) from=395n to=3800n
+.meas tran low_botp6 min v(botp6) from=395n to=3800n
+.meas tran span_botp6 param='max(high_botp6,vdd-low_botp6)'
+.meas tran high_botp5 max v(botp5) from=395n to=3800n
+.meas tran low_botp5 min v(botp5) from=395n to=3800n
+.meas tran span_botp5 param='max(high_botp5,vdd-low_botp5)'
+.meas tran high_botp4 max v(botp4) from=395n to=3800n
+.meas tran low_botp4 min v(botp4) from=395n to=3800n
+.meas tran span_botp4 param='max(high_botp4,vdd-low_botp4)'
+.meas tran high_botp3 max v(botp3) from=395n to=3800n
+.meas tran low_botp3 min v(botp3) from=395n to=3800n
+.meas tran span_botp3 param='max(high_botp3,vdd-low_botp3)'
+.meas tran high_botp2 max v(botp2) from=395n to=3800n
+.meas tran low_botp2 min v(botp2) from=395n to=3800n
+.meas tran span_botp2 param='max(high_botp2,vdd-low_botp2)'
+.meas tran high_botp1 max v(botp1) from=395n to=3800n
+.meas tran low_botp1 min v(botp1) from=395n to=3800n
+.meas tran span_botp1 param='max(high_botp1,vdd-low_botp1)'
+.meas tran high_botp0 max v(botp0) from=395n to=3800n
+.meas tran low_botp0 min v(botp0) from=395n to=3800n
+.meas tran span_botp0 param='max(high_botp0,vdd-low_botp0)'
+.meas tran high_botn8 max v(botn8) from=395n to=3800n
+.meas tran low_botn8 min v(botn8) from=395n to=3800n
+.meas tran span_botn8 param='max(high_botn8,vdd-low_botn8)'
+.meas tran high_botn7 max v(botn7) from=395n to=3800n
+.meas tran low_botn7 min v(botn7) from=395n to=3800n
+.meas tran span_botn7 param='max(high_botn7,vdd-low_botn7)'
+.meas tran high_botn6 max v(botn6) from=395n to=3800n
+.meas tran low_botn6 min v(botn6) from=395n to=3800n
+.meas tran span_botn6 param='max(high_botn6,vdd-low_botn6)'
+.meas tran high_botn5 max v(botn5) from=395n to=3800n
+.meas tran low_botn5 min v(botn5) from=395n to=3800n
+.meas tran span_botn5 param='max(high_botn5,vdd-low_botn5)'
+.meas tran high_botn4 max v(botn4) from=395n to=3800n
+.meas tran low_botn4 min v(botn4) from=395n to=3800n
+.meas tran span_botn4 param='max(high_botn4,vdd-low_botn4)'
+.meas tran high_botn3 max v(botn3) from=395n to=3800n
+.meas tran low_botn3 min v(botn3) from=395n to=3800n
+.meas tran span_botn3 param='max(high_botn3,vdd-low_botn3)'
+.meas tran high_botn2 max v(botn2) from=395n to=3800n
+.meas tran low_botn2 min v(botn2) from=395n to=3800n
+.meas tran span_botn2 param='max(high_botn2,vdd-low_botn2)'
+.meas tran high_botn1 max v(botn1) from=395n to=3800n
+.meas tran low_botn1 min v(botn1) from=395n to=3800n
+.meas tran span_botn1 param='max(high_botn1,vdd-low_botn1)'
+.meas tran high_botn0 max v(botn0) from=395n to=3800n
+.meas tran low_botn0 min v(botn0) from=395n to=3800n
+.meas tran span_botn0 param='max(high_botn0,vdd-low_botn0)'
+.meas tran high_bothp max v(bothp) from=395n to=3800n
+.meas tran low_bothp min v(bothp) from=395n to=3800n
+.meas tran span_bothp param='max(high_bothp,vdd-low_bothp)'
+.meas tran high_bothn max v(bothn) from=395n to=3800n
+.meas tran low_bothn min v(bothn) from=395n to=3800n
+.meas tran span_bothn param='max(high_bothn,vdd-low_bothn)'
+.meas tran driver_max_thin_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(span_botp8,span_botp7),span_botp6),span_botp5),span_botp4),span_botp3),span_botp2),span_botp1),span_botp0),span_botn8),span_botn7),span_botn6),span_botn5),span_botn4),span_botn3),span_botn2),span_botn1),span_botn0),span_bothp),span_bothn)'
 
 .end
