@@ -6,7 +6,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set un
 
 .PHONY: all netlists check test signoff clean
 
-all: netlists
+all: netlists logic
 
 # Run the tests, then the sign-off, which must not end in FAIL or ERROR
 check: test signoff
@@ -27,6 +27,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+include logic.mk
 
 clean:
 	rm -rf build
