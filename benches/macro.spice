@@ -5,6 +5,9 @@
 
 .param tclk=83.3333n
 
+* Use KLU, which runs the kit cells about twice as fast as the default solver
+.options klu
+
 * Supplies and reference
 vdd vdd 0 {vdd}
 vref_src vref_ext 0 {vref}

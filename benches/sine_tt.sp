@@ -14,7 +14,7 @@ vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 .csparam reference={vref}
 
 .control
-tran 0.5n 16.4u
+tran 1n 16.4u
 
 * Supply power over the sixteen conversions, with the charge drawn from the reference decoupling
 meas tran ivdd avg i(vdd) from=350.5n to=16350.5n

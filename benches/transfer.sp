@@ -16,7 +16,7 @@ vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 .csparam reference={vref}
 
 .control
-tran 0.5n 8.45u
+tran 1n 8.45u
 
 * Read each level at its sampling instant and each code as VALID falls
 let index = 0

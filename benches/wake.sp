@@ -11,7 +11,7 @@ vin_src vin_ext 0 {vin}
 * Release 1 ns before a rising clock edge, after 0.3 us in power-down
 vpd_src pd_ext 0 pwl(0 {vdd} 299.5n {vdd} 300.5n 0)
 
-.tran 0.5n 2.56u
+.tran 1n 2.62u
 
 * Read each code as VALID falls, one clock after it loads
 .meas tran first_code find v(code) when v(valid)={vdd/2} fall=1
