@@ -29,13 +29,13 @@ let index = 0
 while index < 16
   let falls = index + 1
   let decision_time = 1266.5e-9 + index*1e-6
-  meas tran code find v(code) when v(valid)=$&half_supply fall=$&falls
-  meas tran bit find v(rnd) when v(valid)=$&half_supply fall=$&falls
-  meas tran top find v(xadc.top) at=$&decision_time
-  meas tran vcm find v(xadc.vcm) at=$&decision_time
-  let residue = 1024*(top - vcm)/reference
-  echo "code_$&index = $&code"
-  echo "rnd_$&index = $&bit"
+  meas tran code_value find v(code) when v(valid)=$&half_supply fall=$&falls
+  meas tran bit_value find v(rnd) when v(valid)=$&half_supply fall=$&falls
+  meas tran top_value find v(xadc.top) at=$&decision_time
+  meas tran vcm_value find v(xadc.vcm) at=$&decision_time
+  let residue = 1024*(top_value - vcm_value)/reference
+  echo "code_$&index = $&code_value"
+  echo "rnd_$&index = $&bit_value"
   echo "residue_$&index = $&residue"
   let index = index + 1
 end

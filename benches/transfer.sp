@@ -23,10 +23,10 @@ let index = 0
 while index < 8
   let sample_time = 392.2e-9 + index*1e-6
   let falls = index + 1
-  meas tran level find v(vin_ext) at=$&sample_time
-  meas tran code find v(code) when v(valid)=$&half_supply fall=$&falls
-  echo "level_$&index = $&level"
-  echo "code_$&index = $&code"
+  meas tran level_value find v(vin_ext) at=$&sample_time
+  meas tran code_value find v(code) when v(valid)=$&half_supply fall=$&falls
+  echo "level_$&index = $&level_value"
+  echo "code_$&index = $&code_value"
   let index = index + 1
 end
 .endc
