@@ -1,0 +1,107 @@
+Comparator input-referred noise
+
+* Supplies and controls
+vdd vdd 0 {vdd}
+vclk clk_pulse 0 pulse(0 {vdd} 10n 1n 1n 40.67n 83.33n)
+vhold clk_source clk_pulse 0
+rclk clk_source clk 100
+ven en_source 0 {vdd}
+ren en_source en 100
+vpd pd_source 0 pwl(0 0 1n {vdd} 3n {vdd} 4n 0)
+rpd pd_source pd 100
+
+* Inputs through the source impedance
+* The two 500 ohm sources add about 3% to the noise figure.
+vinn inn_source 0 0.6
+rinn inn_source inn 500
+vinp inp_source 0 dc 0.6001 ac 1
+rinp inp_source inp 500
+
+* Device under test and its load
+xdut inp inn clk en pd out vdd 0 sar_comparator
+xload1 out load1 vdd 0 load_inverter
+xload2 out load2 vdd 0 load_inverter
+xload3 out load3 vdd 0 load_inverter
+cwire out 0 3f
+
+* Hold the integration nodes at the mid-window bias for .noise
+* The 1 MH inductors fix the DC level and are open at every frequency that
+* counts, so the nodes integrate as they do in a decision. vbias sits at VDD
+* during the transient, where the precharge already holds the nodes there.
+vbias bias 0 {vdd}
+lbiasp xdut.first_p bias 1e6
+lbiasn xdut.first_n bias 1e6
+
+* Read the temperature for kT
+btemp temperature 0 v=temper
+rtemp temperature 0 1k
+
+* Kit inverter_1 as the logic input load
+.subckt load_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.csparam vdd={vdd}
+.csparam vref={vref}
+.control
+save v(xdut.clk_gated) v(xdut.latch_p) v(xdut.latch_n) v(xdut.first_p) v(xdut.first_n)
+let half = vdd/2
+let part = vdd/10
+let lsb = vref/1024
+
+* Find the integration window
+* The window runs from the gated clock at half VDD to the moment the latch
+* outputs part by a tenth of VDD, with 0.1 mV of input, about the noise itself.
+* The measures write to /dev/null, so that only the figures below are printed.
+tran 0.01n 40n 0 0.05n
+let split = v(xdut.latch_p) - v(xdut.latch_n)
+meas tran start when v(xdut.clk_gated)=$&half rise=1 > /dev/null
+meas tran stop when split=$&part rise=1 > /dev/null
+let window = stop - start
+let middle = start + window/2
+let early = start + window/4
+let late = start + 3*window/4
+meas tran mid_level find v(xdut.first_p) at=$&middle > /dev/null
+meas tran early_level find v(xdut.first_p) at=$&early > /dev/null
+meas tran late_level find v(xdut.first_p) at=$&late > /dev/null
+let mid_slope = (early_level - late_level)/(late - early)
+
+* Bias the first stage at mid-window with the clock high
+alter vbias dc=mid_level
+alter vhold dc=vdd
+alter vinp dc=0.6
+delete all
+op
+let side_current = -i(vbias)/2
+let node_cap = side_current/tran1.mid_slope
+let kt = boltz*(v(temperature) + 273.15)
+
+* Weight the density by the integration window
+* The figure is an estimate from .noise, because ngspice has no periodic noise
+* analysis and its devices are silent in transient. The input-referred density
+* at the mid-window bias is weighted by the sinc^2 response of an ideal
+* integrator over the window. Noise below 1 MHz moves the trip point for a whole
+* conversion and acts as offset, so the sum starts there.
+noise v(xdut.first_p,xdut.first_n) vinp dec 40 1e6 1e11
+setplot noise1
+let f = frequency
+let x = pi*f*tran1.window
+let y = inoise_spectrum^2*(sin(x)/x)^2
+let n = length(f)
+let df = f[1,n-1] - f[0,n-2]
+let ym = (y[1,n-1] + y[0,n-2])/2
+let total = mean(df*ym)*(n-1)
+let noise_mv = sqrt(total)*1e3
+let noise_lsb = noise_mv/(const.lsb*1e3)
+let window_ns = tran1.window*1e9
+let cap_ff = op1.node_cap*1e15
+let ktc_mv = sqrt(op1.kt/op1.node_cap)*1e3
+let ktc_ratio = noise_mv/ktc_mv
+echo "noise_lsb = $&noise_lsb"
+echo "noise_mv = $&noise_mv"
+echo "window_ns = $&window_ns"
+echo "cap_ff = $&cap_ff"
+echo "ktc_ratio = $&ktc_ratio"
+.endc
+.end
