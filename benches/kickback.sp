@@ -14,10 +14,20 @@ ren en_source en 100
 vpd pd_source 0 0
 rpd pd_source pd 100
 
-* C-DAC with its bottom plates at the reset pattern
-* Until the bottom-plate drivers land, the halves tie straight to the
-* reference node and VSS.
-xdac top vref vref vref vref vref vref vref vref vref 0 0 0 0 0 0 0 0 0 vref 0 0 sar_cdac
+* Driver controls held at the reset pattern
+vctl_high ctl_high_source 0 {vdd}
+rctl_high ctl_high_source ctl_high 100
+vctl_low ctl_low_source 0 0
+rctl_low ctl_low_source ctl_low 100
+
+* Bottom-plate drivers and C-DAC
+xdrivers ctl_high ctl_high ctl_high ctl_high ctl_high ctl_high ctl_high ctl_high ctl_high
++ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_high ctl_low
++ botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
++ botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 bothp bothn
++ vref vdd 0 sar_drivers
+xdac top botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
++ botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 bothp bothn 0 sar_cdac
 
 * VCM divider, decoupling and clamps
 xpd vref vcm top pd vdd 0 sar_pd
