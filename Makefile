@@ -4,9 +4,13 @@ CELLS := sar_switch sar_cdac sar_drivers sar_comparator sar_pd
 PYTHON ?= python3
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists check test signoff clean
+.PHONY: all netlists demo check test signoff clean
 
 all: netlists logic
+
+# Convert four times at tt and print codes, random bits and power
+demo: all
+	signoff sim signoff/sar_adc.toml demo --corner tt
 
 # Run the tests, then the sign-off, which must not end in FAIL or ERROR
 check: test signoff

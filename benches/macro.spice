@@ -6,7 +6,8 @@
 .param tclk=83.3333n
 
 * Use KLU, which runs the kit cells about twice as fast as the default solver
-.options klu
+* Hold reltol at 1e-4, because at the default 1e-3 a decision near the trip point came out wrong by up to 1 LSB
+.options klu reltol=1e-4
 
 * Supplies and reference
 vdd vdd 0 {vdd}

@@ -1,0 +1,39 @@
+* SAR ADC four conversions at typical
+
+.include macro.spice
+
+.param clk_delay=17.1667n
+.param vin=0.45
+
+vin_src vin_ext 0 {vin}
+vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
+
+.csparam half_supply={vdd/2}
+.csparam supply={vdd}
+.csparam reference={vref}
+
+.control
+tran 1n 4.4u
+
+* Supply power over the last three conversions
+meas tran ivdd avg i(vdd) from=1350.5n to=4350.5n
+meas tran ivref avg i(vref_src) from=1350.5n to=4350.5n
+meas tran vref_start find v(vref) at=1350.5n
+meas tran vref_end find v(vref) at=4350.5n
+let power = -1e6*(supply*ivdd + reference*(ivref + 100e-9*(vref_end-vref_start)/3e-6))
+echo "power_uw = $&power"
+
+* Print each code and random bit
+let index = 0
+while index < 4
+  let falls = index + 1
+  meas tran code_value find v(code) when v(valid)=$&half_supply fall=$&falls
+  meas tran bit_value find v(rnd) when v(valid)=$&half_supply fall=$&falls
+  let bit = bit_value gt half_supply
+  echo "code_$&index = $&code_value"
+  echo "rnd_$&index = $&bit"
+  let index = index + 1
+end
+.endc
+
+.end
