@@ -21,6 +21,6 @@ vpd_src pd_ext 0 pwl(0 {vdd} 299.5n {vdd} 300.5n 0)
 * VCM at the first MSB decision against the same instant one conversion later
 .meas tran vcm_first find v(xadc.vcm) at=633.5n
 .meas tran vcm_later find v(xadc.vcm) at=1633.5n
-.meas tran vcm_error_lsb param='(vcm_later-vcm_first)/lsb'
+.meas tran vcm_error_lsb param='abs(vcm_later-vcm_first)/lsb'
 
 .end

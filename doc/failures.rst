@@ -31,6 +31,33 @@ Rejected dummy variants
    corners badly, -0.9 LSB at ff_hot against +0.3 LSB at ss_cold. A diode-clamped dummy drive failed at ss_cold.
    Both were dropped.
 
+Comparator
+----------
+
+Hysteresis from the SR latch
+   A NOR latch loaded the two latch nodes differently depending on the state it held, which left at least 2 uV of
+   hysteresis. Equal inverters now feed a NAND latch, and the hysteresis is below 1 uV.
+
+Floating nodes in reset and power-down
+   The pair drains and the tail floated in reset and power-down, and the latch supply sat at mid-rail. Pull-downs on
+   the inverted gated clock now hold them, and an inverter drives the latch supply.
+
+Noise spread from larger second-stage inputs
+   Larger second-stage input devices, tried for a lower offset, made the latch fire later and widened the noise
+   spread over corners (ss_cold to tt 0.74, ff_hot to tt 1.19). They are back at minimum size.
+
+Offset sensitivity of a wide latch PMOS
+   A 3/0.3 um latch PMOS gave 1.8 mV of offset for each mV of mismatch. At 1.5/0.3 um the offset is 13.6 mV one sigma
+   over ten samples, with a noise spread of 0.81 and 1.13.
+
+Noise bench at the wrong operating point
+   The first .noise result was 2.7e8 LSB, because power-down started high and the operating point had the clock
+   gated off. The power-down source now starts low.
+
+Kickback bench blind to the held output
+   With a constant top plate every decision repeated the one before, so coupling from the held output could not show.
+   The two trip-point runs now start with the latch at 0 and enable the clock only after the tracking edge.
+
 Controller
 ----------
 
@@ -64,6 +91,22 @@ Whole-macro run four times slower than planned
    plan assumed. The kit cells of the controller (about 1,700 transistors) dominate the device evaluation, and the
    default sparse solver spent a third of the time factoring. The whole-macro benches now use KLU with a 1 ns maximum
    step, which gives 60 s a microsecond.
+
+Decisions near the trip point wrong by up to 1 LSB
+   In two whole-macro conversions at tt (0.7527 V, then 0.5971 V), the MSB decision came out 1 with the comparator
+   input 0.7 LSB below the trip point that the later decisions showed, and the code was 512 instead of 511. At the
+   default reltol of 1e-3 the simulator resolves the 0.6 V input nodes to only 0.6 mV, half an LSB. With reltol 1e-4
+   every decision of the same run agrees with one trip point within 0.2 LSB. The whole-macro benches now run at
+   reltol 1e-4, which costs about 1.7 times the CPU time (206 s a microsecond at tt).
+
+Measure names that shadow nodes
+   In the first transfer run the readout loop stored its measure under the name code, which is also the probe
+   node, and the first code read 511 at 0.1 V while the later measures found nothing. With measure names of their
+   own the codes read right in the next run.
+
+Long run stopped by the time-out
+   The sixteen-conversion sine run at tt did not finish in the default 30 minutes. Its bench now allows 90 minutes
+   and the transfer bench 60.
 
 Second code read after the end of the run
    The wake bench read its second code as VALID fell, one clock after the end of the simulated time, and the measure

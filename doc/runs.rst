@@ -1,0 +1,164 @@
+Run records
+===========
+
+Every figure here comes from ngspice on the schematics (the leaves are not drawn yet), with the controller as
+sky130_fd_sc_hd cells on transistors in the whole-macro runs. The sign-off run was made on a clean clone, and the
+block benches in a working copy of the same sources, one ngspice thread a run. CPU times are ngspice's own "Total analysis time" of each run, on the
+8-core machine of this project, with up to eight runs side by side.
+
+Sign-off run
+------------
+
+``signoff run signoff/sar_adc.toml -j 7`` on a clean clone of the first-cut macro. Its report holds every run's
+deck and log under build/signoff/sar_adc/spec.
+
+The run ended SIGNOFF FAIL before the open list covered the INL at ss_cold. Its sixteen-conversion sine run at tt was
+stopped by hand to free a core, so power and function_tt were measured by ``signoff sim signoff/sar_adc.toml
+sine_tt --corner tt`` instead. Every other row of the configuration was judged: the model, logic bench and flow
+rows failed because their parts are not built, and the rest passed.
+
+Wake-up (R2)
+------------
+
+The wake bench holds PD high for 0.3 us and releases it 1 ns before a rising clock edge, so the first MSB decision
+comes 333 ns after release. The first code is compared with the second, and VCM at the first MSB decision with VCM
+at the same instant one conversion later.
+
+``signoff run`` (rows wake_first_code and wake_vcm). Codes as first / second, and the first-code error in LSB.
+
+=======  ==============  ==============  ==============
+VIN (V)  tt              ss_cold         ff_hot
+=======  ==============  ==============  ==============
+0.1      69 / 68, 1      74 / 73, 1      64 / 64, 0
+0.2981   245 / 245, 0    248 / 247, 1    242 / 240, 2
+0.4481   378 / 378, 0    380 / 381, 1    376 / 376, 0
+0.5971   510 / 511, 1    511 / 511, 0    510 / 511, 1
+0.6029   517 / 515, 2    517 / 516, 1    516 / 516, 0
+0.7527   650 / 651, 1    648 / 647, 1    652 / 651, 1
+0.9027   784 / 784, 0    780 / 781, 1    787 / 787, 0
+1.1      958 / 958, 0    955 / 954, 1    964 / 964, 0
+=======  ==============  ==============  ==============
+
+The VCM error at the first MSB decision is 0.044 to 0.053 LSB at every corner and level. The first and second codes
+differ by up to 2 LSB in both directions, with no pattern over level or corner, which meets the limit with no
+margin.
+
+Transfer (R1, S2)
+-----------------
+
+``signoff run`` (rows function, input_range_low and input_range_high). Eight conversions with VIN stepped in the
+order 0.1, 1.1, 0.2981, 0.9027, 0.4481, 0.7527, 0.5971, 0.6029 V, so that tracking sees steps up to 1 V.
+
+=======  =====================================  ========  =====  ===========  ===========
+Corner   Codes in that order                    INL       Gain   vin_min_v    vin_max_v
+=======  =====================================  ========  =====  ===========  ===========
+tt       69 958 245 784 377 648 511 516         1.46      1.042  0.022        1.173
+ss_cold  73 954 249 780 381 647 513 516         2.05      1.032  0.017        1.178
+ff_hot   64 965 242 787 378 651 511 516         1.11      1.056  0.029        1.164
+=======  =====================================  ========  =====  ===========  ===========
+
+Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal. At ss_cold the level 0.5971 V,
+converted after 0.7527 V, read 513 where the end-point line gives 511, while the wake runs at the same level read
+511. The INL row is open at ss_cold.
+
+Tracking (R1, S1, S4)
+---------------------
+
+``signoff sim signoff/sar_adc.toml track --corner CORNER`` drives the switch, the real array and the real drivers
+from 500 ohm, with each step applied as the track phase begins and the top plate holding the previous sample.
+
+============  ===============  =========  ===========  ==================
+Corner        track_error_lsb  droop_lsb  max_thin_v   driver_max_thin_v
+============  ===============  =========  ===========  ==================
+tt            0.298            0.008      1.808        1.899
+ss_cold       0.384            0.010      1.634        1.703
+ff_hot        0.400            0.007      1.988        2.082
+============  ===============  =========  ===========  ==================
+
+The switch's R_on at ss_cold, measured in circuit with 10 uA, is 295 ohm at VIN 0 V and 514 ohm at 1.2 V. The
+MSB-half driver is 548 ohm pulling up and 437 ohm pulling down at ss_cold. The switch adds 38 fF to the top plate
+in hold. The 0.1 to 1.1 V step is in the same run, so max_thin_v covers the boosted-gate case of S1.
+
+Power-down (R3, R5)
+-------------------
+
+``signoff run`` (rows pd_current, pd_abort_low and pd_abort_high). PD raised in state 5 of the first conversion:
+
+=======  =====  ===========  ===================  ======================
+Corner   VIN    top_min_v    top_headroom_v       top plate after 0.41 us
+=======  =====  ===========  ===================  ======================
+tt       0.1    0.0001       1.217                0.0001
+tt       1.1    0.0018       0.701                0.0018
+ss_cold  0.1    0.0003       1.038                0.0003
+ss_cold  1.1    0.0089       0.521                0.0089
+ff_hot   0.1    0.00001      1.400                0.00001
+ff_hot   1.1    0.0002       0.880                0.0002
+=======  =====  ===========  ===================  ======================
+
+The top plate stays within the rails and is clamped toward VSS. The power-down current at ff_hot, clock stopped, is
+0.75 uA from VDD and VREF together.
+
+Controller reset (R4)
+---------------------
+
+``signoff sim signoff/sar_adc.toml logic_bench`` runs the Icarus testbench on the RTL and on the gate netlist. Both
+report 0 unknown output bits after reset, and the testbench's sequence checks pass over 13 conversions and four
+wakes at different release phases.
+
+Comparator
+----------
+
+``signoff sim signoff/sar_adc.toml BENCH --corner CORNER``:
+
+============  =========  ============  ==================  =================
+Corner        noise_lsb  kickback_lsb  decision_shift_lsb  vcm_msb_shift_lsb
+============  =========  ============  ==================  =================
+tt            0.339      1.5e-4        3e-5                6e-5
+ss_cold       0.275      6.4e-4        2e-5                4.9e-4
+ff_hot        0.382      2.2e-4        1e-5                7e-6
+============  =========  ============  ==================  =================
+
+The noise is an estimate from .noise at the integration bias, integrated over the integration window (1.37 ns at
+tt, 2.74 ns at ss_cold, 1.01 ns at ff_hot). The untrimmed offset is 13.6 mV one sigma over ten mismatch samples at
+tt (``--samples 10``).
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI.
+
+==========================================  =====================  ========
+Crossing                                    Figure                 Value
+==========================================  =====================  ========
+ss, 85 C, 1.62 V, passives low              track_error_lsb        0.643
+ff, -40 C, 1.62 V, passives high            track_error_lsb        0.260
+ss, 85 C, 1.62 V                            noise_lsb              0.445
+ff, -40 C, 1.62 V                           noise_lsb              0.264
+ff, -40 C, 1.98 V                           noise_lsb              0.240
+ff, 85 C, 1.62 V                            noise_lsb              0.399
+==========================================  =====================  ========
+
+The tracking error at ss and 85 C misses 0.5 LSB. The dummy's body effect leaves a slope of about -0.4 LSB/V in
+the pedestal, which no size of the dummy removes. The case is on the open list. The noise at ss and 85 C is 1 %
+under its limit.
+
+CPU time (R6)
+-------------
+
+ngspice's analysis time for each run of the sign-off run above, with up to eight runs side by side:
+
+==============================  =====  ============  =================
+Bench                           Runs   Simulated     CPU a run
+==============================  =====  ============  =================
+wake                            24     2.62 us       483 to 596 s
+transfer                        3      8.45 us       1,860 to 1,950 s (wall)
+sine_tt (signoff sim)           1      16.4 us       see below
+pd_abort                        6      1.2 us        202 to 228 s
+pd_current                      1      1.2 us        54 s
+track                           3      3.8 us        23 s
+==============================  =====  ============  =================
+
+A whole-macro microsecond costs about 200 s at reltol 1e-4 (238 s at the first, default settings, and 121 s with
+KLU at reltol 1e-3, which gave wrong decisions). The sign-off runs the 24 wake runs first, because the locked rows
+come first, so the sine run starts after them and a whole CI run takes about 85 minutes on 8 cores. That misses the
+45-minute aim and is on the open list.

@@ -1,0 +1,96 @@
+# SAR ADC with masking bit for SKY130
+
+This macro is a 10-bit, 1 MS/s single-ended SAR ADC for SKY130 microcontrollers that also delivers one random
+masking bit with every code. After the LSB decision a half-LSB capacitor moves the residue back onto the trip
+point, and one more comparison resolves on the comparator's own noise. The binary search has already folded the
+comparator offset into the trip point, so the random bit needs no offset calibration. The comparator noise is held
+near 0.3 LSB on purpose and is not minimised.
+
+The five analog leaves are xschem schematics on the SKY130 kit, the controller is SystemVerilog synthesised to
+sky130_fd_sc_hd, and the top level is a hand-written SPICE subcircuit. Every bench of the whole macro runs the
+controller as kit cells on transistors in ngspice.
+
+## Block diagram
+
+```
+ VIN ---> sar_switch ---+--- top plate ---> sar_comparator ---> cmp ---> sar_ctrl ---> DOUT[9:0], RND, VALID
+          (bootstrapped, |                  (double tail,                (kit cells)  <--- CLK, PD
+           thick oxide)  |                   SR latch)  ^ VCM               |
+                         |                              |                   | trk, cmp_en, ctl[19:0]
+                    sar_cdac <--- bot[19:0] --- sar_drivers <---------------+
+                    (2048 MIM units)            (20 inverters on VREF)
+                                       sar_pd: VCM = VREF/2, cut-off and clamps in power-down
+```
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | Analog and logic supply |
+| VSS | supply | 0 V | Ground |
+| VREF | supply | 1.2 V | DAC reference from an outside buffer |
+| VIN | analog in | see the input range below | Input, sampled on the top plate |
+| CLK | digital in | VDD | 12 MHz clock, twelve clocks a conversion |
+| PD | digital in | VDD | Power-down and reset, asynchronous, active high |
+| DOUT[9:0] | digital out | VDD | Code of the last conversion, straight binary, 0 after PD |
+| RND | digital out | VDD | Masking bit of the last conversion, 0 after PD |
+| VALID | digital out | VDD | High for one clock when DOUT and RND change |
+
+## Results
+
+Figures from the sign-off run recorded in doc/runs.rst (schematics, with the controller as kit cells on
+transistors; no leaf is drawn yet). Rows marked open are on the list in `signoff/pending`.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Kind |
+|---|---|---|---|---|---|
+| First code after wake against the second, worst of 8 levels | 2 LSB | 2 | 1 | 2 | transistors |
+| End-point INL at the 8 levels (open at ss_cold) | 2 LSB | 1.46 | 2.05 | 1.11 | transistors |
+| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.022 to 1.173 V | 0.017 to 1.178 V | 0.029 to 1.164 V | transistors |
+| Codes per ideal LSB (top-plate parasitics) | | 1.042 | 1.032 | 1.056 | transistors |
+| Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.339 | 0.275 | 0.382 | schematic |
+| Signal-dependent kickback on the top plate | 0.25 LSB | 0.00015 | 0.00064 | 0.00022 | schematic |
+| Comparator offset, one sigma of 10 samples | reported | 13.6 mV | | | schematic |
+| Power-down current, clock stopped | 10 uA | | | 0.75 uA | transistors |
+| Tracking error after one track phase | 0.5 LSB | 0.30 | 0.38 | 0.40 | schematic |
+| Hold droop over 0.92 us | 0.1 LSB | | | 0.007 | schematic |
+
+Power at 1 MS/s and the SNDR of the sixteen-conversion sine at tt are measured by the sine_tt bench. The
+real-number model, the entropy of the random bit and the model's SNDR over corners and mismatch are not built yet.
+
+The input range is narrower than 0 to VREF because the switch, the wiring and the comparator add about 230 fF to
+the top plate, which attenuates every DAC step by about 4 %. The comparator offset moves the range further, by
+13.6 mV one sigma.
+
+## Running it
+
+You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`,
+the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+`signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+
+From a fresh clone, this converts four times at the typical corner and prints the codes, the random bits and the
+supply power (about 15 minutes of CPU):
+
+```
+make demo
+```
+
+This runs the tests and the whole sign-off, as CI does (about an hour on 8 cores):
+
+```
+make check
+```
+
+`signoff sim signoff/sar_adc.toml BENCH --corner tt` runs a single bench while you work on a block.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf schematics and symbols |
+| spice/ | Top level with the wire estimates between blocks |
+| rtl/, synth/ | Controller and its synthesis script |
+| benches/ | ngspice decks |
+| scripts/ | Measurements, the logic netlist writer and the logic bench |
+| signoff/ | Sign-off configuration, the locked limits and the open list |
+| tests/ | pytest, tests/cases/ with the project's own inputs, tests/logic/ with the Icarus testbench |
+| doc/ | Design review, design failures and run records |
