@@ -43,6 +43,23 @@ The VCM error at the first MSB decision is 0.044 to 0.053 LSB at every corner an
 differ by up to 2 LSB in both directions, with no pattern over level or corner, which meets the limit with no
 margin.
 
+Sine at tt
+----------
+
+``signoff sim signoff/sar_adc.toml sine_tt --corner tt`` on a clean clone of the same sources, sixteen conversions
+of a 1 Vpp sine of 187.5 kHz (three cycles in sixteen samples):
+
+* Total supply power from VDD and VREF over the sixteen conversions: 45.7 uW (limit 150 uW).
+* SNDR of the sixteen codes: 51.8 dB (limit 54 dB), open.
+* Codes: 834 921 506 100 206 693 958 677 194 105 523 927 822 334 69 352.
+* Residue before each random decision, top plate against VCM: 1.21 0.81 -0.71 0.07 0.49 0.08 1.16 -0.76 -0.58 2.10
+  0.62 1.74 0.50 1.55 0.78 0.64 LSB.
+
+With the trip point about 0.8 LSB above VCM, a working search leaves the residue within 0.3 to 1.3 LSB. Six
+conversions end outside that window by about 1 LSB, and their codes are off a sine fit by 0.7 to 1.6 LSB, so a
+decision near the trip point went the wrong way in each. The rms error against the fit is 0.78 LSB. This run took
+about 62 minutes of CPU next to other runs.
+
 Transfer (R1, S2)
 -----------------
 
@@ -152,7 +169,7 @@ Bench                           Runs   Simulated     CPU a run
 ==============================  =====  ============  =================
 wake                            24     2.62 us       483 to 596 s
 transfer                        3      8.45 us       1,860 to 1,950 s (wall)
-sine_tt (signoff sim)           1      16.4 us       see below
+sine_tt (signoff sim)           1      16.4 us       about 3,700 s (wall)
 pd_abort                        6      1.2 us        202 to 228 s
 pd_current                      1      1.2 us        54 s
 track                           3      3.8 us        23 s
