@@ -57,8 +57,8 @@ of a 1 Vpp sine of 187.5 kHz (three cycles in sixteen samples):
 
 With the trip point about 0.8 LSB above VCM, a working search leaves the residue within 0.3 to 1.3 LSB. Six
 conversions end outside that window by about 1 LSB, and their codes are off a sine fit by 0.7 to 1.6 LSB, so a
-decision near the trip point went the wrong way in each. The rms error against the fit is 0.78 LSB. This run took
-about 62 minutes of CPU next to other runs.
+decision near the trip point went the wrong way in each. The rms error against the fit is 0.78 LSB. The run took
+about 61 minutes of wall time next to other runs.
 
 Transfer (R1, S2)
 -----------------
@@ -169,7 +169,7 @@ Bench                           Runs   Simulated     CPU a run
 ==============================  =====  ============  =================
 wake                            24     2.62 us       483 to 596 s
 transfer                        3      8.45 us       1,860 to 1,950 s (wall)
-sine_tt (signoff sim)           1      16.4 us       about 3,700 s (wall)
+sine_tt (signoff sim)           1      16.4 us       about 3,660 s (wall)
 pd_abort                        6      1.2 us        202 to 228 s
 pd_current                      1      1.2 us        54 s
 track                           3      3.8 us        23 s
