@@ -54,7 +54,7 @@ the project's own, in the sign-off configuration beside the locked rows.
      - Serious
      - CPU time measured on one whole-macro conversion, each bench's time recorded, wake runs stop after the
        second code, faults aimed at short rows.
-     - The CI run, with times in the run record.
+     - The CI run, with times in the run record. A whole run still takes about 85 minutes, which is open.
    * - M1
      - Driver and switch resistances missed their own time constants.
      - Minor
@@ -95,7 +95,9 @@ the project's own, in the sign-off configuration beside the locked rows.
      - Serious
      - The comparator fires on every clock while converting, the tracking state included, so each decision
        follows one comparison.
-     - *vcm_msb_shift* in the kickback bench at every corner.
+     - *vcm_msb_shift* in the kickback bench at every corner, and *wake_vcm*. The tracking-state comparison now
+       resets on the sampling instant, and whether its decision-dependent reset kick moves the MSB decision is
+       open with the rows function (ss_cold) and function_tt.
    * - S4
      - The tracking budget left out the bottom-plate drivers, which add their parallel resistance in series with
        the array. Tau reached about 15 ns, and a 1 V step was still 5 LSB short.
