@@ -38,21 +38,21 @@ controller as kit cells on transistors in ngspice.
 
 ## Results
 
-Figures from the sign-off run recorded in doc/runs.rst (schematics, with the controller as kit cells on
-transistors; no leaf is drawn yet). Rows marked open are on the list in `signoff/pending`.
+Figures from the sign-off run recorded in doc/runs.rst. Every figure is from the schematics, with the controller as
+kit cells on transistors in the whole-macro runs; no leaf is drawn or extracted yet. Rows marked open are on the list in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
-| First code after wake against the second, worst of 8 levels | 2 LSB | 2 | 1 | 2 | transistors |
-| End-point INL at the 8 levels (open at ss_cold) | 2 LSB | 1.46 | 2.05 | 1.11 | transistors |
-| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.022 to 1.173 V | 0.017 to 1.178 V | 0.029 to 1.164 V | transistors |
-| Codes per ideal LSB (top-plate parasitics) | | 1.042 | 1.032 | 1.056 | transistors |
-| Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.339 | 0.275 | 0.382 | schematic |
-| Signal-dependent kickback on the top plate | 0.25 LSB | 0.00015 | 0.00064 | 0.00022 | schematic |
-| Comparator offset, one sigma of 10 samples | reported | 13.6 mV | | | schematic |
-| Power-down current, clock stopped | 10 uA | | | 0.75 uA | transistors |
-| Tracking error after one track phase | 0.5 LSB | 0.30 | 0.38 | 0.40 | schematic |
-| Hold droop over 0.92 us | 0.1 LSB | | | 0.007 | schematic |
+| First code after wake against the second, worst of 8 levels | 2 LSB | 2 | 1 | 2 | schematic, whole macro |
+| End-point INL at the 8 levels (open at ss_cold) | 2 LSB | 1.46 | 2.05 | 1.11 | schematic, whole macro |
+| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.022 to 1.173 V | 0.017 to 1.178 V | 0.029 to 1.164 V | schematic, whole macro |
+| Codes per ideal LSB (top-plate parasitics) | | 1.042 | 1.032 | 1.056 | schematic, whole macro |
+| Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.339 | 0.275 | 0.382 | schematic, one block |
+| Signal-dependent kickback on the top plate | 0.25 LSB | 0.00015 | 0.00064 | 0.00022 | schematic, one block |
+| Comparator offset, one sigma of 10 samples | reported | 13.6 mV | | | schematic, one block |
+| Power-down current, clock stopped | 10 uA | | | 0.75 uA | schematic, whole macro |
+| Tracking error after one track phase | 0.5 LSB | 0.30 | 0.38 | 0.40 | schematic, one block |
+| Hold droop over 0.92 us | 0.1 LSB | | | 0.007 | schematic, one block |
 
 The sine_tt bench, run by itself with `signoff sim signoff/sar_adc.toml sine_tt --corner tt`, gives a total supply
 power of 45.7 uW at 1 MS/s (limit 150 uW) and an SNDR of 51.8 dB for the sixteen-conversion 1 Vpp sine (limit 54 dB,
@@ -77,7 +77,7 @@ supply power (about 15 minutes of CPU):
 make demo
 ```
 
-This runs the tests and the whole sign-off, as CI does (about an hour on 8 cores):
+This runs the tests and the whole sign-off, as CI does (about 85 minutes on 8 cores):
 
 ```
 make check
