@@ -51,8 +51,8 @@ kit cells on transistors in the whole-macro runs; no leaf is drawn or extracted 
 | Signal-dependent kickback on the top plate | 0.25 LSB | 0.00015 | 0.00064 | 0.00022 | schematic, one block |
 | Comparator offset, one sigma of 10 samples | reported | 13.6 mV | | | schematic, one block |
 | Power-down current, clock stopped | 10 uA | | | 0.75 uA | schematic, whole macro |
-| Tracking error after one track phase | 0.5 LSB | 0.30 | 0.38 | 0.40 | schematic, one block |
-| Hold droop over 0.92 us | 0.1 LSB | | | 0.007 | schematic, one block |
+| Tracking error after one track phase | 0.5 LSB | 0.30 | 0.38 | 0.40 | schematic, switch, array and drivers |
+| Hold droop over 0.92 us | 0.1 LSB | | | 0.007 | schematic, switch, array and drivers |
 
 The sine_tt bench, run by itself with `signoff sim signoff/sar_adc.toml sine_tt --corner tt`, gives a total supply
 power of 45.7 uW at 1 MS/s (limit 150 uW) and an SNDR of 51.8 dB for the sixteen-conversion 1 Vpp sine (limit 54 dB,
