@@ -3,8 +3,8 @@ Run records
 
 Every figure here comes from ngspice on the schematics (the leaves are not drawn yet), with the controller as
 sky130_fd_sc_hd cells on transistors in the whole-macro runs. The sign-off run was made on a clean clone, and the
-block benches in a working copy of the same sources, one ngspice thread a run. CPU times are ngspice's own "Total analysis time" of each run, on the
-8-core machine of this project, with up to eight runs side by side.
+block benches in a working copy of the same sources, one ngspice thread a run. CPU times are ngspice's own "Total
+analysis time" of each run, on the 8-core machine of this project, with up to eight runs side by side.
 
 Sign-off run
 ------------
@@ -12,7 +12,8 @@ Sign-off run
 ``signoff run signoff/sar_adc.toml -j 7`` on a clean clone of the first-cut macro. Its report holds every run's
 deck and log under build/signoff/sar_adc/spec.
 
-The run ended SIGNOFF FAIL before the open list covered the INL at ss_cold. Its sixteen-conversion sine run at tt was
+The run ended SIGNOFF FAIL, because the open list did not yet hold the INL at ss_cold. The row is on the list
+since. Its sixteen-conversion sine run at tt was
 stopped by hand to free a core, so power and function_tt were measured by ``signoff sim signoff/sar_adc.toml
 sine_tt --corner tt`` instead. Every other row of the configuration was judged: the model, logic bench and flow
 rows failed because their parts are not built, and the rest passed.
@@ -55,9 +56,9 @@ of a 1 Vpp sine of 187.5 kHz (three cycles in sixteen samples):
 * Residue before each random decision, top plate against VCM: 1.21 0.81 -0.71 0.07 0.49 0.08 1.16 -0.76 -0.58 2.10
   0.62 1.74 0.50 1.55 0.78 0.64 LSB.
 
-With the trip point about 0.8 LSB above VCM, a working search leaves the residue within 0.3 to 1.3 LSB. Six
-conversions end outside that window by about 1 LSB, and their codes are off a sine fit by 0.7 to 1.6 LSB, so a
-decision near the trip point went the wrong way in each. The rms error against the fit is 0.78 LSB. The run took
+Ten residues lie within 0.07 to 1.21 LSB, as a search with one trip point leaves them. The other six lie 0.3 to
+0.9 LSB outside that band, and their codes are off a sine fit by 0.7 to 1.6 LSB, so a decision near the trip point
+went the wrong way in each. The rms error against the fit is 0.78 LSB. The run took
 about 61 minutes of wall time next to other runs.
 
 Transfer (R1, S2)
