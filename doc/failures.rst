@@ -97,7 +97,10 @@ Decisions near the trip point wrong by up to 1 LSB
    input 0.7 LSB below the trip point that the later decisions showed, and the code was 512 instead of 511. At the
    default reltol of 1e-3 the simulator resolves the 0.6 V input nodes to only 0.6 mV, half an LSB. With reltol 1e-4
    every decision of the same run agrees with one trip point within 0.2 LSB. The whole-macro benches now run at
-   reltol 1e-4, which costs about 1.7 times the CPU time (206 s a microsecond at tt).
+   reltol 1e-4, which costs about 1.7 times the CPU time (206 s a microsecond at tt). Some decisions still go the
+   wrong way at this setting (SNDR 51.8 dB at tt, INL 2.05 LSB at ss_cold). A wake run that read 517 then 515
+   read 516 twice with trtol=1 added, at 1.4 times the CPU time, which is the next step once the runs are
+   cheaper.
 
 Measure names that shadow nodes
    In the first transfer run the readout loop stored its measure under the name code, which is also the probe

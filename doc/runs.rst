@@ -61,6 +61,15 @@ Ten residues lie within 0.07 to 1.21 LSB, as a search with one trip point leaves
 went the wrong way in each. The rms error against the fit is 0.78 LSB. The run took
 about 61 minutes of wall time next to other runs.
 
+Step control
+------------
+
+The wake run at tt and 0.6029 V, whose first and second codes read 517 and 515 in the sign-off run, was run again
+by hand in ngspice from the sign-off's own deck with two changes. At reltol 1e-5 both codes read 516, and so they do
+at reltol 1e-4 with trtol=1. Either costs about 1.4 times the CPU time (12 minutes for this run against 8.5). The
+wrong decisions are therefore most likely the simulator's, not the circuit's. The benches keep the sign-off's
+settings for now, because the whole run would then take about two hours.
+
 Transfer (R1, S2)
 -----------------
 
