@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through it by hand and reported only faults that they could show. A second reading of the plan against the
 specification added cases S1 to S4. Each case below held for the plan as it was, and the plan was changed before
-the circuits were drawn. The last column names the row or run that covers the case. Rows named in italics are
+the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations, not simulations. The last column names the
+row or run that covers the case. Rows named in italics are
 the project's own, in the sign-off configuration beside the locked rows.
 
 .. list-table::

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry is a fault that a simulation showed while the macro was built, with its cause and the fix. Figures are
-from schematic simulations.
+Each entry is a fault that a simulation showed while the macro was built, with its cause and the fix. Every figure
+is from a schematic simulation: those of the switch from the track bench, those of the comparator from the
+cmp_noise, kickback and cmp_offset benches, those of the controller from a short ngspice run of the controller
+alone, and those of the benches from the whole-macro runs in the run records.
 
 Sampling switch
 ---------------
