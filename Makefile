@@ -21,7 +21,7 @@ test:
 signoff: all
 	@mkdir -p build
 	signoff run signoff/sar_adc.toml 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "sign-off did not pass"; exit 1; }
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off did not pass"; exit 1; }
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 

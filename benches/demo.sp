@@ -12,8 +12,11 @@ vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 .csparam supply={vdd}
 .csparam reference={vref}
 
+* Keep only what the measurements read
+.save v(code) v(valid) v(rnd) v(vref) i(vdd) i(vref_src)
+
 .control
-tran 1n 4.4u
+tran 1n 4.4u 0 10n
 
 * Supply power over the last three conversions
 meas tran ivdd avg i(vdd) from=1350.5n to=4350.5n

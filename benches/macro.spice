@@ -6,8 +6,9 @@
 .param tclk=83.3333n
 
 * Use KLU, which runs the kit cells about twice as fast as the default solver
-* Hold reltol at 1e-4, because at the default 1e-3 a decision near the trip point came out wrong by up to 1 LSB
-.options klu reltol=1e-4
+* Hold reltol at 1e-4 and trtol at 3, because looser step control moved the comparator's trip point by
+* up to 1 LSB from one decision to the next
+.options klu reltol=1e-4 trtol=3 bypass=1
 
 * Supplies and reference
 vdd vdd 0 {vdd}

@@ -10,7 +10,10 @@ vin_src vin_ext 0 {vin}
 * Release at 100 ns, then raise again in state 5 of the first conversion
 vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0 789.5n 0 790.5n {vdd})
 
-.tran 1n 1.2u
+* Keep only what the measurements read
+.save v(xadc.top)
+
+.tran 1n 1.2u 0 10n
 
 * Top plate from the abort until it is clamped
 .meas tran top_min_v min v(xadc.top) from=780n to=1.2u

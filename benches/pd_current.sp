@@ -9,7 +9,10 @@
 vin_src vin_ext 0 {vin}
 vpd_src pd_ext 0 {vdd}
 
-.tran 1n 1.2u
+* Keep only what the measurements read
+.save v(vref) i(vdd) i(vref_src)
+
+.tran 1n 1.2u 0 10n
 
 * Supply currents after 1 us, with the charge drawn from the reference decoupling
 .meas tran ivdd avg i(vdd) from=1u to=1.2u

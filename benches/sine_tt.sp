@@ -13,8 +13,11 @@ vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 .csparam supply={vdd}
 .csparam reference={vref}
 
+* Keep only what the measurements read
+.save v(code) v(valid) v(rnd) v(xadc.top) v(xadc.vcm) v(vref) i(vdd) i(vref_src)
+
 .control
-tran 1n 16.4u
+tran 1n 16.4u 0 10n
 
 * Supply power over the sixteen conversions, with the charge drawn from the reference decoupling
 meas tran ivdd avg i(vdd) from=350.5n to=16350.5n

@@ -15,8 +15,11 @@ vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 .csparam supply={vdd}
 .csparam reference={vref}
 
+* Keep only what the measurements read
+.save v(code) v(valid) v(vin_ext)
+
 .control
-tran 1n 8.45u
+tran 1n 8.45u 0 10n
 
 * Read each level at its sampling instant and each code as VALID falls
 let index = 0

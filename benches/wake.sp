@@ -11,7 +11,10 @@ vin_src vin_ext 0 {vin}
 * Release 1 ns before a rising clock edge, after 0.3 us in power-down
 vpd_src pd_ext 0 pwl(0 {vdd} 299.5n {vdd} 300.5n 0)
 
-.tran 1n 2.62u
+* Keep only what the measurements read
+.save v(code) v(valid) v(xadc.vcm)
+
+.tran 1n 2.62u 0 10n
 
 * Read each code as VALID falls, one clock after it loads
 .meas tran first_code find v(code) when v(valid)={vdd/2} fall=1

@@ -76,9 +76,10 @@ Buses split into escaped ports
    keeps the buses.
 
 Wrong decision with a 5 ns time step
-   With a maximum step of 5 ns, ngspice switched ctln[1] one state early and 7 of 62 checks failed. The same edge is
-   clean at 1 ns and 0.2 ns, so the fault is in the simulator's step control. Every bench that runs the logic keeps
-   its maximum step at 1 ns.
+   With a maximum step of 5 ns at the default reltol of 1e-3, ngspice switched ctln[1] one state early and 7 of 62
+   checks failed. The same edge is clean at 1 ns and 0.2 ns, so the fault is in the simulator's step control. At
+   reltol 1e-4 and trtol 3 a 10 ns maximum step keeps the sequence, as the step of the top plate after every decision
+   of the whole-macro wake runs shows, so the whole-macro benches use 10 ns.
 
 Benches
 -------
@@ -91,18 +92,19 @@ Pedestal misread with the default step control
 Whole-macro run four times slower than planned
    One whole-macro conversion took 238 s of CPU for each microsecond simulated at tt, against the 40 to 55 s that the
    plan assumed. The kit cells of the controller (about 1,700 transistors) dominate the device evaluation, and the
-   default sparse solver spent a third of the time factoring. The whole-macro benches now use KLU with a 1 ns maximum
-   step, which gives 60 s a microsecond.
+   default sparse solver spent a third of the time factoring. The whole-macro benches now use KLU. Before the first
+   time point, ngspice also spends about 80 s expanding the kit's transistor subcircuits, and that time grows
+   faster than the transistor count (8.5 s for 400 transistors of inverters, 84 s for 1,600).
 
 Decisions near the trip point wrong by up to 1 LSB
    In two whole-macro conversions at tt (0.7527 V, then 0.5971 V), the MSB decision came out 1 with the comparator
    input 0.7 LSB below the trip point that the later decisions showed, and the code was 512 instead of 511. At the
-   default reltol of 1e-3 the simulator resolves the 0.6 V input nodes to only 0.6 mV, half an LSB. With reltol 1e-4
-   every decision of the same run agrees with one trip point within 0.2 LSB. The whole-macro benches now run at
-   reltol 1e-4, which costs about 1.7 times the CPU time (206 s a microsecond at tt). Some decisions still go the
-   wrong way at this setting (SNDR 51.8 dB at tt, INL 2.05 LSB at ss_cold). A wake run that read 517 then 515
-   read 516 twice with trtol=1 added, at 1.4 times the CPU time, which is the next step once the runs are
-   cheaper.
+   default reltol of 1e-3 the simulator resolves the 0.6 V input nodes to only 0.6 mV, half an LSB. At reltol 1e-4
+   some decisions still went the wrong way (SNDR 51.8 dB at tt, INL 2.05 LSB at ss_cold). The trip point includes
+   the charge that the input pair pulls from both inputs as the tail turns on, and at the default trtol of 7 it sat
+   about 1 LSB higher than at trtol 3, trtol 1 or reltol 2e-5, which agree within 0.02 LSB. The whole-macro benches
+   now run at reltol 1e-4 and trtol 3 with a 10 ns maximum step and device bypass, which costs less than the old
+   setting, and the sine run at tt gives 59.6 dB.
 
 Measure names that shadow nodes
    In the first transfer run the readout loop stored its measure under the name code, which is also the probe

@@ -47,28 +47,48 @@ margin.
 Sine at tt
 ----------
 
-``signoff sim signoff/sar_adc.toml sine_tt --corner tt`` on a clean clone of the same sources, sixteen conversions
-of a 1 Vpp sine of 187.5 kHz (three cycles in sixteen samples):
+``signoff sim signoff/sar_adc.toml sine_tt --corner tt`` on a working copy of the sources with the step control
+below, sixteen conversions of a 1 Vpp sine of 187.5 kHz (three cycles in sixteen samples):
 
-* Total supply power from VDD and VREF over the sixteen conversions: 45.7 uW (limit 150 uW).
-* SNDR of the sixteen codes: 51.8 dB (limit 54 dB), open.
-* Codes: 834 921 506 100 206 693 958 677 194 105 523 927 822 334 69 352.
-* Residue before each random decision, top plate against VCM: 1.21 0.81 -0.71 0.07 0.49 0.08 1.16 -0.76 -0.58 2.10
-  0.62 1.74 0.50 1.55 0.78 0.64 LSB.
+* Total supply power from VDD and VREF over the sixteen conversions: 45.6 uW (limit 150 uW).
+* SNDR of the sixteen codes: 59.6 dB (limit 54 dB).
+* Codes: 835 921 505 99 206 692 959 676 193 107 523 929 822 335 69 352.
+* Residue before each random decision, top plate against VCM: 0.27 0.82 0.27 1.04 0.49 1.05 0.20 0.22 0.40 0.19
+  0.63 -0.15 0.51 0.61 0.79 0.65 LSB.
 
-Ten residues lie within 0.07 to 1.21 LSB, as a search with one trip point leaves them. The other six lie 0.3 to
-0.9 LSB outside that band, and their codes are off a sine fit by 0.7 to 1.6 LSB, so a decision near the trip point
-went the wrong way in each. The rms error against the fit is 0.78 LSB. The run took
-about 61 minutes of wall time next to other runs.
+Fifteen residues lie within 0.19 to 1.05 LSB, a band of one LSB around the trip point. The sixteenth lies 0.34 LSB
+below it. The run took 44 minutes of wall time, for the most part alone on the machine.
+
+The first sine run, at reltol 1e-4 with the default trtol and a 1 ns maximum step, gave 51.8 dB, because in 6 of the
+16 conversions the residue ended about 1 LSB outside that band.
 
 Step control
 ------------
 
-The wake run at tt and 0.6029 V, whose first and second codes read 517 and 515 in the sign-off run, was run again
-by hand in ngspice from the sign-off's own deck with two changes. At reltol 1e-5 both codes read 516, and so they do
-at reltol 1e-4 with trtol=1. Either costs about 1.4 times the CPU time (12 minutes for this run against 8.5). The
-wrong decisions are therefore most likely the simulator's, not the circuit's. The benches keep the sign-off's
-settings for now, because the whole run would then take about two hours.
+The wake run at tt and 0.6029 V, whose first and second codes read 517 and 515 in the first sign-off run, was run
+again in ngspice from the sign-off's own deck with different step control. For each run, the residue at every
+comparator decision of both conversions was read at the rising clock edge, and the table gives the largest residue
+decided low and the smallest decided high. A run whose decisions agree with one trip point has the first below the
+second.
+
+===============================================  =========  =========  ===========  ==========
+Options (all with KLU)                           Decided 0  Decided 1  Codes        Wall time
+===============================================  =========  =========  ===========  ==========
+reltol 1e-4, 1 ns maximum step (first setting)                         517 / 515    518 s
+reltol 1e-4, 10 ns maximum step                  1.462      1.884      515 / 515    460 s
+reltol 1e-4, trtol 3, 10 ns                      0.486      0.913      516 / 516    554 s
+reltol 1e-4, trtol 1, 10 ns                      0.488      0.917      516 / 516    738 s
+reltol 2e-5, 10 ns                               0.487      0.916      516 / 516    692 s
+reltol 1e-4, trtol 3, 10 ns, device bypass       0.501      0.923      516 / 516    460 s
+===============================================  =========  =========  ===========  ==========
+
+Every run's decisions agree with one trip point, but at the default trtol of 7 that trip point sits about 1 LSB
+higher, and it can move between decisions. The trip point holds the charge that the input pair pulls from both
+inputs as the tail turns on, which lands on 5.4 pF at the top plate but on about 1.2 pF at VCM, so a loose
+integration of that charge moves the trip point. Tighter settings agree within 0.02 LSB. In every run the step of
+the top plate after each decision agrees with that decision (20 of 20 steps), so the 10 ns maximum step leaves the
+controller's sequence intact. The whole-macro benches use the last row. The first row's wall time is from the sign-off run, the
+others from up to six runs side by side, so they are only a guide.
 
 Transfer (R1, S2)
 -----------------

@@ -55,10 +55,9 @@ kit cells on transistors in the whole-macro runs; no leaf is drawn or extracted 
 | Hold droop over 0.92 us | 0.1 LSB | | | 0.007 | schematic, switch, array and drivers |
 
 The sine_tt bench, run by itself with `signoff sim signoff/sar_adc.toml sine_tt --corner tt`, gives a total supply
-power of 45.7 uW at 1 MS/s (limit 150 uW) and an SNDR of 51.8 dB for the sixteen-conversion 1 Vpp sine (limit 54 dB,
-open). In 6 of the 16 conversions a decision near the trip point went the wrong way, which leaves about 0.8 LSB rms
-of error. The real-number model, the entropy of the random bit and the model's SNDR over corners and mismatch are not
-built yet.
+power of 45.6 uW at 1 MS/s (limit 150 uW) and an SNDR of 59.6 dB for the sixteen-conversion 1 Vpp sine (limit
+54 dB), schematic, whole macro. The real-number model, the entropy of the random bit and the model's SNDR over
+corners and mismatch are not built yet.
 
 The input range is narrower than 0 to VREF because the switch, the wiring and the comparator add about 230 fF to
 the top plate, which attenuates every DAC step by about 4 %. The comparator offset moves the range further, by
