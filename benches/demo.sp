@@ -9,8 +9,7 @@ vin_src vin_ext 0 {vin}
 vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 
 .csparam half_supply={vdd/2}
-.csparam supply={vdd}
-.csparam reference={vref}
+.csparam decoupling={cdecouple}
 
 * Keep only what the measurements read
 .save v(code) v(valid) v(rnd) v(vref) i(vdd) i(vref_src)
@@ -18,13 +17,13 @@ vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 .control
 tran 1n 4.4u 0 10n
 
-* Supply power over the last three conversions
+* Supply currents over the last three conversions, and the droop of the reference decoupling
 meas tran ivdd avg i(vdd) from=1350.5n to=4350.5n
 meas tran ivref avg i(vref_src) from=1350.5n to=4350.5n
 meas tran vref_start find v(vref) at=1350.5n
 meas tran vref_end find v(vref) at=4350.5n
-let power = -1e6*(supply*ivdd + reference*(ivref + 100e-9*(vref_end-vref_start)/3e-6))
-echo "power_uw = $&power"
+echo "power_span_s = 3e-6"
+echo "decoupling_f = $&decoupling"
 
 * Print each code and random bit
 let index = 0

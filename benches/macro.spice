@@ -4,6 +4,7 @@
 .include ../build/logic/sar_ctrl.spice
 
 .param tclk=83.3333n
+.param cdecouple=100n
 
 * Use KLU, which runs the kit cells about twice as fast as the default solver
 * Hold reltol at 1e-4 and trtol at 3, because looser step control moved the comparator's trip point by
@@ -14,7 +15,7 @@
 vdd vdd 0 {vdd}
 vref_src vref_ext 0 {vref}
 rref vref_ext vref 10
-cref vref 0 100n
+cref vref 0 {cdecouple}
 
 * Input, clock and power-down through their source impedances
 rin vin_ext vin 500

@@ -10,8 +10,8 @@ vin_src vin_ext 0 sin(0.6 0.5 187.5k 0 0 20)
 vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 
 .csparam half_supply={vdd/2}
-.csparam supply={vdd}
 .csparam reference={vref}
+.csparam decoupling={cdecouple}
 
 * Keep only what the measurements read
 .save v(code) v(valid) v(rnd) v(xadc.top) v(xadc.vcm) v(vref) i(vdd) i(vref_src)
@@ -19,13 +19,13 @@ vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 .control
 tran 1n 16.4u 0 10n
 
-* Supply power over the sixteen conversions, with the charge drawn from the reference decoupling
+* Supply currents over the sixteen conversions, and the droop of the reference decoupling
 meas tran ivdd avg i(vdd) from=350.5n to=16350.5n
 meas tran ivref avg i(vref_src) from=350.5n to=16350.5n
 meas tran vref_start find v(vref) at=350.5n
 meas tran vref_end find v(vref) at=16350.5n
-let power = -1e6*(supply*ivdd + reference*(ivref + 100e-9*(vref_end-vref_start)/16e-6))
-echo "power_uw = $&power"
+echo "power_span_s = 16e-6"
+echo "decoupling_f = $&decoupling"
 
 * Read each code and random bit as VALID falls, and the residue before each random decision
 let index = 0

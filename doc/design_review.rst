@@ -55,7 +55,7 @@ the project's own, in the sign-off configuration beside the locked rows.
      - Serious
      - CPU time measured on one whole-macro conversion, each bench's time recorded, wake runs stop after the
        second code, faults aimed at short rows.
-     - The CI run, with times in the run record. A whole run still takes about 85 minutes, which is open.
+     - The CI run, with times in the run record. A whole run still takes about 65 minutes, which is open.
    * - M1
      - Driver and switch resistances missed their own time constants.
      - Minor

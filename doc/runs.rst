@@ -2,21 +2,24 @@ Run records
 ===========
 
 Every figure here comes from ngspice on the schematics (the leaves are not drawn yet), with the controller as
-sky130_fd_sc_hd cells on transistors in the whole-macro runs. The sign-off run was made on a clean clone, and the
-block benches in a working copy of the same sources, one ngspice thread a run. CPU times are ngspice's own "Total
-analysis time" of each run, on the 8-core machine of this project, with up to eight runs side by side.
+sky130_fd_sc_hd cells on transistors in the whole-macro runs, one ngspice thread a run. The sign-off run was made on
+a clean clone, and the block benches in a working copy of the same sources. Times are wall times on the 8-core
+machine of this project, with up to eight runs side by side.
 
 Sign-off run
 ------------
 
-``signoff run signoff/sar_adc.toml -j 7`` on a clean clone of the first-cut macro. Its report holds every run's
+``.ci/run`` on a clean clone of commit 9bad01b, with an empty HOME and CI=true. It installed its packages, built
+every netlist and the logic from source, passed 41 pytest tests and ran ``signoff run signoff/sar_adc.toml``, which
+ended SIGNOFF OPEN with 19 of 26 rows passed. The seven rows that failed are on the open list because their parts
+are not built (model_agreement, entropy, sndr, logic_bench and the three flow rows). The whole CI run took 65 minutes
+26 seconds of wall time and 289 minutes of CPU, and the sign-off's spec check 3,914 s. The report holds every run's
 deck and log under build/signoff/sar_adc/spec.
 
-The run ended SIGNOFF FAIL, because the open list did not yet hold the INL at ss_cold. The row is on the list
-since. Its sixteen-conversion sine run at tt was
-stopped by hand to free a core, so power and function_tt were measured by ``signoff sim signoff/sar_adc.toml
-sine_tt --corner tt`` instead. Every other row of the configuration was judged: the model, logic bench and flow
-rows failed because their parts are not built, and the rest passed.
+A later commit moved the power arithmetic from the sine and demo decks into ``scripts/adc_measure.py``. Applied to
+the same sine run's output it gives the same 45.64 uW, and ``signoff sim signoff/sar_adc.toml demo --corner tt``,
+which ``make demo`` runs, went through it on a working copy (codes 381 381 381 381, random bits 0 0 0 0, 45.96 uW).
+That commit was not run through CI here.
 
 Wake-up (R2)
 ------------
@@ -30,25 +33,26 @@ at the same instant one conversion later.
 =======  ==============  ==============  ==============
 VIN (V)  tt              ss_cold         ff_hot
 =======  ==============  ==============  ==============
-0.1      69 / 68, 1      74 / 73, 1      64 / 64, 0
-0.2981   245 / 245, 0    248 / 247, 1    242 / 240, 2
-0.4481   378 / 378, 0    380 / 381, 1    376 / 376, 0
-0.5971   510 / 511, 1    511 / 511, 0    510 / 511, 1
-0.6029   517 / 515, 2    517 / 516, 1    516 / 516, 0
-0.7527   650 / 651, 1    648 / 647, 1    652 / 651, 1
-0.9027   784 / 784, 0    780 / 781, 1    787 / 787, 0
-1.1      958 / 958, 0    955 / 954, 1    964 / 964, 0
+0.1      69 / 69, 0      73 / 73, 0      63 / 63, 0
+0.2981   245 / 245, 0    248 / 248, 0    241 / 241, 0
+0.4481   379 / 378, 1    380 / 380, 0    377 / 377, 0
+0.5971   511 / 511, 0    512 / 512, 0    511 / 511, 0
+0.6029   516 / 516, 0    516 / 517, 1    516 / 517, 1
+0.7527   649 / 650, 1    648 / 648, 0    651 / 651, 0
+0.9027   783 / 783, 0    781 / 781, 0    787 / 786, 1
+1.1      958 / 959, 1    954 / 955, 1    965 / 964, 1
 =======  ==============  ==============  ==============
 
 The VCM error at the first MSB decision is 0.044 to 0.053 LSB at every corner and level. The first and second codes
-differ by up to 2 LSB in both directions, with no pattern over level or corner, which meets the limit with no
-margin.
+differ by at most 1 LSB, in both directions and with no pattern over level or corner. With the first step control
+they differed by up to 2 LSB.
 
 Sine at tt
 ----------
 
-``signoff sim signoff/sar_adc.toml sine_tt --corner tt`` on a working copy of the sources with the step control
-below, sixteen conversions of a 1 Vpp sine of 187.5 kHz (three cycles in sixteen samples):
+``signoff run`` (rows power and function_tt), and ``signoff sim signoff/sar_adc.toml sine_tt --corner tt`` on a
+working copy of the same sources, which gave the same figures. Sixteen conversions of a 1 Vpp sine of 187.5 kHz
+(three cycles in sixteen samples):
 
 * Total supply power from VDD and VREF over the sixteen conversions: 45.6 uW (limit 150 uW).
 * SNDR of the sixteen codes: 59.6 dB (limit 54 dB).
@@ -57,7 +61,7 @@ below, sixteen conversions of a 1 Vpp sine of 187.5 kHz (three cycles in sixteen
   0.63 -0.15 0.51 0.61 0.79 0.65 LSB.
 
 Fifteen residues lie within 0.19 to 1.05 LSB, a band of one LSB around the trip point. The sixteenth lies 0.34 LSB
-below it. The run took 44 minutes of wall time, for the most part alone on the machine.
+below it. The run took 43 minutes of wall time in the sign-off run.
 
 The first sine run, at reltol 1e-4 with the default trtol and a 1 ns maximum step, gave 51.8 dB, because in 6 of the
 16 conversions the residue ended about 1 LSB outside that band.
@@ -99,14 +103,13 @@ order 0.1, 1.1, 0.2981, 0.9027, 0.4481, 0.7527, 0.5971, 0.6029 V, so that tracki
 =======  =====================================  ========  =====  ===========  ===========
 Corner   Codes in that order                    INL       Gain   vin_min_v    vin_max_v
 =======  =====================================  ========  =====  ===========  ===========
-tt       69 958 245 784 377 648 511 516         1.46      1.042  0.022        1.173
-ss_cold  73 954 249 780 381 647 513 516         2.05      1.032  0.017        1.178
-ff_hot   64 965 242 787 378 651 511 516         1.11      1.056  0.029        1.164
+tt       69 959 245 783 379 649 511 516         0.90      1.043  0.022        1.172
+ss_cold  73 955 248 781 380 649 511 516         0.56      1.034  0.017        1.177
+ff_hot   63 964 241 786 376 651 511 516         0.64      1.056  0.030        1.165
 =======  =====================================  ========  =====  ===========  ===========
 
-Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal. At ss_cold the level 0.5971 V,
-converted after 0.7527 V, read 513 where the end-point line gives 511, while the wake runs at the same level read
-511. The INL row is open at ss_cold.
+Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal. With the first step control the INL
+was 1.46, 2.05 and 1.11 LSB, and at ss_cold the level 0.5971 V read 513 where the end-point line gives 511.
 
 Tracking (R1, S1, S4)
 ---------------------
@@ -135,10 +138,10 @@ Power-down (R3, R5)
 Corner   VIN    top_min_v    top_headroom_v       top plate after 0.41 us
 =======  =====  ===========  ===================  ======================
 tt       0.1    0.0001       1.217                0.0001
-tt       1.1    0.0018       0.701                0.0018
+tt       1.1    0.0018       0.700                0.0018
 ss_cold  0.1    0.0003       1.038                0.0003
-ss_cold  1.1    0.0089       0.521                0.0089
-ff_hot   0.1    0.00001      1.400                0.00001
+ss_cold  1.1    0.0089       0.520                0.0089
+ff_hot   0.1    0.00001      1.331                0.00001
 ff_hot   1.1    0.0002       0.880                0.0002
 =======  =====  ===========  ===================  ======================
 
@@ -192,20 +195,24 @@ under its limit.
 CPU time (R6)
 -------------
 
-ngspice's analysis time for each run of the sign-off run above, with up to eight runs side by side:
+Wall time of each run of the sign-off run above, from ngspice's own total for the .tran decks and from the run
+folder's files for the others:
 
 ==============================  =====  ============  =================
-Bench                           Runs   Simulated     CPU a run
+Bench                           Runs   Simulated     Wall time a run
 ==============================  =====  ============  =================
-wake                            24     2.62 us       483 to 596 s
-transfer                        3      8.45 us       1,860 to 1,950 s (wall)
-sine_tt (signoff sim)           1      16.4 us       about 3,660 s (wall)
-pd_abort                        6      1.2 us        202 to 228 s
-pd_current                      1      1.2 us        54 s
-track                           3      3.8 us        23 s
+wake                            24     2.62 us       379 to 476 s
+transfer                        3      8.45 us       1,268 to 1,407 s
+sine_tt                         1      16.4 us       2,578 s
+pd_abort                        6      1.2 us        157 to 196 s
+pd_current                      1      1.2 us        16 s
+kickback                        3                    101 to 110 s
+cmp_offset                      10                   about 29 s
+track                           3      3.8 us        22 to 28 s
+cmp_noise                       3                    about 1 s
 ==============================  =====  ============  =================
 
-A whole-macro microsecond costs about 200 s at reltol 1e-4 (238 s at the first, default settings, and 121 s with
-KLU at reltol 1e-3, which gave wrong decisions). The sign-off runs the 24 wake runs first, because the locked rows
-come first, so the sine run starts after them and a whole CI run takes about 85 minutes on 8 cores. That misses the
-45-minute aim and is on the open list.
+One whole-macro conversion, a microsecond simulated, costs about 150 s at tt (the sine run). Every run also spends
+about 80 s before its first time point expanding the kit's transistor subcircuits. The first setting cost about
+200 s a microsecond and gave wrong decisions. The locked rows put the 24 wake runs first, so the sine run starts after
+them, at 22 minutes, and ends the whole run at 65 minutes. That misses the 45-minute aim and is on the open list.

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 BITS = 10
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# A name and a number, and the window that ngspice prints after an average
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$")
 TRANSFER_CONVERSIONS = 8
 SINE_CONVERSIONS = 16
 SINE_CYCLES = 3
@@ -101,17 +102,36 @@ def coherent_sndr(codes, cycles):
     return float(10 * math.log10(signal / rest))
 
 
+def supply_power(figures, vdd, vref):
+    """Mean power from VDD and VREF in uW, with the charge that the reference decoupling gave up."""
+    names = ["ivdd", "ivref", "vref_start", "vref_end", "power_span_s", "decoupling_f"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"missing from the run: {', '.join(missing)}")
+    if figures["power_span_s"] <= 0 or figures["decoupling_f"] < 0:
+        raise MeasureError("the power window or the decoupling is not positive")
+
+    # Source currents are negative in ngspice
+    droop = figures["vref_end"] - figures["vref_start"]
+    reference_current = figures["ivref"] + figures["decoupling_f"] * droop / figures["power_span_s"]
+    power = -(vdd * figures["ivdd"] + vref * reference_current)
+    if power <= 0:
+        raise MeasureError(f"supply power of {power:.3g} W is not positive")
+    return 1e6 * power
+
+
 def transfer(figures, vref):
     levels = series(figures, "level", TRANSFER_CONVERSIONS)
     codes = codes_of(series(figures, "code", TRANSFER_CONVERSIONS))
     return end_point_inl(levels, codes, vref)
 
 
-def sine(figures, vdd):
+def sine(figures, vdd, vref):
     codes = codes_of(series(figures, "code", SINE_CONVERSIONS))
     residues = series(figures, "residue", SINE_CONVERSIONS)
     bits = series(figures, "rnd", SINE_CONVERSIONS)
     return {
+        "power_uw": supply_power(figures, vdd, vref),
         "sndr_db": coherent_sndr(codes, SINE_CYCLES),
         "residue_span_lsb": float(residues.max() - residues.min()),
         "residue_mean_lsb": float(residues.mean()),
@@ -131,7 +151,7 @@ def corner_volts(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a SAR ADC bench from its ngspice output")
-    parser.add_argument("bench", choices=["transfer", "sine"])
+    parser.add_argument("bench", choices=["transfer", "sine", "power"])
     parser.add_argument("log", nargs="?", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
@@ -148,8 +168,10 @@ def main(argv=None):
         figures = read_figures(path.read_text())
         if arguments.bench == "transfer":
             results = transfer(figures, corner_volts("SIGNOFF_VREF"))
+        elif arguments.bench == "sine":
+            results = sine(figures, corner_volts("SIGNOFF_VDD"), corner_volts("SIGNOFF_VREF"))
         else:
-            results = sine(figures, corner_volts("SIGNOFF_VDD"))
+            results = {"power_uw": supply_power(figures, corner_volts("SIGNOFF_VDD"), corner_volts("SIGNOFF_VREF"))}
     except (OSError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -181,13 +181,63 @@ def test_command_fails_without_the_corner(tmp_path):
     assert done.returncode != 0
 
 
+# Supply power
+
+POWER_FIGURES = {"ivdd": -10e-6, "ivref": -20e-6, "vref_start": 1.2, "vref_end": 1.1998, "power_span_s": 16e-6,
+                 "decoupling_f": 100e-9}
+
+
+def test_power_adds_both_supplies_and_the_decoupling():
+    # 18 uW from VDD, 24 uW from VREF and 1.5 uW that the decoupling gave up
+    assert measure.supply_power(POWER_FIGURES, 1.8, 1.2) == pytest.approx(43.5, abs=0.01)
+
+
+def test_power_charges_a_rising_reference_against_the_supply():
+    figures = dict(POWER_FIGURES, vref_start=1.1998, vref_end=1.2)
+    assert measure.supply_power(figures, 1.8, 1.2) == pytest.approx(40.5, abs=0.01)
+
+
+def test_power_of_swapped_currents_fails():
+    figures = dict(POWER_FIGURES, ivdd=10e-6, ivref=20e-6)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.supply_power(figures, 1.8, 1.2)
+
+
+def test_power_without_a_current_fails():
+    figures = dict(POWER_FIGURES)
+    del figures["ivref"]
+    with pytest.raises(measure.MeasureError, match="ivref"):
+        measure.supply_power(figures, 1.8, 1.2)
+
+
+def test_power_over_no_time_fails():
+    with pytest.raises(measure.MeasureError, match="window"):
+        measure.supply_power(dict(POWER_FIGURES, power_span_s=0), 1.8, 1.2)
+
+
+def test_power_command_reads_a_log(tmp_path):
+    # Averages come with their window, as ngspice prints them
+    log = tmp_path / "run.log"
+    lines = [f"{name:20s}=  {value:e}" for name, value in POWER_FIGURES.items()]
+    lines = [line + "  from=  3.505000e-07 to=  1.635051e-05" if line.startswith("iv") else line for line in lines]
+    log.write_text("\n".join(lines))
+    done = subprocess.run([sys.executable, str(SCRIPT), "power", str(log)], capture_output=True, text=True,
+                          env={"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.2", "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    assert measure.read_figures(done.stdout)["power_uw"] == pytest.approx(43.5, abs=0.01)
+
+
+# Sine record
+
 def test_sine_figures_from_a_log():
     codes = sine_codes(10)
     lines = []
     for index, code in enumerate(codes):
         lines += [f"code_{index} = {int(code)}", f"rnd_{index} = {1.8 if index % 3 else 0.0}",
                   f"residue_{index} = {0.4 - 0.05 * index}"]
-    result = measure.sine(measure.read_figures("\n".join(lines)), 1.8)
+    lines += [f"{name} = {value}" for name, value in POWER_FIGURES.items()]
+    result = measure.sine(measure.read_figures("\n".join(lines)), 1.8, 1.2)
+    assert result["power_uw"] == pytest.approx(43.5, abs=0.01)
     assert result["rnd_ones"] == 10
     assert result["residue_span_lsb"] == pytest.approx(0.75)
     assert result["sndr_db"] > 54

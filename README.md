@@ -39,14 +39,16 @@ controller as kit cells on transistors in ngspice.
 ## Results
 
 Figures from the sign-off run recorded in doc/runs.rst. Every figure is from the schematics, with the controller as
-kit cells on transistors in the whole-macro runs; no leaf is drawn or extracted yet. Rows marked open are on the list in `signoff/pending`.
+kit cells on transistors in the whole-macro runs; no leaf is drawn or extracted yet. Every row that is not met or not built yet is on the list in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
-| First code after wake against the second, worst of 8 levels | 2 LSB | 2 | 1 | 2 | schematic, whole macro |
-| End-point INL at the 8 levels (open at ss_cold) | 2 LSB | 1.46 | 2.05 | 1.11 | schematic, whole macro |
-| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.022 to 1.173 V | 0.017 to 1.178 V | 0.029 to 1.164 V | schematic, whole macro |
-| Codes per ideal LSB (top-plate parasitics) | | 1.042 | 1.032 | 1.056 | schematic, whole macro |
+| First code after wake against the second, worst of 8 levels | 2 LSB | 1 | 1 | 1 | schematic, whole macro |
+| End-point INL at the 8 levels | 2 LSB | 0.90 | 0.56 | 0.64 | schematic, whole macro |
+| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.022 to 1.172 V | 0.017 to 1.177 V | 0.030 to 1.165 V | schematic, whole macro |
+| Codes per ideal LSB (top-plate parasitics) | | 1.043 | 1.034 | 1.056 | schematic, whole macro |
+| SNDR, sixteen conversions of a 1 Vpp sine | 54 dB | 59.6 | | | schematic, whole macro |
+| Total supply power at 1 MS/s | 150 uW | 45.6 | | | schematic, whole macro |
 | Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.339 | 0.275 | 0.382 | schematic, one block |
 | Signal-dependent kickback on the top plate | 0.25 LSB | 0.00015 | 0.00064 | 0.00022 | schematic, one block |
 | Comparator offset, one sigma of 10 samples | reported | 13.6 mV | | | schematic, one block |
@@ -54,10 +56,8 @@ kit cells on transistors in the whole-macro runs; no leaf is drawn or extracted 
 | Tracking error after one track phase | 0.5 LSB | 0.30 | 0.38 | 0.40 | schematic, switch, array and drivers |
 | Hold droop over 0.92 us | 0.1 LSB | | | 0.007 | schematic, switch, array and drivers |
 
-The sine_tt bench, run by itself with `signoff sim signoff/sar_adc.toml sine_tt --corner tt`, gives a total supply
-power of 45.6 uW at 1 MS/s (limit 150 uW) and an SNDR of 59.6 dB for the sixteen-conversion 1 Vpp sine (limit
-54 dB), schematic, whole macro. The real-number model, the entropy of the random bit and the model's SNDR over
-corners and mismatch are not built yet.
+The real-number model, the entropy of the random bit and the model's SNDR over corners and mismatch are not built
+yet.
 
 The input range is narrower than 0 to VREF because the switch, the wiring and the comparator add about 230 fF to
 the top plate, which attenuates every DAC step by about 4 %. The comparator offset moves the range further, by
@@ -70,13 +70,13 @@ the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. Only a la
 `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
 From a fresh clone, this converts four times at the typical corner and prints the codes, the random bits and the
-supply power (about 15 minutes of CPU):
+supply power (about 15 minutes):
 
 ```
 make demo
 ```
 
-This runs the tests and the whole sign-off, as CI does (about 85 minutes on 8 cores):
+This runs the tests and the whole sign-off, as CI does (about 65 minutes on 8 cores):
 
 ```
 make check
