@@ -19,6 +19,6 @@ vpd_src pd_ext 0 {vdd}
 .meas tran ivref avg i(vref_src) from=1u to=1.2u
 .meas tran vref_start find v(vref) at=1u
 .meas tran vref_end find v(vref) at=1.2u
-.meas tran current_ua param='-1e6*(ivdd + ivref + 100n*(vref_end-vref_start)/0.2u)'
+.meas tran current_ua param='-1e6*(ivdd + ivref + cdecouple*(vref_end-vref_start)/0.2u)'
 
 .end
