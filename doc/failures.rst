@@ -94,7 +94,8 @@ Whole-macro run four times slower than planned
    plan assumed. The kit cells of the controller (about 1,700 transistors) dominate the device evaluation, and the
    default sparse solver spent a third of the time factoring. The whole-macro benches now use KLU. Before the first
    time point, ngspice also spends about 80 s expanding the kit's transistor subcircuits, and that time grows
-   faster than the transistor count (8.5 s for 400 transistors of inverters, 84 s for 1,600).
+   faster than the transistor count (8.5 s for 400 transistors, 84 s for 1,600, in decks of kit
+   inverters alone run by hand in ngspice).
 
 Decisions near the trip point wrong by up to 1 LSB
    In two whole-macro conversions at tt (0.7527 V, then 0.5971 V), the MSB decision came out 1 with the comparator
@@ -118,3 +119,13 @@ Long run stopped by the time-out
 Second code read after the end of the run
    The wake bench read its second code as VALID fell, one clock after the end of the simulated time, and the measure
    failed. The run now ends at 2.62 us.
+
+Sign-off verdict misread
+   The CI landing of the first cut failed although the sign-off ended SIGNOFF OPEN, because ``make signoff`` matched
+   the last line exactly, and signoff prints the configuration's name and a summary after the verdict. The check now
+   takes the verdict word followed by a space or the end of the line.
+
+Averages not read by the power script
+   The first version of the supply-power measurement found no currents in a sine run's output, because ngspice
+   prints an average with its window (``from= ... to= ...``) after the value. The figure pattern now allows that
+   window, and a test reads such lines.
