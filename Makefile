@@ -11,6 +11,7 @@ all: netlists logic
 # Convert four times at tt and print codes, random bits and power
 demo: all
 	signoff sim signoff/sar_adc.toml demo --corner tt
+	@SIGNOFF_VDD=1.8 SIGNOFF_VREF=1.2 $(PYTHON) scripts/adc_measure.py demo build/signoff/sar_adc.sim.demo/spec/demo/tt/run.log
 
 # Run the tests, then the sign-off, which must not end in FAIL or ERROR
 check: test signoff

@@ -5,7 +5,7 @@ LOGIC_PORTS := clk pd cmp trk cmp_en ctlp[8:0] ctln[8:0] ctlhp ctlhn dout[9:0] r
 
 .PHONY: logic
 
-logic: build/logic/sar_ctrl.v build/logic/sar_ctrl.spice
+logic: build/logic/sar_ctrl.v build/logic/sar_ctrl.spice cosim
 
 # Synthesise to kit cells
 # ABC can hang with a private temporary folder, so it gets /tmp.
@@ -16,3 +16,28 @@ build/logic/sar_ctrl.v: rtl/sar_ctrl.sv synth/sar_ctrl.tcl
 # Write the subcircuit in the macro's port order
 build/logic/sar_ctrl.spice: build/logic/sar_ctrl.v scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< -o $@ --ports '$(LOGIC_PORTS)'
+
+# Build the gate netlist as a Verilated library for d_cosim
+# vlnggen names its library after the first Verilog file, and refuses to run beside an inputs.h.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+VERILATOR_FLAGS := -Wno-fatal -Wno-lint -Wno-style -DFUNCTIONAL -DUNIT_DELAY= --top-module sar_ctrl
+
+.PHONY: cosim
+
+cosim: build/logic/sar_ctrl_cosim.spice
+
+build/cosim/sar_ctrl_cosim.v: build/logic/sar_ctrl.v synth/sar_ctrl_cosim.tcl synth/cosim_flops.v
+	@rm -rf build/cosim && mkdir -p build/cosim
+	TMPDIR=/tmp yosys -q -l build/cosim/yosys.log -c synth/sar_ctrl_cosim.tcl
+
+build/cosim/sar_ctrl_cosim.so: build/cosim/sar_ctrl_cosim.v
+	cd build/cosim && ngspice -- vlnggen $(VERILATOR_FLAGS) sar_ctrl_cosim.v \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# Wrap the library with bridges, kit buffers and the product's input loads
+build/logic/sar_ctrl_cosim.spice: build/cosim/sar_ctrl_cosim.so build/logic/sar_ctrl.v scripts/cosim_spice.py \
+		scripts/logic_spice.py
+	$(PYTHON) scripts/cosim_spice.py build/logic/sar_ctrl.v build/cosim/sar_ctrl_cosim_obj_dir -o $@ \
+		--library '$$ROOT/build/cosim/sar_ctrl_cosim.so' --ports '$(LOGIC_PORTS)'

@@ -1,37 +1,44 @@
 * SAR ADC four conversions at typical
 
-.include macro.spice
+.include macro_cosim.spice
 
 .param clk_delay=17.1667n
-.param vin=0.45
 
-vin_src vin_ext 0 {vin}
+* Four levels, each changed 50 ns after the sampling instant before it
+vin_src vin_ext 0 pwl(0 0.15 442.2n 0.15 443.2n 0.45 1442.2n 0.45 1443.2n 0.75 2442.2n 0.75 2443.2n 1.05)
+
 vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 
 .csparam half_supply={vdd/2}
 .csparam decoupling={cdecouple}
+.csparam window_start=350.5n
+.csparam window_end=4350.5n
 
 * Keep only what the measurements read
-.save v(code) v(valid) v(rnd) v(vref) i(vdd) i(vref_src)
+.save v(code) v(valid) v(rnd) v(vin_ext) v(xadc.trk) v(vref) i(vdd) i(vref_src)
 
 .control
-tran 1n 4.4u 0 10n
+tran 1n 4.45u 0 10n
 
-* Supply currents over the last three conversions, and the droop of the reference decoupling
-meas tran ivdd avg i(vdd) from=1350.5n to=4350.5n
-meas tran ivref avg i(vref_src) from=1350.5n to=4350.5n
-meas tran vref_start find v(vref) at=1350.5n
-meas tran vref_end find v(vref) at=4350.5n
-echo "power_span_s = 3e-6"
+* Supply currents over four whole frames, and the droop of the reference decoupling
+meas tran ivdd avg i(vdd) from=$&window_start to=$&window_end
+meas tran ivref avg i(vref_src) from=$&window_start to=$&window_end
+meas tran vref_start find v(vref) at=$&window_start
+meas tran vref_end find v(vref) at=$&window_end
+let span = window_end - window_start
+echo "power_span_s = $&span"
 echo "decoupling_f = $&decoupling"
 
-* Print each code and random bit
+* Read each level as the switch opens, and each code and random bit as VALID falls
 let index = 0
 while index < 4
   let falls = index + 1
+  meas tran open_time when v(xadc.trk)=$&half_supply fall=$&falls
+  meas tran level_value find v(vin_ext) at=$&open_time
   meas tran code_value find v(code) when v(valid)=$&half_supply fall=$&falls
   meas tran bit_value find v(rnd) when v(valid)=$&half_supply fall=$&falls
   let bit = bit_value gt half_supply
+  echo "level_$&index = $&level_value"
   echo "code_$&index = $&code_value"
   echo "rnd_$&index = $&bit"
   let index = index + 1

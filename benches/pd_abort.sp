@@ -1,6 +1,6 @@
 * SAR ADC power-down raised in the middle of a conversion
 
-.include macro.spice
+.include macro_cosim.spice
 
 .param clk_delay=17.1667n
 .param vin=1.1

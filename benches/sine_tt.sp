@@ -1,6 +1,6 @@
 * SAR ADC sixteen conversions of a 1 Vpp sine
 
-.include macro.spice
+.include macro_cosim.spice
 
 .param clk_delay=17.1667n
 
@@ -11,35 +11,44 @@ vpd_src pd_ext 0 pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
 
 .csparam half_supply={vdd/2}
 .csparam reference={vref}
-.csparam decoupling={cdecouple}
+.csparam clock_period={tclk}
+.csparam clock_start={clk_delay}
 
 * Keep only what the measurements read
-.save v(code) v(valid) v(rnd) v(xadc.top) v(xadc.vcm) v(vref) i(vdd) i(vref_src)
+.save v(code) v(valid) v(rnd) v(xadc.top) v(xadc.vcm) v(xadc.cmp) v(xadc.trk)
 
 .control
 tran 1n 16.4u 0 10n
 
-* Supply currents over the sixteen conversions, and the droop of the reference decoupling
-meas tran ivdd avg i(vdd) from=350.5n to=16350.5n
-meas tran ivref avg i(vref_src) from=350.5n to=16350.5n
-meas tran vref_start find v(vref) at=350.5n
-meas tran vref_end find v(vref) at=16350.5n
-echo "power_span_s = 16e-6"
-echo "decoupling_f = $&decoupling"
-
-* Read each code and random bit as VALID falls, and the residue before each random decision
+* Read each code and random bit as VALID falls
 let index = 0
 while index < 16
   let falls = index + 1
-  let decision_time = 1266.5e-9 + index*1e-6
   meas tran code_value find v(code) when v(valid)=$&half_supply fall=$&falls
   meas tran bit_value find v(rnd) when v(valid)=$&half_supply fall=$&falls
-  meas tran top_value find v(xadc.top) at=$&decision_time
-  meas tran vcm_value find v(xadc.vcm) at=$&decision_time
-  let residue = 1024*(top_value - vcm_value)/reference
+  let bit = bit_value gt half_supply
   echo "code_$&index = $&code_value"
-  echo "rnd_$&index = $&bit_value"
-  echo "residue_$&index = $&residue"
+  echo "rnd_$&index = $&bit"
+
+  * Find the first decision edge after the switch opens
+  meas tran open_time when v(xadc.trk)=$&half_supply fall=$&falls
+  let edge_time = clock_start + ceil((open_time - clock_start)/clock_period)*clock_period
+
+  * Read the residue just before each of the eleven edges and the decision held after it
+  let step = 0
+  while step < 11
+    let before = edge_time - 0.5e-9
+    let after = edge_time + 20e-9
+    meas tran top_value find v(xadc.top) at=$&before
+    meas tran vcm_value find v(xadc.vcm) at=$&before
+    meas tran decision_value find v(xadc.cmp) at=$&after
+    let residue = 1024*(top_value - vcm_value)/reference
+    let decision = decision_value gt half_supply
+    echo residue_{$&index}_{$&step} = $&residue
+    echo decision_{$&index}_{$&step} = $&decision
+    let edge_time = edge_time + clock_period
+    let step = step + 1
+  end
   let index = index + 1
 end
 .endc

@@ -1,6 +1,6 @@
 * SAR ADC first conversion after power-down release
 
-.include macro.spice
+.include macro_cosim.spice
 
 .param vin=0.6
 .param clk_delay=50.5n

@@ -15,6 +15,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+from=\s*\S+\s+to=\s*\S
 TRANSFER_CONVERSIONS = 8
 SINE_CONVERSIONS = 16
 SINE_CYCLES = 3
+# Ten bit decisions and the random one
+DECISIONS = BITS + 1
 
 
 class MeasureError(Exception):
@@ -123,20 +125,80 @@ def supply_power(figures, vdd, vref):
 def transfer(figures, vref):
     levels = series(figures, "level", TRANSFER_CONVERSIONS)
     codes = codes_of(series(figures, "code", TRANSFER_CONVERSIONS))
-    return end_point_inl(levels, codes, vref)
+    residues, decisions = decision_record(figures, TRANSFER_CONVERSIONS)
+    check_decisions(codes, decisions[:, BITS], decisions)
+    return {**end_point_inl(levels, codes, vref), **trip_spread(residues, decisions)}
 
 
-def sine(figures, vdd, vref):
+def decision_record(figures, conversions):
+    """Residue before every decision, against VCM in LSB, and the decision taken, a row for each conversion."""
+    residues = np.array([series(figures, f"residue_{index}", DECISIONS) for index in range(conversions)])
+    decisions = np.array([series(figures, f"decision_{index}", DECISIONS) for index in range(conversions)])
+    if np.any((decisions != 0) & (decisions != 1)):
+        raise MeasureError("a decision is neither 0 nor 1")
+    return residues, decisions.astype(int)
+
+
+def check_decisions(codes, bits, decisions):
+    """The code must be the bit decisions and RND the last one, or the residues were read at the wrong edges."""
+    weights = 2 ** np.arange(BITS - 1, -1, -1)
+    decided = decisions[:, :BITS] @ weights
+    for index, (code, bit, value, random) in enumerate(zip(codes, bits, decided, decisions[:, BITS])):
+        if code != value:
+            raise MeasureError(f"conversion {index}: code {code}, but the decisions read give {value}")
+        if bit != random:
+            raise MeasureError(f"conversion {index}: RND {bit}, but the random decision read is {random}")
+
+
+def trip_spread(residues, decisions):
+    """Largest residue decided low less the smallest decided high; above zero, two decisions disagree."""
+    low = residues[decisions == 0]
+    high = residues[decisions == 1]
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("every decision went the same way, so no trip point is bounded")
+    return {"trip_spread_lsb": float(low.max() - high.min()),
+            "trip_low_lsb": float(low.max()),
+            "trip_high_lsb": float(high.min())}
+
+
+def sine(figures):
     codes = codes_of(series(figures, "code", SINE_CONVERSIONS))
-    residues = series(figures, "residue", SINE_CONVERSIONS)
     bits = series(figures, "rnd", SINE_CONVERSIONS)
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasureError("a random bit is neither 0 nor 1")
+    bits = bits.astype(int)
+    residues, decisions = decision_record(figures, SINE_CONVERSIONS)
+    check_decisions(codes, bits, decisions)
+    random = residues[:, BITS]
     return {
-        "power_uw": supply_power(figures, vdd, vref),
         "sndr_db": coherent_sndr(codes, SINE_CYCLES),
-        "residue_span_lsb": float(residues.max() - residues.min()),
-        "residue_mean_lsb": float(residues.mean()),
-        "rnd_ones": int(np.sum(bits > vdd / 2)),
+        **trip_spread(residues, decisions),
+        "random_residue_min_lsb": float(random.min()),
+        "random_residue_max_lsb": float(random.max()),
+        "rnd_ones": int(bits.sum()),
     }
+
+
+def demo(figures, vdd, vref):
+    """Table of the demonstration run, with the power that it drew."""
+    count = sum(1 for name in figures if re.fullmatch(r"code_\d+", name))
+    if count == 0:
+        raise MeasureError("the run printed no code")
+    levels = series(figures, "level", count)
+    codes = codes_of(series(figures, "code", count))
+    bits = series(figures, "rnd", count)
+    power = supply_power(figures, vdd, vref)
+    lsb = vref / 2**BITS
+    lines = ["Input (V)   Code   Ideal code   RND"]
+    for level, code, bit in zip(levels, codes, bits):
+        lines.append(f"{level:9.4f}   {code:4d}   {int(level // lsb):10d}   {int(bit):3d}")
+    lines += [
+        "",
+        f"Supply power from VDD and VREF: {power:.1f} uW at 1 MS/s. The controller runs here as its gate netlist",
+        "in d_cosim, so its own switching is left out; the power bench measures it on kit-cell transistors.",
+        "The transient has no device noise, so RND repeats at a fixed input. Its entropy comes from the model.",
+    ]
+    return "\n".join(lines)
 
 
 def corner_volts(name):
@@ -151,7 +213,7 @@ def corner_volts(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a SAR ADC bench from its ngspice output")
-    parser.add_argument("bench", choices=["transfer", "sine", "power"])
+    parser.add_argument("bench", choices=["transfer", "sine", "power", "demo"])
     parser.add_argument("log", nargs="?", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
@@ -169,7 +231,10 @@ def main(argv=None):
         if arguments.bench == "transfer":
             results = transfer(figures, corner_volts("SIGNOFF_VREF"))
         elif arguments.bench == "sine":
-            results = sine(figures, corner_volts("SIGNOFF_VDD"), corner_volts("SIGNOFF_VREF"))
+            results = sine(figures)
+        elif arguments.bench == "demo":
+            print(demo(figures, corner_volts("SIGNOFF_VDD"), corner_volts("SIGNOFF_VREF")))
+            return 0
         else:
             results = {"power_uw": supply_power(figures, corner_volts("SIGNOFF_VDD"), corner_volts("SIGNOFF_VREF"))}
     except (OSError, MeasureError) as error:

@@ -30,6 +30,10 @@ def transfer_log(levels, codes):
     lines = ["Doing analysis at TEMP = 27.000000"]
     for index, (level, code) in enumerate(zip(levels, codes)):
         lines += [f"level_{index} = {level}", f"code_{index} = {code}"]
+        bits = [(code >> (9 - step)) & 1 for step in range(10)] + [0]
+        residues = [0.5 - bit for bit in bits]
+        lines += [f"residue_{index}_{step} = {residue}" for step, residue in enumerate(residues)]
+        lines += [f"decision_{index}_{step} = {bit}" for step, bit in enumerate(bits)]
     return "\n".join(lines)
 
 
@@ -164,7 +168,8 @@ def test_command_prints_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     figures = measure.read_figures(done.stdout)
     assert figures["inl_lsb"] <= 1.0
-    assert set(figures) == {"inl_lsb", "gain", "vin_min_v", "vin_max_v"}
+    assert set(figures) == {"inl_lsb", "gain", "vin_min_v", "vin_max_v", "trip_spread_lsb", "trip_low_lsb",
+                           "trip_high_lsb"}
 
 
 def test_command_fails_on_a_missing_log(tmp_path):
@@ -227,17 +232,139 @@ def test_power_command_reads_a_log(tmp_path):
     assert measure.read_figures(done.stdout)["power_uw"] == pytest.approx(43.5, abs=0.01)
 
 
+# Decisions and the trip point
+
+def sar_record(inputs, trip=0.3):
+    """Residue before each of the eleven decisions of an ideal SAR with its trip point at trip LSB."""
+    codes, residues, decisions = [], [], []
+    for level in inputs:
+        residue = level - 512
+        row_residues, row_decisions, code = [], [], 0
+        for step in range(11):
+            decision = int(residue > trip)
+            row_residues.append(residue)
+            row_decisions.append(decision)
+            if step < 10:
+                code = 2 * code + decision
+                size = 2 ** (8 - step) if step < 9 else 0.5
+                residue += -size if decision else size
+        codes.append(code)
+        residues.append(row_residues)
+        decisions.append(row_decisions)
+    return codes, np.array(residues), np.array(decisions)
+
+
+def decision_lines(residues, decisions):
+    lines = []
+    for index, (row_residues, row_decisions) in enumerate(zip(residues, decisions)):
+        for step, (residue, decision) in enumerate(zip(row_residues, row_decisions)):
+            lines += [f"residue_{index}_{step} = {residue}", f"decision_{index}_{step} = {decision}"]
+    return lines
+
+
+def test_ideal_sar_has_no_trip_spread():
+    _, residues, decisions = sar_record([100.2, 511.9, 700.55, 900.8])
+    result = measure.trip_spread(residues, decisions)
+    assert result["trip_spread_lsb"] < 0
+    assert result["trip_low_lsb"] <= 0.3 < result["trip_high_lsb"]
+
+
+def test_one_wrong_decision_shows_as_spread():
+    _, residues, decisions = sar_record([100.2, 511.9, 700.55, 900.8])
+    residues[2, 4] = 1.0
+    decisions[2, 4] = 0
+    result = measure.trip_spread(residues, decisions)
+    assert result["trip_low_lsb"] == 1.0
+    assert result["trip_spread_lsb"] == pytest.approx(1.0 - residues[decisions == 1].min())
+    assert result["trip_spread_lsb"] > 0.5
+
+
+def test_spread_takes_the_worst_in_either_order():
+    _, residues, decisions = sar_record([100.2, 511.9, 700.55, 900.8])
+    residues[0, 9], decisions[0, 9] = 0.9, 0
+    residues[3, 9], decisions[3, 9] = -0.5, 1
+    forward = measure.trip_spread(residues, decisions)
+    backward = measure.trip_spread(residues[::-1], decisions[::-1])
+    assert forward == backward
+    assert forward["trip_spread_lsb"] == pytest.approx(1.4)
+
+
+def test_one_sided_decisions_fail():
+    residues = np.ones((2, 11))
+    with pytest.raises(measure.MeasureError, match="same way"):
+        measure.trip_spread(residues, np.ones((2, 11), dtype=int))
+
+
+def test_decisions_must_give_the_code():
+    codes, residues, decisions = sar_record([300.4, 640.7])
+    measure.check_decisions(np.array(codes), decisions[:, 10], decisions)
+    with pytest.raises(measure.MeasureError, match="conversion 1"):
+        measure.check_decisions(np.array([codes[0], codes[1] + 1]), decisions[:, 10], decisions)
+
+
+def test_random_bit_must_be_the_last_decision():
+    codes, _, decisions = sar_record([300.4, 640.7])
+    with pytest.raises(measure.MeasureError, match="RND"):
+        measure.check_decisions(np.array(codes), 1 - decisions[:, 10], decisions)
+
+
+def test_a_decision_that_is_no_bit_fails():
+    _, residues, decisions = sar_record([300.4])
+    lines = decision_lines(residues, decisions.astype(float) * 1.8)
+    with pytest.raises(measure.MeasureError, match="neither"):
+        measure.decision_record(measure.read_figures("\n".join(lines)), 1)
+
+
+def test_a_missing_residue_fails():
+    _, residues, decisions = sar_record([300.4])
+    lines = [line for line in decision_lines(residues, decisions) if not line.startswith("residue_0_7 ")]
+    with pytest.raises(measure.MeasureError, match="residue_0_7"):
+        measure.decision_record(measure.read_figures("\n".join(lines)), 1)
+
+
 # Sine record
 
 def test_sine_figures_from_a_log():
-    codes = sine_codes(10)
-    lines = []
-    for index, code in enumerate(codes):
-        lines += [f"code_{index} = {int(code)}", f"rnd_{index} = {1.8 if index % 3 else 0.0}",
-                  f"residue_{index} = {0.4 - 0.05 * index}"]
-    lines += [f"{name} = {value}" for name, value in POWER_FIGURES.items()]
-    result = measure.sine(measure.read_figures("\n".join(lines)), 1.8, 1.2)
-    assert result["power_uw"] == pytest.approx(43.5, abs=0.01)
-    assert result["rnd_ones"] == 10
-    assert result["residue_span_lsb"] == pytest.approx(0.75)
+    levels = 511.5 + 500 * np.sin(2 * np.pi * 3 * np.arange(16) / 16) + 0.3
+    codes, residues, decisions = sar_record(levels)
+    lines = [f"code_{index} = {code}" for index, code in enumerate(codes)]
+    lines += [f"rnd_{index} = {row[10]}" for index, row in enumerate(decisions)]
+    lines += decision_lines(residues, decisions)
+    result = measure.sine(measure.read_figures("\n".join(lines)))
     assert result["sndr_db"] > 54
+    assert result["trip_spread_lsb"] < 0
+    assert result["rnd_ones"] == int(decisions[:, 10].sum())
+    assert -0.2 <= result["random_residue_min_lsb"] <= result["random_residue_max_lsb"] <= 0.8
+
+
+def test_transfer_reads_the_trip_spread(tmp_path):
+    levels = np.array(LEVELS)
+    codes, residues, decisions = sar_record(levels / LSB + 0.3)
+    lines = [f"level_{index} = {level}" for index, level in enumerate(LEVELS)]
+    lines += [f"code_{index} = {code}" for index, code in enumerate(codes)]
+    lines += decision_lines(residues, decisions)
+    result = measure.transfer(measure.read_figures("\n".join(lines)), VREF)
+    assert result["inl_lsb"] <= 1.0
+    assert result["trip_spread_lsb"] < 0
+
+
+# Demonstration table
+
+def demo_lines(levels, codes, bits):
+    lines = [f"{name} = {value}" for name, value in POWER_FIGURES.items()]
+    for index, (level, code, bit) in enumerate(zip(levels, codes, bits)):
+        lines += [f"level_{index} = {level}", f"code_{index} = {code}", f"rnd_{index} = {bit}"]
+    return "\n".join(lines)
+
+
+def test_demo_table_lists_each_conversion():
+    text = measure.demo(measure.read_figures(demo_lines([0.15, 1.05], [128, 896], [1, 0])), 1.8, 1.2)
+    rows = [line.split() for line in text.splitlines()[1:3]]
+    assert rows == [["0.1500", "128", "128", "1"], ["1.0500", "896", "896", "0"]]
+    assert "43.5 uW" in text
+    assert "no device noise" in text
+
+
+def test_demo_without_codes_fails():
+    with pytest.raises(measure.MeasureError, match="no code"):
+        measure.demo(measure.read_figures(demo_lines([], [], [])), 1.8, 1.2)
