@@ -79,20 +79,44 @@ ctop_wire top 0 40f
 .meas tran error6 param='abs(held6-1.1)/lsb'
 .meas tran track_error_lsb param='max(max(max(max(max(error1,error2),error3),error4),error5),error6)'
 
-* Top plate 1 ns before each falling trk edge, the settling part of the error
+* Top plate 1 ns before each falling trk edge, against the source
 .meas tran tracked1 find v(top) at=482.8n
-.meas tran settle1 param='abs(tracked1-1.2)/lsb'
+.meas tran early1 param='abs(tracked1-1.2)/lsb'
 .meas tran tracked2 find v(top) at=1582.8n
-.meas tran settle2 param='abs(tracked2-0)/lsb'
+.meas tran early2 param='abs(tracked2-0)/lsb'
 .meas tran tracked3 find v(top) at=2682.8n
-.meas tran settle3 param='abs(tracked3-0.67)/lsb'
+.meas tran early3 param='abs(tracked3-0.67)/lsb'
 .meas tran tracked4 find v(top) at=2982.8n
-.meas tran settle4 param='abs(tracked4-0.81)/lsb'
+.meas tran early4 param='abs(tracked4-0.81)/lsb'
 .meas tran tracked5 find v(top) at=3282.8n
-.meas tran settle5 param='abs(tracked5-0.1)/lsb'
+.meas tran early5 param='abs(tracked5-0.1)/lsb'
 .meas tran tracked6 find v(top) at=3582.8n
-.meas tran settle6 param='abs(tracked6-1.1)/lsb'
-.meas tran settle_error_lsb param='max(max(max(max(max(settle1,settle2),settle3),settle4),settle5),settle6)'
+.meas tran early6 param='abs(tracked6-1.1)/lsb'
+.meas tran tracked_error_lsb param='max(max(max(max(max(early1,early2),early3),early4),early5),early6)'
+
+* Straight-line part of the pedestal
+* The held error is fitted with a line over VIN, because its slope is a gain error of the
+* conversion. The worst residual from that line is the settling error.
+.param vin1=1.2 vin2=0 vin3=0.67 vin4=0.81 vin5=0.1 vin6=1.1
+.param vin_mean={(vin1+vin2+vin3+vin4+vin5+vin6)/6}
+.param vin_spread={(vin1-vin_mean)*(vin1-vin_mean)+(vin2-vin_mean)*(vin2-vin_mean)+(vin3-vin_mean)*(vin3-vin_mean)
++ +(vin4-vin_mean)*(vin4-vin_mean)+(vin5-vin_mean)*(vin5-vin_mean)+(vin6-vin_mean)*(vin6-vin_mean)}
+.meas tran signed1 param='(held1-vin1)/lsb'
+.meas tran signed2 param='(held2-vin2)/lsb'
+.meas tran signed3 param='(held3-vin3)/lsb'
+.meas tran signed4 param='(held4-vin4)/lsb'
+.meas tran signed5 param='(held5-vin5)/lsb'
+.meas tran signed6 param='(held6-vin6)/lsb'
+.meas tran pedestal_lsb_per_v param='((vin1-vin_mean)*signed1+(vin2-vin_mean)*signed2+(vin3-vin_mean)*signed3
++ +(vin4-vin_mean)*signed4+(vin5-vin_mean)*signed5+(vin6-vin_mean)*signed6)/vin_spread'
+.meas tran pedestal_offset_lsb param='(signed1+signed2+signed3+signed4+signed5+signed6)/6-pedestal_lsb_per_v*vin_mean'
+.meas tran residual1 param='abs(signed1-pedestal_offset_lsb-pedestal_lsb_per_v*vin1)'
+.meas tran residual2 param='abs(signed2-pedestal_offset_lsb-pedestal_lsb_per_v*vin2)'
+.meas tran residual3 param='abs(signed3-pedestal_offset_lsb-pedestal_lsb_per_v*vin3)'
+.meas tran residual4 param='abs(signed4-pedestal_offset_lsb-pedestal_lsb_per_v*vin4)'
+.meas tran residual5 param='abs(signed5-pedestal_offset_lsb-pedestal_lsb_per_v*vin5)'
+.meas tran residual6 param='abs(signed6-pedestal_offset_lsb-pedestal_lsb_per_v*vin6)'
+.meas tran settling_error_lsb param='max(max(max(max(max(residual1,residual2),residual3),residual4),residual5),residual6)'
 
 * Droop over 0.92 us of hold after the samples at 1.2 V and 0 V
 .meas tran after1 find v(top) at=1413.8n
