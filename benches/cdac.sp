@@ -2,10 +2,12 @@
 
 .param fprobe=1meg
 
-* Raise the MIM mismatch to 2.8 % for a drawn 1 x 1 um unit, the figure of the kit's ngspice library,
-* because the combined models that the sign-off loads draw only 0.47 % um (0.41 % for this unit).
-* The kit's formula divides by the side with its 0.15 um bias, hence the factor 1.15.
-.param sw_mm_cmim=0.0322
+* Draw the MIM mismatch at 2.8 % um of drawn side (2.33 % for the 1.2 um unit), the figure of the
+* kit's ngspice library, because the combined models that the sign-off loads draw only 0.47 % um on the
+* side with its 0.15 um bias. The value is 0.028 x 1.35 / 1.2 and must follow the unit of sar_cdac.
+* It is typed as a number, because an expression of the kit's parameters draws one more random
+* number and moves every later draw.
+.param sw_mm_cmim=0.0315
 
 * Supplies and reference
 vdd vdd 0 {vdd}

@@ -34,24 +34,24 @@ C {devices/lab_pin.sym} 20 80 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l7 lab=ctlp[8]}
 C {devices/lab_pin.sym} 20 50 0 0 {name=l8 lab=vss}
 T {minimum} 60 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -50 0 0 {name=Mp8_out_p W=12.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'12.0*0.29'" as="'12.0*0.29'" pd="'2*(12.0+0.29)'" ps="'2*(12.0+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -50 0 0 {name=Mp8_out_p W=16.56 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'16.56*0.29'" as="'16.56*0.29'" pd="'2*(16.56+0.29)'" ps="'2*(16.56+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 -20 0 0 {name=l9 lab=botp[8]}
 C {devices/lab_pin.sym} 1120 -80 0 0 {name=l10 lab=vref}
 C {devices/lab_pin.sym} 1080 -50 0 0 {name=l11 lab=gate_p8}
 C {devices/lab_pin.sym} 1120 -50 0 0 {name=l12 lab=vref}
-T {LVT because VSG is only VREF; 0.55
-kohm at ss, -40 C against 1.0 kohm
-on 1.77 pF} 1160 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=Mp8_out_n W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {LVT because VSG is only VREF; about
+0.40 kohm at ss, -40 C (0.55 kohm at
+12 um) on 2.38 pF} 1160 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=Mp8_out_n W=2.07 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'2.07*0.29'" as="'2.07*0.29'" pd="'2*(2.07+0.29)'" ps="'2*(2.07+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 20 0 0 {name=l13 lab=botp[8]}
 C {devices/lab_pin.sym} 1120 80 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1080 50 0 0 {name=l15 lab=gate_p8}
 C {devices/lab_pin.sym} 1120 50 0 0 {name=l16 lab=vss}
-T {0.44 kohm at ss, -40 C with VGS of
-VDD} 1160 25 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 0 0 0 {name=Cp8_wire m=1 value=20f}
+T {about 0.32 kohm at ss, -40 C with
+VGS of VDD (0.44 kohm at 1.5 um)} 1160 25 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 0 0 0 {name=Cp8_wire m=1 value=24f}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l17 lab=botp[8]}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l18 lab=vss}
 T {wire estimate, route to the array} 2260 -25 0 0 0.2 0.2 {}
@@ -70,22 +70,22 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l25 lab=ctlp[7]}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l26 lab=vss}
 T {minimum} 60 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 100 0 0 {name=Mp7_out_p W=6.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'6.0*0.29'" as="'6.0*0.29'" pd="'2*(6.0+0.29)'" ps="'2*(6.0+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 100 0 0 {name=Mp7_out_p W=8.28 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'8.28*0.29'" as="'8.28*0.29'" pd="'2*(8.28+0.29)'" ps="'2*(8.28+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l27 lab=botp[7]}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l28 lab=vref}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l29 lab=gate_p7}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l30 lab=vref}
 T {256u: 256/512 of the MSB width,
 equal R x C} 1160 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=Mp7_out_n W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.75*0.29'" as="'0.75*0.29'" pd="'2*(0.75+0.29)'" ps="'2*(0.75+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=Mp7_out_n W=1.03 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'1.03*0.29'" as="'1.03*0.29'" pd="'2*(1.03+0.29)'" ps="'2*(1.03+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 170 0 0 {name=l31 lab=botp[7]}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l33 lab=gate_p7}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l34 lab=vss}
 T {256/512 of the MSB width} 1160 175 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 150 0 0 {name=Cp7_wire m=1 value=20f}
+C {devices/capa.sym} 2200 150 0 0 {name=Cp7_wire m=1 value=24f}
 C {devices/lab_pin.sym} 2200 120 0 0 {name=l35 lab=botp[7]}
 C {devices/lab_pin.sym} 2200 180 0 0 {name=l36 lab=vss}
 T {wire estimate, route to the array} 2260 125 0 0 0.2 0.2 {}
@@ -104,22 +104,22 @@ C {devices/lab_pin.sym} 20 380 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l43 lab=ctlp[6]}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l44 lab=vss}
 T {minimum} 60 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 250 0 0 {name=Mp6_out_p W=3.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'3.0*0.29'" as="'3.0*0.29'" pd="'2*(3.0+0.29)'" ps="'2*(3.0+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 250 0 0 {name=Mp6_out_p W=4.14 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'4.14*0.29'" as="'4.14*0.29'" pd="'2*(4.14+0.29)'" ps="'2*(4.14+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 280 0 0 {name=l45 lab=botp[6]}
 C {devices/lab_pin.sym} 1120 220 0 0 {name=l46 lab=vref}
 C {devices/lab_pin.sym} 1080 250 0 0 {name=l47 lab=gate_p6}
 C {devices/lab_pin.sym} 1120 250 0 0 {name=l48 lab=vref}
 T {128u: 128/512 of the MSB width,
 equal R x C} 1160 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 350 0 0 {name=Mp6_out_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 350 0 0 {name=Mp6_out_n W=0.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'0.52*0.29'" as="'0.52*0.29'" pd="'2*(0.52+0.29)'" ps="'2*(0.52+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l49 lab=botp[6]}
 C {devices/lab_pin.sym} 1120 380 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l51 lab=gate_p6}
 C {devices/lab_pin.sym} 1120 350 0 0 {name=l52 lab=vss}
-T {kit minimum} 1160 325 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 300 0 0 {name=Cp6_wire m=1 value=10f}
+T {128/512 of the MSB width} 1160 325 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 300 0 0 {name=Cp6_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 270 0 0 {name=l53 lab=botp[6]}
 C {devices/lab_pin.sym} 2200 330 0 0 {name=l54 lab=vss}
 T {wire estimate, route to the array} 2260 275 0 0 0.2 0.2 {}
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=l60 lab=vss}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l61 lab=ctlp[5]}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l62 lab=vss}
 T {minimum} 60 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 400 0 0 {name=Mp5_out_p W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 400 0 0 {name=Mp5_out_p W=2.07 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'2.07*0.29'" as="'2.07*0.29'" pd="'2*(2.07+0.29)'" ps="'2*(2.07+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 430 0 0 {name=l63 lab=botp[5]}
 C {devices/lab_pin.sym} 1120 370 0 0 {name=l64 lab=vref}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l65 lab=gate_p5}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1120 530 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l69 lab=gate_p5}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l70 lab=vss}
 T {kit minimum} 1160 475 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 450 0 0 {name=Cp5_wire m=1 value=10f}
+C {devices/capa.sym} 2200 450 0 0 {name=Cp5_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 420 0 0 {name=l71 lab=botp[5]}
 C {devices/lab_pin.sym} 2200 480 0 0 {name=l72 lab=vss}
 T {wire estimate, route to the array} 2260 425 0 0 0.2 0.2 {}
@@ -172,8 +172,8 @@ C {devices/lab_pin.sym} 20 680 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l79 lab=ctlp[4]}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l80 lab=vss}
 T {minimum} 60 625 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 550 0 0 {name=Mp4_out_p W=0.75 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'0.75*0.29'" as="'0.75*0.29'" pd="'2*(0.75+0.29)'" ps="'2*(0.75+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 550 0 0 {name=Mp4_out_p W=1.03 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'1.03*0.29'" as="'1.03*0.29'" pd="'2*(1.03+0.29)'" ps="'2*(1.03+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 580 0 0 {name=l81 lab=botp[4]}
 C {devices/lab_pin.sym} 1120 520 0 0 {name=l82 lab=vref}
 C {devices/lab_pin.sym} 1080 550 0 0 {name=l83 lab=gate_p4}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1120 680 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 1080 650 0 0 {name=l87 lab=gate_p4}
 C {devices/lab_pin.sym} 1120 650 0 0 {name=l88 lab=vss}
 T {kit minimum} 1160 625 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 600 0 0 {name=Cp4_wire m=1 value=10f}
+C {devices/capa.sym} 2200 600 0 0 {name=Cp4_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 570 0 0 {name=l89 lab=botp[4]}
 C {devices/lab_pin.sym} 2200 630 0 0 {name=l90 lab=vss}
 T {wire estimate, route to the array} 2260 575 0 0 0.2 0.2 {}
@@ -206,13 +206,13 @@ C {devices/lab_pin.sym} 20 830 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l97 lab=ctlp[3]}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l98 lab=vss}
 T {minimum} 60 775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 700 0 0 {name=Mp3_out_p W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 700 0 0 {name=Mp3_out_p W=0.52 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'0.52*0.29'" as="'0.52*0.29'" pd="'2*(0.52+0.29)'" ps="'2*(0.52+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 730 0 0 {name=l99 lab=botp[3]}
 C {devices/lab_pin.sym} 1120 670 0 0 {name=l100 lab=vref}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l101 lab=gate_p3}
 C {devices/lab_pin.sym} 1120 700 0 0 {name=l102 lab=vref}
-T {16u: kit minimum, faster than
+T {16u: 16/512 of the MSB width,
 equal R x C} 1160 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=Mp3_out_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 1120 830 0 0 {name=l104 lab=vss}
 C {devices/lab_pin.sym} 1080 800 0 0 {name=l105 lab=gate_p3}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l106 lab=vss}
 T {kit minimum} 1160 775 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 750 0 0 {name=Cp3_wire m=1 value=10f}
+C {devices/capa.sym} 2200 750 0 0 {name=Cp3_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 720 0 0 {name=l107 lab=botp[3]}
 C {devices/lab_pin.sym} 2200 780 0 0 {name=l108 lab=vss}
 T {wire estimate, route to the array} 2260 725 0 0 0.2 0.2 {}
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 1120 980 0 0 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 1080 950 0 0 {name=l123 lab=gate_p2}
 C {devices/lab_pin.sym} 1120 950 0 0 {name=l124 lab=vss}
 T {kit minimum} 1160 925 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 900 0 0 {name=Cp2_wire m=1 value=10f}
+C {devices/capa.sym} 2200 900 0 0 {name=Cp2_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 870 0 0 {name=l125 lab=botp[2]}
 C {devices/lab_pin.sym} 2200 930 0 0 {name=l126 lab=vss}
 T {wire estimate, route to the array} 2260 875 0 0 0.2 0.2 {}
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 1120 1130 0 0 {name=l140 lab=vss}
 C {devices/lab_pin.sym} 1080 1100 0 0 {name=l141 lab=gate_p1}
 C {devices/lab_pin.sym} 1120 1100 0 0 {name=l142 lab=vss}
 T {kit minimum} 1160 1075 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1050 0 0 {name=Cp1_wire m=1 value=10f}
+C {devices/capa.sym} 2200 1050 0 0 {name=Cp1_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 1020 0 0 {name=l143 lab=botp[1]}
 C {devices/lab_pin.sym} 2200 1080 0 0 {name=l144 lab=vss}
 T {wire estimate, route to the array} 2260 1025 0 0 0.2 0.2 {}
@@ -323,7 +323,7 @@ C {devices/lab_pin.sym} 1120 1280 0 0 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 1080 1250 0 0 {name=l159 lab=gate_p0}
 C {devices/lab_pin.sym} 1120 1250 0 0 {name=l160 lab=vss}
 T {kit minimum} 1160 1225 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1200 0 0 {name=Cp0_wire m=1 value=10f}
+C {devices/capa.sym} 2200 1200 0 0 {name=Cp0_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 1170 0 0 {name=l161 lab=botp[0]}
 C {devices/lab_pin.sym} 2200 1230 0 0 {name=l162 lab=vss}
 T {wire estimate, route to the array} 2260 1175 0 0 0.2 0.2 {}
@@ -342,24 +342,24 @@ C {devices/lab_pin.sym} 20 1430 0 0 {name=l168 lab=vss}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l169 lab=ctln[8]}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l170 lab=vss}
 T {minimum} 60 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1300 0 0 {name=Mn8_out_p W=12.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'12.0*0.29'" as="'12.0*0.29'" pd="'2*(12.0+0.29)'" ps="'2*(12.0+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1300 0 0 {name=Mn8_out_p W=16.56 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'16.56*0.29'" as="'16.56*0.29'" pd="'2*(16.56+0.29)'" ps="'2*(16.56+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1330 0 0 {name=l171 lab=botn[8]}
 C {devices/lab_pin.sym} 1120 1270 0 0 {name=l172 lab=vref}
 C {devices/lab_pin.sym} 1080 1300 0 0 {name=l173 lab=gate_n8}
 C {devices/lab_pin.sym} 1120 1300 0 0 {name=l174 lab=vref}
-T {LVT because VSG is only VREF; 0.55
-kohm at ss, -40 C against 1.0 kohm
-on 1.77 pF} 1160 1275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1400 0 0 {name=Mn8_out_n W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {LVT because VSG is only VREF; about
+0.40 kohm at ss, -40 C (0.55 kohm at
+12 um) on 2.38 pF} 1160 1275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1400 0 0 {name=Mn8_out_n W=2.07 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'2.07*0.29'" as="'2.07*0.29'" pd="'2*(2.07+0.29)'" ps="'2*(2.07+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1370 0 0 {name=l175 lab=botn[8]}
 C {devices/lab_pin.sym} 1120 1430 0 0 {name=l176 lab=vss}
 C {devices/lab_pin.sym} 1080 1400 0 0 {name=l177 lab=gate_n8}
 C {devices/lab_pin.sym} 1120 1400 0 0 {name=l178 lab=vss}
-T {0.44 kohm at ss, -40 C with VGS of
-VDD} 1160 1375 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1350 0 0 {name=Cn8_wire m=1 value=20f}
+T {about 0.32 kohm at ss, -40 C with
+VGS of VDD (0.44 kohm at 1.5 um)} 1160 1375 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 1350 0 0 {name=Cn8_wire m=1 value=24f}
 C {devices/lab_pin.sym} 2200 1320 0 0 {name=l179 lab=botn[8]}
 C {devices/lab_pin.sym} 2200 1380 0 0 {name=l180 lab=vss}
 T {wire estimate, route to the array} 2260 1325 0 0 0.2 0.2 {}
@@ -378,22 +378,22 @@ C {devices/lab_pin.sym} 20 1580 0 0 {name=l186 lab=vss}
 C {devices/lab_pin.sym} -20 1550 0 0 {name=l187 lab=ctln[7]}
 C {devices/lab_pin.sym} 20 1550 0 0 {name=l188 lab=vss}
 T {minimum} 60 1525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1450 0 0 {name=Mn7_out_p W=6.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'6.0*0.29'" as="'6.0*0.29'" pd="'2*(6.0+0.29)'" ps="'2*(6.0+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1450 0 0 {name=Mn7_out_p W=8.28 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'8.28*0.29'" as="'8.28*0.29'" pd="'2*(8.28+0.29)'" ps="'2*(8.28+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1480 0 0 {name=l189 lab=botn[7]}
 C {devices/lab_pin.sym} 1120 1420 0 0 {name=l190 lab=vref}
 C {devices/lab_pin.sym} 1080 1450 0 0 {name=l191 lab=gate_n7}
 C {devices/lab_pin.sym} 1120 1450 0 0 {name=l192 lab=vref}
 T {256u: 256/512 of the MSB width,
 equal R x C} 1160 1425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1550 0 0 {name=Mn7_out_n W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.75*0.29'" as="'0.75*0.29'" pd="'2*(0.75+0.29)'" ps="'2*(0.75+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1550 0 0 {name=Mn7_out_n W=1.03 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'1.03*0.29'" as="'1.03*0.29'" pd="'2*(1.03+0.29)'" ps="'2*(1.03+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1520 0 0 {name=l193 lab=botn[7]}
 C {devices/lab_pin.sym} 1120 1580 0 0 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 1080 1550 0 0 {name=l195 lab=gate_n7}
 C {devices/lab_pin.sym} 1120 1550 0 0 {name=l196 lab=vss}
 T {256/512 of the MSB width} 1160 1525 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1500 0 0 {name=Cn7_wire m=1 value=20f}
+C {devices/capa.sym} 2200 1500 0 0 {name=Cn7_wire m=1 value=24f}
 C {devices/lab_pin.sym} 2200 1470 0 0 {name=l197 lab=botn[7]}
 C {devices/lab_pin.sym} 2200 1530 0 0 {name=l198 lab=vss}
 T {wire estimate, route to the array} 2260 1475 0 0 0.2 0.2 {}
@@ -412,22 +412,22 @@ C {devices/lab_pin.sym} 20 1730 0 0 {name=l204 lab=vss}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l205 lab=ctln[6]}
 C {devices/lab_pin.sym} 20 1700 0 0 {name=l206 lab=vss}
 T {minimum} 60 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1600 0 0 {name=Mn6_out_p W=3.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'3.0*0.29'" as="'3.0*0.29'" pd="'2*(3.0+0.29)'" ps="'2*(3.0+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1600 0 0 {name=Mn6_out_p W=4.14 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'4.14*0.29'" as="'4.14*0.29'" pd="'2*(4.14+0.29)'" ps="'2*(4.14+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1630 0 0 {name=l207 lab=botn[6]}
 C {devices/lab_pin.sym} 1120 1570 0 0 {name=l208 lab=vref}
 C {devices/lab_pin.sym} 1080 1600 0 0 {name=l209 lab=gate_n6}
 C {devices/lab_pin.sym} 1120 1600 0 0 {name=l210 lab=vref}
 T {128u: 128/512 of the MSB width,
 equal R x C} 1160 1575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1700 0 0 {name=Mn6_out_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1700 0 0 {name=Mn6_out_n W=0.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'0.52*0.29'" as="'0.52*0.29'" pd="'2*(0.52+0.29)'" ps="'2*(0.52+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1670 0 0 {name=l211 lab=botn[6]}
 C {devices/lab_pin.sym} 1120 1730 0 0 {name=l212 lab=vss}
 C {devices/lab_pin.sym} 1080 1700 0 0 {name=l213 lab=gate_n6}
 C {devices/lab_pin.sym} 1120 1700 0 0 {name=l214 lab=vss}
-T {kit minimum} 1160 1675 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1650 0 0 {name=Cn6_wire m=1 value=10f}
+T {128/512 of the MSB width} 1160 1675 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 1650 0 0 {name=Cn6_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 1620 0 0 {name=l215 lab=botn[6]}
 C {devices/lab_pin.sym} 2200 1680 0 0 {name=l216 lab=vss}
 T {wire estimate, route to the array} 2260 1625 0 0 0.2 0.2 {}
@@ -446,8 +446,8 @@ C {devices/lab_pin.sym} 20 1880 0 0 {name=l222 lab=vss}
 C {devices/lab_pin.sym} -20 1850 0 0 {name=l223 lab=ctln[5]}
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l224 lab=vss}
 T {minimum} 60 1825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1750 0 0 {name=Mn5_out_p W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1750 0 0 {name=Mn5_out_p W=2.07 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'2.07*0.29'" as="'2.07*0.29'" pd="'2*(2.07+0.29)'" ps="'2*(2.07+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1780 0 0 {name=l225 lab=botn[5]}
 C {devices/lab_pin.sym} 1120 1720 0 0 {name=l226 lab=vref}
 C {devices/lab_pin.sym} 1080 1750 0 0 {name=l227 lab=gate_n5}
@@ -461,7 +461,7 @@ C {devices/lab_pin.sym} 1120 1880 0 0 {name=l230 lab=vss}
 C {devices/lab_pin.sym} 1080 1850 0 0 {name=l231 lab=gate_n5}
 C {devices/lab_pin.sym} 1120 1850 0 0 {name=l232 lab=vss}
 T {kit minimum} 1160 1825 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1800 0 0 {name=Cn5_wire m=1 value=10f}
+C {devices/capa.sym} 2200 1800 0 0 {name=Cn5_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 1770 0 0 {name=l233 lab=botn[5]}
 C {devices/lab_pin.sym} 2200 1830 0 0 {name=l234 lab=vss}
 T {wire estimate, route to the array} 2260 1775 0 0 0.2 0.2 {}
@@ -480,8 +480,8 @@ C {devices/lab_pin.sym} 20 2030 0 0 {name=l240 lab=vss}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l241 lab=ctln[4]}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l242 lab=vss}
 T {minimum} 60 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1900 0 0 {name=Mn4_out_p W=0.75 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'0.75*0.29'" as="'0.75*0.29'" pd="'2*(0.75+0.29)'" ps="'2*(0.75+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1900 0 0 {name=Mn4_out_p W=1.03 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'1.03*0.29'" as="'1.03*0.29'" pd="'2*(1.03+0.29)'" ps="'2*(1.03+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1930 0 0 {name=l243 lab=botn[4]}
 C {devices/lab_pin.sym} 1120 1870 0 0 {name=l244 lab=vref}
 C {devices/lab_pin.sym} 1080 1900 0 0 {name=l245 lab=gate_n4}
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 1120 2030 0 0 {name=l248 lab=vss}
 C {devices/lab_pin.sym} 1080 2000 0 0 {name=l249 lab=gate_n4}
 C {devices/lab_pin.sym} 1120 2000 0 0 {name=l250 lab=vss}
 T {kit minimum} 1160 1975 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1950 0 0 {name=Cn4_wire m=1 value=10f}
+C {devices/capa.sym} 2200 1950 0 0 {name=Cn4_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 1920 0 0 {name=l251 lab=botn[4]}
 C {devices/lab_pin.sym} 2200 1980 0 0 {name=l252 lab=vss}
 T {wire estimate, route to the array} 2260 1925 0 0 0.2 0.2 {}
@@ -514,13 +514,13 @@ C {devices/lab_pin.sym} 20 2180 0 0 {name=l258 lab=vss}
 C {devices/lab_pin.sym} -20 2150 0 0 {name=l259 lab=ctln[3]}
 C {devices/lab_pin.sym} 20 2150 0 0 {name=l260 lab=vss}
 T {minimum} 60 2125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 2050 0 0 {name=Mn3_out_p W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 2050 0 0 {name=Mn3_out_p W=0.52 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'0.52*0.29'" as="'0.52*0.29'" pd="'2*(0.52+0.29)'" ps="'2*(0.52+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 2080 0 0 {name=l261 lab=botn[3]}
 C {devices/lab_pin.sym} 1120 2020 0 0 {name=l262 lab=vref}
 C {devices/lab_pin.sym} 1080 2050 0 0 {name=l263 lab=gate_n3}
 C {devices/lab_pin.sym} 1120 2050 0 0 {name=l264 lab=vref}
-T {16u: kit minimum, faster than
+T {16u: 16/512 of the MSB width,
 equal R x C} 1160 2025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 2150 0 0 {name=Mn3_out_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
@@ -529,7 +529,7 @@ C {devices/lab_pin.sym} 1120 2180 0 0 {name=l266 lab=vss}
 C {devices/lab_pin.sym} 1080 2150 0 0 {name=l267 lab=gate_n3}
 C {devices/lab_pin.sym} 1120 2150 0 0 {name=l268 lab=vss}
 T {kit minimum} 1160 2125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 2100 0 0 {name=Cn3_wire m=1 value=10f}
+C {devices/capa.sym} 2200 2100 0 0 {name=Cn3_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 2070 0 0 {name=l269 lab=botn[3]}
 C {devices/lab_pin.sym} 2200 2130 0 0 {name=l270 lab=vss}
 T {wire estimate, route to the array} 2260 2075 0 0 0.2 0.2 {}
@@ -563,7 +563,7 @@ C {devices/lab_pin.sym} 1120 2330 0 0 {name=l284 lab=vss}
 C {devices/lab_pin.sym} 1080 2300 0 0 {name=l285 lab=gate_n2}
 C {devices/lab_pin.sym} 1120 2300 0 0 {name=l286 lab=vss}
 T {kit minimum} 1160 2275 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 2250 0 0 {name=Cn2_wire m=1 value=10f}
+C {devices/capa.sym} 2200 2250 0 0 {name=Cn2_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 2220 0 0 {name=l287 lab=botn[2]}
 C {devices/lab_pin.sym} 2200 2280 0 0 {name=l288 lab=vss}
 T {wire estimate, route to the array} 2260 2225 0 0 0.2 0.2 {}
@@ -597,7 +597,7 @@ C {devices/lab_pin.sym} 1120 2480 0 0 {name=l302 lab=vss}
 C {devices/lab_pin.sym} 1080 2450 0 0 {name=l303 lab=gate_n1}
 C {devices/lab_pin.sym} 1120 2450 0 0 {name=l304 lab=vss}
 T {kit minimum} 1160 2425 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 2400 0 0 {name=Cn1_wire m=1 value=10f}
+C {devices/capa.sym} 2200 2400 0 0 {name=Cn1_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 2370 0 0 {name=l305 lab=botn[1]}
 C {devices/lab_pin.sym} 2200 2430 0 0 {name=l306 lab=vss}
 T {wire estimate, route to the array} 2260 2375 0 0 0.2 0.2 {}
@@ -631,7 +631,7 @@ C {devices/lab_pin.sym} 1120 2630 0 0 {name=l320 lab=vss}
 C {devices/lab_pin.sym} 1080 2600 0 0 {name=l321 lab=gate_n0}
 C {devices/lab_pin.sym} 1120 2600 0 0 {name=l322 lab=vss}
 T {kit minimum} 1160 2575 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 2550 0 0 {name=Cn0_wire m=1 value=10f}
+C {devices/capa.sym} 2200 2550 0 0 {name=Cn0_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 2520 0 0 {name=l323 lab=botn[0]}
 C {devices/lab_pin.sym} 2200 2580 0 0 {name=l324 lab=vss}
 T {wire estimate, route to the array} 2260 2525 0 0 0.2 0.2 {}
@@ -665,7 +665,7 @@ C {devices/lab_pin.sym} 1120 2780 0 0 {name=l338 lab=vss}
 C {devices/lab_pin.sym} 1080 2750 0 0 {name=l339 lab=gate_hp}
 C {devices/lab_pin.sym} 1120 2750 0 0 {name=l340 lab=vss}
 T {kit minimum} 1160 2725 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 2700 0 0 {name=Chp_wire m=1 value=10f}
+C {devices/capa.sym} 2200 2700 0 0 {name=Chp_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 2670 0 0 {name=l341 lab=bothp}
 C {devices/lab_pin.sym} 2200 2730 0 0 {name=l342 lab=vss}
 T {wire estimate, route to the array} 2260 2675 0 0 0.2 0.2 {}
@@ -699,7 +699,7 @@ C {devices/lab_pin.sym} 1120 2930 0 0 {name=l356 lab=vss}
 C {devices/lab_pin.sym} 1080 2900 0 0 {name=l357 lab=gate_hn}
 C {devices/lab_pin.sym} 1120 2900 0 0 {name=l358 lab=vss}
 T {kit minimum} 1160 2875 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 2850 0 0 {name=Chn_wire m=1 value=10f}
+C {devices/capa.sym} 2200 2850 0 0 {name=Chn_wire m=1 value=12f}
 C {devices/lab_pin.sym} 2200 2820 0 0 {name=l359 lab=bothn}
 C {devices/lab_pin.sym} 2200 2880 0 0 {name=l360 lab=vss}
 T {wire estimate, route to the array} 2260 2825 0 0 0.2 0.2 {}

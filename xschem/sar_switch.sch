@@ -119,21 +119,21 @@ C {devices/lab_pin.sym} 3580 -150 0 0 {name=l52 lab=late}
 C {devices/lab_pin.sym} 3620 -150 0 0 {name=l53 lab=vss}
 T {thick oxide, as Mdrivep} 3660 -175 0 0 0.2 0.2 {}
 T {Bootstrap, thick oxide} 0 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cboost model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cboost model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l54 lab=boost_top}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l55 lab=boost_bottom}
-T {about 0.85 pF, ten times the gate
+T {about 1.1 pF, ten times the gate
 node, so VGS stays near 0.94 VDD} 60 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=Mcharge W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=Mcharge W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'5.5*0.29'" as="'5.5*0.29'" pd="'2*(5.5+0.29)'" ps="'2*(5.5+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l56 lab=boost_top}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l58 lab=switch_gate}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l59 lab=boost_top}
 T {recharges Cboost to VDD within one
 hold phase} 660 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=Mbase W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=Mbase W=5.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'5.5*0.29'" as="'5.5*0.29'" pd="'2*(5.5+0.29)'" ps="'2*(5.5+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l60 lab=boost_bottom}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l62 lab=dummy_drive}
@@ -141,16 +141,16 @@ C {devices/lab_pin.sym} 1220 300 0 0 {name=l63 lab=vss}
 T {grounds the bottom plate late, so
 that it never pulls VIN while the
 switch opens} 1260 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 300 0 0 {name=Moff W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'10*0.29'" as="'10*0.29'" pd="'2*(10+0.29)'" ps="'2*(10+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 300 0 0 {name=Moff W=13.8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'13.8*0.29'" as="'13.8*0.29'" pd="'2*(13.8+0.29)'" ps="'2*(13.8+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l64 lab=switch_gate}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l66 lab=hold}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l67 lab=vss}
 T {opening edge, gate at VDD/2 within
 0.4 to 0.8 ns of trk} 1860 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 300 0 0 {name=Mlift W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 300 0 0 {name=Mlift W=11 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'11*0.29'" as="'11*0.29'" pd="'2*(11+0.29)'" ps="'2*(11+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l68 lab=switch_gate}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l69 lab=boost_top}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l70 lab=lift_gate}
@@ -191,18 +191,17 @@ T {lifts the bottom plate to VIN;
 small, because its channel charge
 lands on VIN at the opening edge} 1260 525 0 0 0.2 0.2 {}
 T {Sampling device and charge dummy, thick oxide} 1800 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 650 0 0 {name=Msample W=14 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'14*0.29'" as="'14*0.29'" pd="'2*(14+0.29)'" ps="'2*(14+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 650 0 0 {name=Msample W=19.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'19.3*0.29'" as="'19.3*0.29'" pd="'2*(19.3+0.29)'" ps="'2*(19.3+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 620 0 0 {name=l88 lab=top}
 C {devices/lab_pin.sym} 1820 680 0 0 {name=l89 lab=vin}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l90 lab=switch_gate}
 C {devices/lab_pin.sym} 1820 650 0 0 {name=l91 lab=vss}
-T {R_on 0.30 to 0.51 kohm over VIN 0
-to 1.2 V at ss, -40 C, with VGS of
-1.52 V, against a budget of 0.6
-kohm} 1860 625 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 650 0 0 {name=Mdummy W=10.0 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'10.0*0.29'" as="'10.0*0.29'" pd="'2*(10.0+0.29)'" ps="'2*(10.0+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {width follows the 1.2 um array;
+at ss, -40 C a 1.2 V step is 0.23
+LSB short when the switch opens} 1860 625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 650 0 0 {name=Mdummy W=14.7 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'14.7*0.29'" as="'14.7*0.29'" pd="'2*(14.7+0.29)'" ps="'2*(14.7+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 620 0 0 {name=l92 lab=top}
 C {devices/lab_pin.sym} 2420 680 0 0 {name=l93 lab=top}
 C {devices/lab_pin.sym} 2380 650 0 0 {name=l94 lab=dummy_gate}
@@ -211,8 +210,8 @@ T {takes back the pedestal of Msample
 about 3 ns after it opens; width
 balances the residue over tt,
 ss_cold and ff_hot} 2460 625 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 650 0 0 {name=Mpass W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 650 0 0 {name=Mpass W=0.58 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'0.58*0.29'" as="'0.58*0.29'" pd="'2*(0.58+0.29)'" ps="'2*(0.58+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 620 0 0 {name=l96 lab=dummy_gate}
 C {devices/lab_pin.sym} 3020 680 0 0 {name=l97 lab=vin}
 C {devices/lab_pin.sym} 2980 650 0 0 {name=l98 lab=switch_gate}
