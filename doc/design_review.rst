@@ -6,7 +6,8 @@ through it by hand and reported only faults that they could show. A second readi
 specification added cases S1 to S4. Each case below held for the plan as it was, and the plan was changed before
 the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations, not simulations. The last column names the
 row or run that covers the case. Rows named in italics are
-the project's own, in the sign-off configuration beside the locked rows.
+the project's own, in the sign-off configuration beside the locked rows. Cases F4 and F8 come from the review of the first
+cut, and their failing cases are simulations of it.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,22 @@ the project's own, in the sign-off configuration beside the locked rows.
      - Source, switch and driver resistance budgeted together at 10.2 ns or less (R_on at most 0.6 kohm, MSB-half
        driver at most 1.0 kohm).
      - *tracking* with the real drivers at every corner.
+   * - F4
+     - DAC mismatch was budgeted at a third of the 2.8 % that the kit's ngspice library gives a 1 x 1 um unit. Ten
+       draws of the split array gave 0.10 to 0.33 LSB rms of DAC error, and the worst draw left the SNDR row with
+       0.3 dB.
+     - Serious
+     - A cdac bench with ten mismatch samples, each unit its own draw at 2.8 % um of drawn side. Its worst sample
+       (0.41 LSB) left 53.9 dB, so the unit is now 1.2 x 1.2 um, with the switch and drivers widened 1.38 times.
+       The worst sample is 0.344 LSB, which leaves about 54.5 dB at every corner with the comparator at 0.36 LSB.
+     - *dac_missing_code* at every corner and *dac_missing_code_mismatch* over ten samples at tt, on
+       ``signoff sim signoff/sar_adc.toml cdac``; the SNDR budget in the run records; sndr, once the model reads the
+       bench's capacitor values.
+   * - F8
+     - The tracking figure mixes settling with the sampling pedestal. At ss, 85 C, 1.62 V with passives low it read
+       0.643 LSB, most of it a straight-line slope of the pedestal over VIN, which is a gain error.
+     - Minor
+     - The track bench prints the slope and offset of a line fitted to the held error, the worst residual from it,
+       and the top plate against the source before the switch opens. The row is unchanged. The crossing reads 0.588
+       LSB with the 1.2 um array after three recorded attempts and stays open.
+     - *tracking*, with the fit figures of the track bench at every corner; the crossings in the run records.

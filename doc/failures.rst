@@ -33,6 +33,40 @@ Rejected dummy variants
    corners badly, -0.9 LSB at ff_hot against +0.3 LSB at ss_cold. A diode-clamped dummy drive failed at ss_cold.
    Both were dropped.
 
+Pedestal too high at ss, 85 C, 1.62 V with passives low
+   The held top plate at 0 V reads 0.59 LSB above the source (0.643 LSB with the 1 x 1 um array), against 0.5 LSB.
+   Run without its dummy, the switch alone leaves -3.3 LSB there and -5.3 LSB at ff_hot, nearly flat over VIN,
+   while the dummy gives back 3.7 and 5.0 LSB at 0 V, less at 1.2 V. The dummy's charge changes only 1.37 times
+   from ss, 85 C, 1.62 V to ff_hot where the switch's changes 1.61 times, and its body effect makes it fall with
+   VIN. No width of the dummy holds ss, 85 C, 1.62 V and ff_hot together. A faster opening edge (Moff 27.6 um,
+   hold pull-ups 2.5 um) left the switch's own ratio at 1.6, and a fit of the dummy together with a plain MIM kick
+   capacitor over the four cases leaves 0.52 LSB at best. Three attempts, each run in a copy of the sign-off's
+   track run folder with the 1.2 um array:
+
+   1. The dummy widened with the switch (13.8 um): 0.383 LSB at the crossing, but 0.733 LSB at ff_hot. Rebalanced
+      at 14.7 um (kept): 0.588 LSB at the crossing, 0.271, 0.458 and 0.458 LSB at tt, ss_cold and ff_hot.
+   2. A weaker dummy kick (Cdummy 6 x 6 um) on a wider dummy: at 18 um 0.36 LSB at the crossing and 0.85 LSB at
+      ff_hot, at 24 um 1.01 and 0.58 LSB. The ratio of the dummy's charge stayed at 1.37.
+   3. A longer dummy (L 1 um at 7 um, L 2 um at 3.5 um), to raise its channel share: the slope grew to -0.65 and
+      -0.75 LSB/V and the ratio stayed at 1.35.
+
+   The case stays open. A dummy whose charge follows the switch over process and supply without body effect is
+   needed, which a plain NMOS with its body on VSS cannot give.
+
+Capacitor array
+---------------
+
+DAC error over the SNDR budget
+   With the MIM mismatch at 2.8 % for the 1 x 1 um unit, the worst of ten samples gave 0.41 LSB rms of DAC error
+   over a 1 Vpp sine, which leaves 53.9 dB at ss_cold with the comparator at 0.36 LSB, under the 54 dB row. The
+   unit went to 1.2 x 1.2 um (2.33 %), which gives 0.344 LSB and 54.5 dB, with the switch, the boost capacitor and
+   the drivers 1.38 times wider and the dummy rebalanced.
+
+Tracking at ss_cold after the wider array
+   With the switch scaled with the array, the fixed 500 ohm source leaves a 1.2 V step 0.23 LSB short at ss_cold
+   (0.075 LSB before). The boost capacitor had to grow with the switch, or the figure was 0.28 LSB. The row still
+   holds at 0.458 LSB, because the pedestal at 0 V sets it.
+
 Comparator
 ----------
 
@@ -129,3 +163,17 @@ Averages not read by the power script
    The first version of the supply-power measurement found no currents in a sine run's output, because ngspice
    prints an average with its window (``from= ... to= ...``) after the value. The figure pattern now allows that
    window, and a test reads such lines.
+
+Mismatch samples seven times smaller than planned
+   The first cdac samples gave 0.41 % one sigma for a 1 x 1 um unit. The combined models that the sign-off loads
+   set sw_mm_cmim to 0.47 % um, where the kit's ngspice library has 2.8 %. Every unit did draw on its own. The cdac
+   bench now sets sw_mm_cmim to 2.8 % um of drawn side.
+
+Mismatch draws moved by a parameter expression
+   Written as an expression of the kit's sw_cap_mim_dw, the bench's sw_mm_cmim made ngspice draw one more random
+   number, so every unit took another value and the worst DAC error of the ten samples fell from 0.34 to 0.24 LSB
+   by chance. The value is now typed as a number, which keeps the draws of the kit alone.
+
+Long figure names printed without a separator
+   ngspice printed a measure named pedestal_slope_lsb_per_v as ``pedestal_slope_lsb_per_v=  -0.58``, with no space
+   before the equals sign, because the name fills its 20-character field. It is now pedestal_lsb_per_v.

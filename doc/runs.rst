@@ -111,23 +111,122 @@ ff_hot   63 964 241 786 376 651 511 516         0.64      1.056  0.030        1.
 Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal. With the first step control the INL
 was 1.46, 2.05 and 1.11 LSB, and at ss_cold the level 0.5971 V read 513 where the end-point line gives 511.
 
-Tracking (R1, S1, S4)
----------------------
+Capacitor array (F4)
+--------------------
+
+The cdac bench holds the switch open, the comparator in reset and the power-down path released, as in the macro,
+with the top-level wire estimate of 30 fF on the top plate. A 1 V AC probe at 1 MHz drives the top plate at VCM,
+and every bottom plate sits on its own source at its reset level, so each source's current gives the capacitance of
+its half. The probe's own current gives the whole top plate, and two more runs give it at 0.1 V and 1.1 V. The
+dummy's two units are read from ngspice's device listing, because instance names with brackets cannot be reached
+as vectors. ``scripts/cdac_linearity.py`` then prints the dummy, the top-plate parasitics (the whole top plate less
+the array), and the static transfer of the binary search with every step attenuated by the parasitics: the DNL of
+codes 1 to 1022 and the end-point INL, both in LSB of the average step, the gain in codes per ideal LSB, and the rms
+error of the code centres met by a coherent 1 Vpp sine (4096 samples, 1021 cycles) after a straight-line fit. Its
+capacitor names (c_p8_ff to c_p0_ff, c_n8_ff to c_n0_ff, c_hp_ff, c_hn_ff, c_dummy_ff and c_parasitic_ff, in fF) are
+the ones the real-number model reads.
+
+Mismatch draws. ``signoff sim -j 2 signoff/sar_adc.toml cdac --samples 10`` gives every unit instance its own draw.
+Two units of the MSB half differ within each sample (3.735 and 3.591 fF in sample 1, 3.899 and 3.697 fF in sample 6),
+and the first unit takes a new value in every sample (3.455 to 3.899 fF). The combined models that the sign-off
+loads set the MIM mismatch at 0.47 % um on the side with its 0.15 um bias, which is 0.41 % for a 1 x 1 um unit and
+seven times less than the 2.8 % of the kit's ngspice library. The bench sets the kit's parameter sw_mm_cmim, so
+that the samples draw 2.8 % um of drawn side (2.33 % for the 1.2 um unit).
+
+With the 1 x 1 um unit of the first cut, the same ten samples gave a DAC error of 0.047 to 0.410 LSB rms and a
+smallest DNL of -0.72 LSB. The worst sample leaves 53.9 to 54.0 dB in the budget below, under the row. The unit is
+now 1.2 x 1.2 um, with the switch, its boost capacitor and the drivers 1.38 times wider to keep the tracking row
+at ss_cold.
+
+Figures of the 1.2 um array without mismatch (``signoff sim -j 1 signoff/sar_adc.toml cdac --corner CORNER
+--samples 0``, 3 to 4 s of CPU each):
+
+=========  =========  ========  =========  ==============  ============  ======  ========
+Corner     unit (fF)  c_p8_ff   c_p0_ff    c_parasitic_ff  top (fF)      gain    DNL min
+=========  =========  ========  =========  ==============  ============  ======  ========
+tt         3.645      1866.2    7.29       258.6           7723.6        1.0347  0
+ss_cold    4.656      2384.0    9.31       259.5           9795.5        1.0272  -0.0002
+ff_hot     2.804      1435.4    5.61       257.3           5999.0        1.0448  -0.0009
+=========  =========  ========  =========  ==============  ============  ======  ========
+
+The parasitics are the array's own top-plate wiring (180 fF), the top-level wire (30 fF), the open switch, the
+comparator input and the power-down clamp. They read 254.8 fF at 0.1 V and 259.3 fF at 1.1 V at tt. The small DNL
+without mismatch comes from the six digits that ngspice prints.
+
+Ten samples at tt with 2.33 % per unit (26 s of CPU for the ten runs and their scripts):
+
+======  ========  ========  ========  =============
+Sample  DNL min   DNL max   INL       DAC error rms
+======  ========  ========  ========  =============
+1       -0.155    0.306     0.373     0.131
+2       -0.229    0.104     0.194     0.056
+3       -0.441    0.253     0.533     0.213
+4       -0.601    0.346     0.595     0.255
+5       -0.323    0.356     0.322     0.040
+6       -0.433    0.471     0.787     0.344
+7       -0.235    0.620     0.650     0.263
+8       -0.328    0.349     0.711     0.262
+9       -0.349    0.328     0.323     0.081
+10      -0.315    0.090     0.340     0.123
+======  ========  ========  ========  =============
+
+No code is missing in any sample, so the rows dac_missing_code (every corner) and dac_missing_code_mismatch (ten
+samples at tt) are met. Every figure is in LSB and from the schematic.
+
+SNDR budget
+-----------
+
+The noise terms add in quadrature, in codes. Quantisation is 0.289. The comparator noise, kT/C on the whole top
+plate and the VCM noise are referred to the top plate, so they are multiplied by the gain, and so is the signal
+(301.7 ideal LSB rms for 1 Vpp). The DAC error is already in codes. The comparator is taken at 0.36 LSB at every
+corner, the top of the range it is being tuned to, and VCM at 0.07 LSB. The gains are those of the whole-macro
+transfer runs of the first cut (1.043, 1.034 and 1.056), and the DAC error is the worst of the ten samples, 0.344
+LSB (sample 6).
+
+=========  =====  ==========  =====  =====  =====  ======  ========
+Corner     Gain   Comparator  kT/C   VCM    DAC    Total   SNDR
+=========  =====  ==========  =====  =====  =====  ======  ========
+tt         1.043  0.375       0.021  0.073  0.344  0.590   54.5 dB
+ss_cold    1.034  0.372       0.016  0.072  0.344  0.588   54.5 dB
+ff_hot     1.056  0.380       0.026  0.074  0.344  0.594   54.6 dB
+=========  =====  ==========  =====  =====  =====  ======  ========
+
+The gains of the 1.2 um array from the cdac bench (1.035, 1.027 and 1.045) move every figure by less than 0.05 dB.
+The worst sample leaves about 0.5 dB above the 54 dB row at every corner, not the 1 dB that was aimed at. A 1 dB
+margin needs the DAC error at 0.28 LSB or less (a unit of about 1.5 x 1.5 um), or the comparator at 0.30 LSB at
+every corner, which gives 55.1 dB with this array.
+
+Tracking (R1, S1, S4, F8)
+-------------------------
 
 ``signoff sim signoff/sar_adc.toml track --corner CORNER`` drives the switch, the real array and the real drivers
-from 500 ohm, with each step applied as the track phase begins and the top plate holding the previous sample.
+from 500 ohm, with each step applied as the track phase begins and the top plate holding the previous sample. The
+figures below are for the 1.2 x 1.2 um array unit, with the switch and drivers widened 1.38 times (see Capacitor
+array).
 
-============  ===============  =========  ===========  ==================
-Corner        track_error_lsb  droop_lsb  max_thin_v   driver_max_thin_v
-============  ===============  =========  ===========  ==================
-tt            0.298            0.008      1.808        1.899
-ss_cold       0.384            0.010      1.634        1.703
-ff_hot        0.400            0.007      1.988        2.082
-============  ===============  =========  ===========  ==================
+============  ===============  =================  ==================  ===================  =========  ===========  ==================  ========
+Corner        track_error_lsb  tracked_error_lsb  pedestal_lsb_per_v  pedestal_offset_lsb  settling   droop_lsb    max_thin_v          CPU
+============  ===============  =================  ==================  ===================  =========  ===========  ==================  ========
+tt            0.271            0.008              -0.346              0.281                0.024      0.011        1.807 (1.895)       21 s
+ss_cold       0.458            0.229              -0.531              0.468                0.085      0.014        1.635 (1.701)       24 s
+ff_hot        0.458            0.001              -0.347              -0.018               0.041      0.009        1.987 (2.077)       30 s
+============  ===============  =================  ==================  ===================  =========  ===========  ==================  ========
 
-The switch's R_on at ss_cold, measured in circuit with 10 uA, is 295 ohm at VIN 0 V and 514 ohm at 1.2 V. The
-MSB-half driver is 548 ohm pulling up and 437 ohm pulling down at ss_cold. The switch adds 38 fF to the top plate
-in hold. The 0.1 to 1.1 V step is in the same run, so max_thin_v covers the boosted-gate case of S1.
+The tracking row reads track_error_lsb, the largest distance between the held top plate and the source over the
+six steps. It holds the sampling pedestal as well as the settling. The bench fits a straight line to the signed held
+error over VIN and prints its slope (pedestal_lsb_per_v) and its value at 0 V (pedestal_offset_lsb), which are a
+gain and an offset of the conversion, and the worst residual from that line as settling_error_lsb (the column
+settling). A settling error that grows with the step also tilts the line, so tracked_error_lsb, the top plate
+against the source 1 ns before trk falls, is the direct figure of settling. At ss_cold the 0 to 1.2 V step is
+0.23 LSB short when the switch opens. The column max_thin_v gives the switch's figure, with the drivers' in
+parentheses. CPU times are for the whole command.
+
+The first cut (1 x 1 um unit) read 0.298, 0.384 and 0.400 LSB at tt, ss_cold and ff_hot. The wider array and
+switch leave less margin at ss_cold and ff_hot, where the pedestal at 0 V and at 1.2 V sets the figure.
+
+The switch's R_on at ss_cold in the first cut, measured in circuit with 10 uA, was 295 ohm at VIN 0 V and 514 ohm at
+1.2 V, and the MSB-half driver 548 ohm pulling up and 437 ohm pulling down. They were not measured again after the
+widening. The 0.1 to 1.1 V step is in the same run, so max_thin_v covers the boosted-gate case of S1.
 
 Power-down (R3, R5)
 -------------------
@@ -180,17 +279,42 @@ Each block's shortest bench was run once at the crossings of the specification's
 ==========================================  =====================  ========
 Crossing                                    Figure                 Value
 ==========================================  =====================  ========
-ss, 85 C, 1.62 V, passives low              track_error_lsb        0.643
-ff, -40 C, 1.62 V, passives high            track_error_lsb        0.260
 ss, 85 C, 1.62 V                            noise_lsb              0.445
 ff, -40 C, 1.62 V                           noise_lsb              0.264
 ff, -40 C, 1.98 V                           noise_lsb              0.240
 ff, 85 C, 1.62 V                            noise_lsb              0.399
 ==========================================  =====================  ========
 
-The tracking error at ss and 85 C misses 0.5 LSB. The dummy's body effect leaves a slope of about -0.4 LSB/V in
-the pedestal, which no size of the dummy removes. The case is on the open list. The noise at ss and 85 C is 1 %
-under its limit.
+The noise at ss and 85 C is 1 % under its limit.
+
+Sampling network at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The track and cdac benches were run on the 1.2 um array at every temperature and supply crossing of ss and ff, with
+the passives against the transistors (low with ss, high with ff). ``signoff sim`` takes only the corners of its
+configuration, so a scratch configuration outside the repository carried them. It copies the [library], [spice] and
+the two benches of signoff/sar_adc.toml, and its own corner list holds these six corners beside tt, so that you
+run, for example, ``signoff sim /tmp/cross.toml track --corner ss_hot_low --out build/cross/track_ss_hot_low``. CPU
+times are for the whole command.
+
+==========================  ===============  =================  ==================  ==========  =========  ======  ======
+Crossing                    track_error_lsb  tracked_error_lsb  pedestal_lsb_per_v  max_thin_v  droop_lsb  gain    CPU
+==========================  ===============  =================  ==================  ==========  =========  ======  ======
+ss, 85 C, 1.62 V, low       0.588            0.009              -0.548              1.628       0.009      1.0454  22 s
+ss, 85 C, 1.98 V, low       0.299            0.001              -0.389              1.989       0.009      1.0454  30 s
+ss, -40 C, 1.98 V, low      0.230            0.000              -0.319              1.990       0.008      1.0452  30 s
+ff, -40 C, 1.62 V, high     0.281            0.057              -0.355              1.629       0.013      1.0269  27 s
+ff, 85 C, 1.62 V, high      0.386            0.225              -0.563              1.626       0.014      1.0270  30 s
+ff, -40 C, 1.98 V, high     0.344            0.015              -0.172              1.986       0.013      1.0269  32 s
+==========================  ===============  =================  ==================  ==========  =========  ======  ======
+
+The gain column is the cdac bench's, in codes per ideal LSB, and every cdac run there gives a smallest DNL of
+-0.0009 LSB or better without mismatch, in 3 to 4 s of CPU. The drivers' largest thin-oxide voltage is 2.097 V,
+at ss, 85 C and 1.98 V.
+
+The tracking error at ss, 85 C, 1.62 V with passives low misses 0.5 LSB. At 0 V the held top plate is 0.59 LSB
+high, because the charge dummy takes back more than the switch leaves there. Three attempts to mend it are in the
+design failures, and the case is on the open list. With the 1 x 1 um array of the first cut it read 0.643 LSB.
 
 CPU time (R6)
 -------------
