@@ -40,8 +40,9 @@ Pedestal too high at ss, 85 C, 1.62 V with passives low
    from ss, 85 C, 1.62 V to ff_hot where the switch's changes 1.61 times, and its body effect makes it fall with
    VIN. No width of the dummy holds ss, 85 C, 1.62 V and ff_hot together. A faster opening edge (Moff 27.6 um,
    hold pull-ups 2.5 um) left the switch's own ratio at 1.6, and a fit of the dummy together with a plain MIM kick
-   capacitor over the four cases leaves 0.52 LSB at best. Three attempts, each run in a copy of the sign-off's
-   track run folder with the 1.2 um array:
+   capacitor over the four cases leaves 0.52 LSB at best. Three attempts were run on the schematic with the 1.2 um
+   array, each as ``ngspice -b run.sp`` in a copy of the sign-off's track run folder with the sizes edited in
+   cells.spice, at about 30 s of CPU a corner:
 
    1. The dummy widened with the switch (13.8 um): 0.383 LSB at the crossing, but 0.733 LSB at ff_hot. Rebalanced
       at 14.7 um (kept): 0.588 LSB at the crossing, 0.271, 0.458 and 0.458 LSB at tt, ss_cold and ff_hot.
