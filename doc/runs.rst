@@ -138,6 +138,10 @@ smallest DNL of -0.72 LSB. The worst sample leaves 53.9 to 54.0 dB in the budget
 now 1.2 x 1.2 um, with the switch, its boost capacitor and the drivers 1.38 times wider to keep the tracking row
 at ss_cold.
 
+As a check of the whole macro with the wider array, ``signoff sim signoff/sar_adc.toml wake --corner tt --at
+vin=0.5971`` gave 511 for the first and the second code and 0.054 LSB of VCM error, as the first cut did (357 s of
+CPU). The other conversion benches were not run again.
+
 Figures of the 1.2 um array without mismatch (``signoff sim -j 1 signoff/sar_adc.toml cdac --corner CORNER
 --samples 0``, 3 to 4 s of CPU each):
 
