@@ -37,7 +37,9 @@ build/cosim/sar_ctrl_cosim.so: build/cosim/sar_ctrl_cosim.v
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # Wrap the library with bridges, kit buffers and the product's input loads
+# The digital outputs drive only the bench's loads, so they leave the bridge with no kit buffer, which
+# saved a third of the CPU time of a conversion.
 build/logic/sar_ctrl_cosim.spice: build/cosim/sar_ctrl_cosim.so build/logic/sar_ctrl.v scripts/cosim_spice.py \
 		scripts/logic_spice.py
 	$(PYTHON) scripts/cosim_spice.py build/logic/sar_ctrl.v build/cosim/sar_ctrl_cosim_obj_dir -o $@ \
-		--library '$$ROOT/build/cosim/sar_ctrl_cosim.so' --ports '$(LOGIC_PORTS)'
+		--library '$$ROOT/build/cosim/sar_ctrl_cosim.so' --ports '$(LOGIC_PORTS)' --direct 'dout[9:0] rnd valid'

@@ -98,6 +98,20 @@ Kickback bench blind to the held output
 Controller
 ----------
 
+Synchroniser one clock short in the event-driven controller
+   The first conversions with the controller in d_cosim sampled the sine one clock early (codes 803, 937 and 548
+   where the transistor controller gave 835, 921 and 505). Verilator evaluates the kit's sequential primitives as
+   plain assignments within one step, so a flip-flop could take the value that the flip-flop before it had just
+   loaded on the same edge, and the two-stage synchroniser released after one. A short Verilog testbench of the gate
+   netlist showed the same against Icarus (cmp_en rising at 250 ns against 333 ns). The event-driven netlist now
+   maps each kit flip-flop to a clocked process with non-blocking assignments (synth/cosim_flops.v, applied by
+   synth/sar_ctrl_cosim.tcl), and its codes agree with the transistor controller's.
+
+XSPICE vectors with bus names
+   The first wrapper that let the digital outputs leave the bridge without a buffer named them dout[9] to dout[0]
+   inside the bridge's vector, and ngspice stopped with "Arrays of arrays not allowed". The wrapper's ports are now
+   named without brackets, which the instance above connects by position.
+
 Every output undriven after synthesis
    Yosys did not know the kit cells and so could not see their pin directions. The Liberty is now read with
    read_liberty -lib before the design.
@@ -127,10 +141,11 @@ Pedestal misread with the default step control
 Whole-macro run four times slower than planned
    One whole-macro conversion took 238 s of CPU for each microsecond simulated at tt, against the 40 to 55 s that the
    plan assumed. The kit cells of the controller (about 1,700 transistors) dominate the device evaluation, and the
-   default sparse solver spent a third of the time factoring. The whole-macro benches now use KLU. Before the first
-   time point, ngspice also spends about 80 s expanding the kit's transistor subcircuits, and that time grows
-   faster than the transistor count (8.5 s for 400 transistors, 84 s for 1,600, in decks of kit
-   inverters alone run by hand in ngspice).
+   default sparse solver spent a third of the time factoring. The whole-macro benches now use KLU. A deck run by
+   hand without the sign-off's .spiceinit also spent about 80 s expanding the kit's transistor subcircuits before
+   the first time point (8.5 s for 400 transistors, 84 s for 1,600, in decks of kit inverters alone). Under the
+   sign-off, whose .spiceinit sets ngbehavior=hsa, that set-up takes about 7 s, so the 80 s is no cost of the
+   sign-off runs.
 
 Decisions near the trip point wrong by up to 1 LSB
    In two whole-macro conversions at tt (0.7527 V, then 0.5971 V), the MSB decision came out 1 with the comparator
@@ -141,6 +156,15 @@ Decisions near the trip point wrong by up to 1 LSB
    about 1 LSB higher than at trtol 3, trtol 1 or reltol 2e-5, which agree within 0.02 LSB. The whole-macro benches
    now run at reltol 1e-4 and trtol 3 with a 10 ns maximum step and device bypass, which costs less than the old
    setting, and the sine run at tt gives 59.6 dB.
+
+Decisions off the trip point with the event-driven controller
+   With the controller in d_cosim at the step control that had served the transistor controller (reltol 1e-4,
+   trtol 3, device bypass), the residues of five sine conversions at tt put decisions up to 0.96 LSB on the wrong
+   side of the trip point that the other decisions showed, and gear integration at trtol 3 held five conversions but
+   not sixteen (0.31 LSB). The event-driven controller changes where ngspice places its time points around the clock
+   edges, where the input pair pulls its charge from both inputs. The conversion benches now run at reltol 1e-4 and
+   trtol 1 with device bypass, which held the sixteen sine conversions within 0.04 LSB. The comparison of settings
+   is in the run records.
 
 Measure names that shadow nodes
    In the first transfer run the readout loop stored its measure under the name code, which is also the probe

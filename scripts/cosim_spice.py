@@ -66,9 +66,13 @@ def read_pin_capacitance(path, cells):
     return capacitance
 
 
+def flat(bit):
+    """Name of a node without brackets, which XSPICE vectors can't hold."""
+    return bit.replace("[", "").replace("]", "")
+
+
 def digital(bit):
-    """Flat name of a digital node, since XSPICE vectors can't hold brackets."""
-    return "d_" + bit.replace("[", "").replace("]", "")
+    return "d_" + flat(bit)
 
 
 def drive_strength(cell):
@@ -79,7 +83,7 @@ def drive_strength(cell):
     return max(size for size in BUFFER_STRENGTHS if size <= max(strength, 1))
 
 
-def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing):
+def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing, direct=()):
     port_bits = module.port_bits()
     direction = {bit: module.directions[name] for name in module.port_names for bit in module.bits(name)}
     if sorted(inputs + outputs) != sorted(port_bits):
@@ -88,6 +92,9 @@ def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing):
         raise NetlistError("a Verilated port has the wrong direction")
     if sorted(ports) != sorted(port_bits + ["vdd", "vss"]):
         raise NetlistError("the port order does not match the gate netlist")
+    unknown = sorted(set(direct) - set(outputs))
+    if unknown:
+        raise NetlistError(f"{' '.join(unknown)} are no outputs of the netlist")
 
     # Find the cell that drives each output and the cell pins on each input
     drivers, readers = {}, {bit: [] for bit in inputs}
@@ -103,31 +110,33 @@ def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing):
     if missing:
         raise NetlistError(f"no cell drives {' '.join(missing)}")
 
-    ports_line = " ".join(ports)
-    text = [f".subckt {module.name} {ports_line}"]
+    # Name the ports without brackets, since the instance above connects them by position
+    text = [f".subckt {module.name} {' '.join(flat(port) for port in ports)}"]
 
     # Bridge the inputs into the Verilated netlist
     text += ["", "* Inputs at half the supply"]
-    text.append(f"ainputs [{' '.join(inputs)}] [{' '.join(digital(bit) for bit in inputs)}] controller_inputs")
+    text.append(f"ainputs [{' '.join(flat(bit) for bit in inputs)}] [{' '.join(digital(bit) for bit in inputs)}]"
+                " controller_inputs")
     text.append(f".model controller_inputs adc_bridge in_low={{{timing['low']}*vdd}} in_high={{{timing['high']}*vdd}}"
                 f" rise_delay={timing['bridge']} fall_delay={timing['bridge']}")
     text += ["", "* Gate netlist, zero cell delay, one output delay"]
     text.append(f"alogic [{' '.join(digital(bit) for bit in inputs)}] [{' '.join(digital(bit) for bit in outputs)}]"
                 " null controller_logic")
     text.append(f'.model controller_logic d_cosim simulation="{library}" delay={timing["delay"]}')
-    text += ["", "* Outputs through kit buffers of the product's drive strength"]
+    text += ["", "* Outputs to analog inputs through kit buffers of the product's drive strength"]
     text.append(f"aoutputs [{' '.join(digital(bit) for bit in outputs)}] "
-                f"[{' '.join('edge_' + digital(bit)[2:] for bit in outputs)}] controller_outputs")
+                f"[{' '.join(flat(bit) if bit in direct else 'edge_' + flat(bit) for bit in outputs)}]"
+                " controller_outputs")
     text.append(f".model controller_outputs dac_bridge out_low=0 out_high={{vdd}} t_rise={timing['edge']}"
                 f" t_fall={timing['edge']}")
-    buffers = set()
     for bit in outputs:
+        if bit in direct:
+            continue
         buffer = f"sky130_fd_sc_hd__buf_{drive_strength(drivers[bit])}"
         if buffer not in kit:
             raise NetlistError(f"kit has no {buffer}")
-        nodes = {"A": "edge_" + digital(bit)[2:], "X": bit, **KIT_SUPPLIES}
-        text.append(f"xbuffer_{digital(bit)[2:]} {' '.join(nodes[pin] for pin in kit[buffer])} {buffer}")
-        buffers.add(buffer)
+        nodes = {"A": "edge_" + flat(bit), "X": flat(bit), **KIT_SUPPLIES}
+        text.append(f"xbuffer_{flat(bit)} {' '.join(nodes[pin] for pin in kit[buffer])} {buffer}")
 
     # Load each input with the pins it drives in the product
     # The comparator output drives combinational cells, which are placed here on transistors with their
@@ -141,7 +150,7 @@ def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing):
                     if name in KIT_SUPPLIES:
                         nodes.append(KIT_SUPPLIES[name])
                     elif name == pin:
-                        nodes.append(bit)
+                        nodes.append(flat(bit))
                     elif name in OUTPUT_PINS:
                         nodes.append(f"open_{instance}_{name}")
                     else:
@@ -154,7 +163,7 @@ def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing):
                 raise NetlistError(f"Liberty gives no capacitance for {cell} pin {pin}")
             total += capacitance[(cell, pin)]
         if total > 0:
-            text.append(f"c{bit}_pins {bit} vss {total * 1e3:.2f}f")
+            text.append(f"c{flat(bit)}_pins {flat(bit)} vss {total * 1e3:.2f}f")
 
     text.append(f".ends {module.name}")
     return "\n".join(text) + "\n"
@@ -171,6 +180,7 @@ def main(argv=None):
     parser.add_argument("--delay", default="0.2n", help="d_cosim output delay")
     parser.add_argument("--bridge", default="10p", help="adc_bridge delay")
     parser.add_argument("--edge", default="0.1n", help="dac_bridge rise and fall time")
+    parser.add_argument("--direct", default="", help="outputs that the bridge drives with no kit buffer")
     args = parser.parse_args(argv)
 
     if "PDK_ROOT" not in os.environ:
@@ -189,7 +199,8 @@ def main(argv=None):
         outputs = read_header(os.path.join(args.headers, "outputs.h"))
         print(f"cosim_spice: Verilated inputs {' '.join(inputs)}")
         print(f"cosim_spice: Verilated outputs {' '.join(outputs)}")
-        text = wrapper(module, kit, capacitance, inputs, outputs, expand_ports(args.ports), args.library, timing)
+        text = wrapper(module, kit, capacitance, inputs, outputs, expand_ports(args.ports), args.library, timing,
+                       expand_ports(args.direct))
     except NetlistError as error:
         print(f"cosim_spice: error: {error}", file=sys.stderr)
         return 1
