@@ -6,7 +6,7 @@ through it by hand and reported only faults that they could show. A second readi
 specification added cases S1 to S4. Each case below held for the plan as it was, and the plan was changed before
 the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations, not simulations. The last column names the
 row or run that covers the case. Rows named in italics are
-the project's own, in the sign-off configuration beside the locked rows. Cases F4 and F8 come from the review of the first
+the project's own, in the sign-off configuration beside the locked rows. Cases F1 to F8 come from the review of the first
 cut, and their failing cases are simulations of it.
 
 .. list-table::
@@ -107,6 +107,29 @@ cut, and their failing cases are simulations of it.
      - Source, switch and driver resistance budgeted together at 10.2 ns or less (R_on at most 0.6 kohm, MSB-half
        driver at most 1.0 kohm).
      - *tracking* with the real drivers at every corner.
+   * - F1
+     - One sign-off run cost 289 minutes of CPU (65 minutes on 8 cores), 80 % of it in the controller's 1,700
+       transistors, against a CI limit of two hours on as few as two cores.
+     - Serious
+     - The conversion benches run the controller's gate netlist in d_cosim (Verilator), with kit buffers on
+       transistors at every analog input and the product's load on the comparator output. The power and pd_current
+       benches keep the controller on transistors.
+     - The sign-off run, with each bench's CPU time in the run records.
+   * - F2
+     - In the sine run one random-decision residue lay 0.30 to 0.44 LSB outside the window of one trip point, and
+       with the event-driven controller at loose step control the decisions wandered by up to 1.75 LSB.
+     - Serious
+     - Every decision's residue is read and checked against the code, and the trip-point spread is printed. Step
+       control chosen by that spread: trtol 3 with a time grid over each comparator firing.
+     - *trip_spread* (transfer, every corner) and *trip_spread_sine* (sine_tt at tt); the step-control tables in the
+       run records.
+   * - F3
+     - Icarus's d_cosim shim prints an error line when ngspice cuts a step back, and the sign-off voids such a run.
+     - Serious
+     - Verilator's shim, with the port order read from the headers that vlnggen writes. Verilator's evaluation of the
+       kit's sequential primitives raced (the synchroniser released one clock early), so the event-driven netlist
+       maps each kit flip-flop to a clocked process.
+     - Every conversion bench at every corner; *controller_codes*.
    * - F4
      - DAC mismatch was budgeted at a third of the 2.8 % that the kit's ngspice library gives a 1 x 1 um unit. Ten
        draws of the split array gave 0.10 to 0.33 LSB rms of DAC error, and the worst draw left the SNDR row with
@@ -118,6 +141,13 @@ cut, and their failing cases are simulations of it.
      - *dac_missing_code* at every corner and *dac_missing_code_mismatch* over ten samples at tt, on
        ``signoff sim signoff/sar_adc.toml cdac``; the SNDR budget in the run records; sndr, once the model reads the
        bench's capacitor values.
+   * - F5
+     - The event-driven controller has one delay at every corner, and a 1 ns output delay in place of 0.1 ns moved a
+       code at 0.1 V by 1 LSB.
+     - Serious
+     - Short bridge and d_cosim delays (10 ps, 0.2 ns, 0.1 ns edges), kit buffers on transistors at every analog
+       input, and a bench that converts the same four sine samples with both controllers at every corner.
+     - *controller_codes* on the power bench at every corner.
    * - F8
      - The tracking figure mixes settling with the sampling pedestal. At ss, 85 C, 1.62 V with passives low it read
        0.643 LSB, most of it a straight-line slope of the pedestal over VIN, which is a gain error.
@@ -126,3 +156,9 @@ cut, and their failing cases are simulations of it.
        and the top plate against the source before the switch opens. The row is unchanged. The crossing reads 0.588
        LSB with the 1.2 um array after three recorded attempts and stays open.
      - *tracking*, with the fit figures of the track bench at every corner; the crossings in the run records.
+   * - F7
+     - The run records put the set-up of every whole-macro run at 80 s. That figure came from a deck run by hand
+       without the sign-off's .spiceinit, and under the sign-off it is about 7 s.
+     - Minor
+     - The design failures and the run records were corrected.
+     - The run records.

@@ -66,33 +66,95 @@ below it. The run took 43 minutes of wall time in the sign-off run.
 The first sine run, at reltol 1e-4 with the default trtol and a 1 ns maximum step, gave 51.8 dB, because in 6 of the
 16 conversions the residue ended about 1 LSB outside that band.
 
-Step control
-------------
+Event-driven controller (F1, F3, F5)
+------------------------------------
 
-The wake run at tt and 0.6029 V, whose first and second codes read 517 and 515 in the first sign-off run, was run
-again in ngspice from the sign-off's own deck with different step control. For each run, the residue at every
-comparator decision of both conversions was read at the rising clock edge, and the table gives the largest residue
-decided low and the smallest decided high. A run whose decisions agree with one trip point has the first below the
-second.
+The conversion benches (wake, transfer, sine_tt, pd_abort, demo and the second half of power) include
+``benches/macro_cosim.spice``, which gives spice/sar_adc.spice a sar_ctrl of its own. ``make cosim`` builds it from
+the same gate netlist that the kit-cell controller comes from. ``synth/sar_ctrl_cosim.tcl`` maps each kit
+flip-flop to a clocked process (see the design failures, synchroniser one clock short), ``ngspice -- vlnggen``
+builds that netlist with the kit's primitives.v and sky130_fd_sc_hd.v into build/cosim/sar_ctrl_cosim.so (about 25 s),
+and ``scripts/cosim_spice.py`` wraps the library in a subcircuit with the port order of the kit-cell controller:
 
-===============================================  =========  =========  ===========  ==========
-Options (all with KLU)                           Decided 0  Decided 1  Codes        Wall time
-===============================================  =========  =========  ===========  ==========
-reltol 1e-4, 1 ns maximum step (first setting)                         517 / 515    518 s
-reltol 1e-4, 10 ns maximum step                  1.462      1.884      515 / 515    460 s
-reltol 1e-4, trtol 3, 10 ns                      0.486      0.913      516 / 516    554 s
-reltol 1e-4, trtol 1, 10 ns                      0.488      0.917      516 / 516    738 s
-reltol 2e-5, 10 ns                               0.487      0.916      516 / 516    692 s
-reltol 1e-4, trtol 3, 10 ns, device bypass       0.501      0.923      516 / 516    460 s
-===============================================  =========  =========  ===========  ==========
+* adc_bridge on clk, pd and cmp, at 40 % and 60 % of VDD, 10 ps delay;
+* d_cosim with Verilator's shim, every cell at zero delay and 0.2 ns on every output;
+* dac_bridge with 0.1 ns edges, then a kit buf_1 on transistors (the drive strength of the flip-flop that drives the
+  port in the product) for trk, cmp_en, ctlp, ctln, ctlhp and ctlhn;
+* DOUT, RND and VALID straight from the bridge into the bench's kit inverters, because they drive no analog input and
+  their buffers cost a third of the CPU time;
+* on cmp the eight combinational kit cells that it drives in the product, on transistors with their other inputs
+  low, and on clk and pd the Liberty capacitance of the 31 and 2 pins that they drive (56.7 fF and 3.1 fF).
 
-Every run's decisions agree with one trip point, but at the default trtol of 7 that trip point sits about 1 LSB
-higher, and it can move between decisions. The trip point holds the charge that the input pair pulls from both
-inputs as the tail turns on, which lands on 5.4 pF at the top plate but on about 1.2 pF at VCM, so a loose
-integration of that charge moves the trip point. Tighter settings agree within 0.02 LSB. In every run the step of
-the top plate after each decision agrees with that decision (20 of 20 steps), so the 10 ns maximum step leaves the
-controller's sequence intact. The whole-macro benches use the last row. The first row's wall time is from the sign-off run, the
-others from up to six runs side by side, so they are only a guide.
+The port order of the Verilated model is read from the headers that vlnggen writes, so a change of port order fails
+the build instead of swapping bits. The power bench ties the two controllers together. It converts the first four
+samples of the sine of sine_tt with the controller on kit-cell transistors and again in d_cosim, at every corner
+(``signoff sim signoff/sar_adc.toml power --corner CORNER``):
+
+=========  ===================  ===================  ==========  =============
+Corner     Transistors          d_cosim              Difference  Power (uW)
+=========  ===================  ===================  ==========  =============
+POWERTABLE
+=========  ===================  ===================  ==========  =============
+
+Step control (F2)
+-----------------
+
+Every decision of a run should see one trip point. The transfer and sine benches print the residue (top plate
+against VCM, 0.5 ns before the rising edge that fires the comparator) and the decision that the comparator output
+holds 20 ns later, for all eleven decisions of every conversion. ``scripts/adc_measure.py`` checks that the ten bit
+decisions give the code and the last one RND, and prints trip_spread_lsb, the largest residue decided low less the
+smallest decided high. A negative spread means that the decisions agree. The rows trip_spread (transfer, every
+corner) and trip_spread_sine (sine_tt at tt) hold it at 0.1 LSB or less.
+
+The settings below were run by hand from the sign-off's own run folder (its run.sp, cells.spice and .spiceinit),
+with only the options changed. The first table is the first five conversions of sine_tt at tt with the 1 x 1 um
+array, before and after the flip-flop mapping (the codes of the first three rows are one clock early). Times are
+wall times of one run with five to eight runs side by side on the 8-core machine, so they are a guide only.
+
+=======================================================  ===========  ===========
+Options (all KLU, 10 ns maximum step)                    Spread, LSB  Time
+=======================================================  ===========  ===========
+reltol 1e-4, trtol 3, bypass (first cut's setting)       +0.96        135 s
+reltol 1e-5, trtol 3, bypass                             -0.28        296 s
+reltol 1e-4, trtol 1, no bypass                          -0.09        266 s
+reltol 1e-4, trtol 1, bypass                             -0.09        220 s
+reltol 1e-4, trtol 2, bypass                             +0.48        133 s
+reltol 3e-5, trtol 3, bypass                             -0.17        224 s
+reltol 1e-4, trtol 3, bypass, chgtol 1e-16               -0.16        365 s
+reltol 1e-4, trtol 3, bypass, gear                       -0.08        165 s
+the same, sixteen conversions                            +0.31        474 s
+reltol 1e-4, trtol 5 or 7, bypass, gear                  +0.68, +1.73 150 to 171 s
+reltol 2e-4, trtol 3, bypass, gear                       +0.65        152 s
+reltol 1e-4, trtol 1, bypass, gear                       -0.17        171 s
+reltol 1e-4, trtol 1, bypass, no buffers on DOUT         -0.08        135 s
+=======================================================  ===========  ===========
+
+With reltol 1e-4, trtol 1 and bypass the sixteen sine conversions held one trip point (+0.04 LSB, 320 s with the
+1.2 um array), but the transfer at ss_cold with the 1.2 um array did not. The second table is that transfer (eight
+conversions, 8.45 us):
+
+===========================================================  ===========  ===========
+Options (all KLU, 10 ns maximum step)                        Spread, LSB  Time
+===========================================================  ===========  ===========
+reltol 1e-4, trtol 1, bypass                                 +0.74        183 s
+reltol 1e-4, trtol 1, no bypass                              +0.39        273 s
+reltol 1e-4, trtol 1, bypass, gear                           +0.14        219 s
+reltol 1e-5, trtol 1, bypass                                 -0.03        397 s
+reltol 3e-5, trtol 1, bypass                                 -0.03        293 s
+reltol 1e-4, trtol 1, bypass, chgtol 1e-15                   -0.02        347 s
+reltol 1e-4, trtol 1, bypass, time grid                      -0.04        203 s
+reltol 1e-4, trtol 3, bypass, time grid                      -0.03        173 s
+===========================================================  ===========  ===========
+
+The wrong decisions all lay within about 0.5 LSB of the trip point, and every setting that held put that trip point
+between 0.49 and 0.56 LSB. The time grid is ten pulse sources in benches/macro_cosim.spice whose corners force time
+points 0.1 ns apart over the 4 ns after every rising clock edge, where the input pair pulls its charge from the top
+plate (7.7 pF) and VCM (about 1.2 pF). It makes the charge that sets the trip point independent of where ngspice
+would have put its steps, and it costs less than a tighter reltol. With it, trtol 3 (set through xtrtol in the
+configuration, because ngspice lowers trtol to 1 for XSPICE devices) held the transfer at tt (-0.08 LSB, 152 s) and
+the sixteen sine conversions at tt (-0.08 LSB, 346 s), and it is the setting of every conversion bench. The
+controller on kit-cell transistors (the power bench) keeps reltol 1e-4, trtol 3 and bypass, which held one trip
+point in the first cut.
 
 Transfer (R1, S2)
 -----------------

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -66,6 +67,7 @@ def write_deck(fixture, folder, header, netlist, kit):
 def simulate(deck):
     log = deck.with_suffix(".log")
     print(f"power: running ngspice on {deck.name} ...", flush=True)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
                               timeout=TIMEOUT)
@@ -77,9 +79,8 @@ def simulate(deck):
     if done.returncode != 0 or errors:
         tail = "\n".join(errors[:5] or output.strip().splitlines()[-10:])
         raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}), log in {log}\n{tail}")
-    seconds = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", output)
-    print(f"power: {deck.name} done in {seconds[1] if seconds else 'an unknown number of'} s of analysis",
-          flush=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"power: {deck.name} done in {seconds:.0f} s of CPU", flush=True)
     return measure.read_figures(output)
 
 
