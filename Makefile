@@ -2,6 +2,7 @@
 
 CELLS := sar_switch sar_cdac sar_drivers sar_comparator sar_pd
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists demo check test signoff clean
@@ -13,7 +14,7 @@ demo: all
 	signoff sim signoff/sar_adc.toml demo --corner tt
 	@SIGNOFF_VDD=1.8 SIGNOFF_VREF=1.2 $(PYTHON) scripts/adc_measure.py demo build/signoff/sar_adc.sim.demo/spec/demo/tt/run.log
 
-# Run the tests, then the sign-off, which must not end in FAIL or ERROR
+# Run the tests, then the sign-off of every configuration, none of which may end in FAIL or ERROR
 check: test signoff
 
 test:
@@ -21,8 +22,12 @@ test:
 
 signoff: all
 	@mkdir -p build
-	signoff run signoff/sar_adc.toml 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off did not pass"; exit 1; }
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config 2>&1 | tee build/signoff.$$name.log; \
+		tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
+			|| { echo "sign-off of $$config did not pass"; exit 1; }; \
+	done
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 

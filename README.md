@@ -7,8 +7,11 @@ comparator offset into the trip point, so the random bit needs no offset calibra
 near 0.3 LSB on purpose and is not minimised.
 
 The five analog leaves are xschem schematics on the SKY130 kit, the controller is SystemVerilog synthesised to
-sky130_fd_sc_hd, and the top level is a hand-written SPICE subcircuit. Every bench of the whole macro runs the
-controller as kit cells on transistors in ngspice.
+sky130_fd_sc_hd, and the top level is a hand-written SPICE subcircuit. The comparator with its clock gate and latch
+is also drawn in Magic, and every bench simulates its extracted netlist. The conversion benches run the controller's
+gate netlist in ngspice's event-driven d_cosim (Verilator), with kit cells on transistors at every analog input it
+drives. The power and power-down benches run it as kit cells on transistors, and the power bench converts the same
+samples both ways to tie the two together.
 
 ## Block diagram
 
@@ -65,12 +68,13 @@ the top plate, which attenuates every DAC step by about 4 %. The comparator offs
 
 ## Running it
 
-You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`,
+You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Verilator, Magic, Python 3 with NumPy and pytest,
+and `signoff`,
 the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
-From a fresh clone, this converts four times at the typical corner and prints the codes, the random bits and the
-supply power (about 15 minutes):
+From a fresh clone, this converts four DC levels at the typical corner and prints the codes, the random bits and the
+supply power (about 3 minutes, the build included):
 
 ```
 make demo
@@ -90,9 +94,11 @@ make check
 |---|---|
 | xschem/ | Leaf schematics and symbols |
 | spice/ | Top level with the wire estimates between blocks |
-| rtl/, synth/ | Controller and its synthesis script |
+| rtl/ | Controller |
 | benches/ | ngspice decks |
 | scripts/ | Measurements, the logic netlist writer and the logic bench |
 | signoff/ | Sign-off configuration, the locked limits and the open list |
-| tests/ | pytest, tests/cases/ with the project's own inputs, tests/logic/ with the Icarus testbench |
+| layout/ | Magic Tcl script of the comparator |
+| synth/ | Synthesis script, and the flip-flop map of the event-driven netlist |
+| tests/ | pytest, tests/cases/ with the project's own inputs, tests/logic/ with the Icarus testbench, tests/faults/ with the planted faults |
 | doc/ | Design review, design failures and run records |
