@@ -4,9 +4,9 @@ CELLS := sar_switch sar_cdac sar_drivers sar_comparator sar_pd
 PYTHON ?= python3
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists demo check test signoff clean
+.PHONY: all netlists layout demo check test signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 # Convert four times at tt and print codes, random bits and power
 demo: all
@@ -31,6 +31,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Draw the comparator in Magic and write its GDS
+# Magic exits 0 after a Tcl error in batch mode, so the output is checked.
+layout: build/layout/sar_comparator.gds
+
+build/layout/sar_comparator.gds: layout/sar_comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sar_comparator.tcl > magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; echo "no GDS written"; exit 1; }
 
 include logic.mk
 

@@ -49,33 +49,78 @@ save v(xdut.clk_gated) v(xdut.latch_p) v(xdut.latch_n) v(xdut.first_p) v(xdut.fi
 let half = vdd/2
 let part = vdd/10
 let lsb = vref/1024
+let window = 0
+let mid_level = 0
+let mid_slope = 0
+let node_cap = 0
+let kt = 0
+
+* Find the trip point
+* A drawn comparator has a few mV of offset from its wiring, and 0.1 mV from a
+* wrong trip point would time a decision far faster than the one that the last
+* decisions of a conversion make. Halve +-20 mV 14 times, down to 2.4 uV, and
+* read each decision from the latch outputs at 35 ns.
+let low = -0.02
+let high = 0.02
+let failed = 0
+let step = 0
+while step < 14
+  let trial = 0.6 + (low + high)/2
+  alter vinp dc = $&trial
+  tran 0.01n 36n 0 0.05n
+  let outcome = 0
+  let gap = v(xdut.latch_p) - v(xdut.latch_n)
+  meas tran outcome find gap at=35n > /dev/null
+  if abs(outcome) < half
+    let failed = 1
+  end
+  if outcome > 0
+    let high = (low + high)/2
+  else
+    let low = (low + high)/2
+  end
+  destroy all
+  let step = step + 1
+end
+let trip = (low + high)/2
+let trip_mv = trip*1e3
+if (failed > 0) | (abs(trip_mv) > 19.9)
+  echo "the trip-point search failed or ran out of its range at $&trip_mv mV"
+  quit
+end
+echo "trip_mv = $&trip_mv"
 
 * Find the integration window
 * The window runs from the gated clock at half VDD to the moment the latch
-* outputs part by a tenth of VDD, with 0.1 mV of input, about the noise itself.
-* The measures write to /dev/null, so that only the figures below are printed.
+* outputs part by a tenth of VDD, with 0.1 mV over the trip point, about the
+* noise itself. The measures write to /dev/null, so that only the figures below
+* are printed.
+let above = 0.6 + trip + 1e-4
+alter vinp dc = $&above
 tran 0.01n 40n 0 0.05n
 let split = v(xdut.latch_p) - v(xdut.latch_n)
 meas tran start when v(xdut.clk_gated)=$&half rise=1 > /dev/null
 meas tran stop when split=$&part rise=1 > /dev/null
-let window = stop - start
-let middle = start + window/2
-let early = start + window/4
-let late = start + 3*window/4
+let const.window = stop - start
+let middle = start + const.window/2
+let early = start + const.window/4
+let late = start + 3*const.window/4
 meas tran mid_level find v(xdut.first_p) at=$&middle > /dev/null
 meas tran early_level find v(xdut.first_p) at=$&early > /dev/null
 meas tran late_level find v(xdut.first_p) at=$&late > /dev/null
-let mid_slope = (early_level - late_level)/(late - early)
+let const.mid_level = mid_level
+let const.mid_slope = (early_level - late_level)/(late - early)
 
 * Bias the first stage at mid-window with the clock high
-alter vbias dc=mid_level
-alter vhold dc=vdd
-alter vinp dc=0.6
+let atrip = 0.6 + trip
+let bias_level = const.mid_level
+alter vbias dc = $&bias_level
+alter vhold dc = vdd
+alter vinp dc = $&atrip
 delete all
 op
-let side_current = -i(vbias)/2
-let node_cap = side_current/tran1.mid_slope
-let kt = boltz*(v(temperature) + 273.15)
+let const.node_cap = -i(vbias)/2/const.mid_slope
+let const.kt = boltz*(v(temperature) + 273.15)
 
 * Weight the density by the integration window
 * The figure is an estimate from .noise, because ngspice has no periodic noise
@@ -86,7 +131,7 @@ let kt = boltz*(v(temperature) + 273.15)
 noise v(xdut.first_p,xdut.first_n) vinp dec 40 1e6 1e11
 setplot noise1
 let f = frequency
-let x = pi*f*tran1.window
+let x = pi*f*const.window
 let y = inoise_spectrum^2*(sin(x)/x)^2
 let n = length(f)
 let df = f[1,n-1] - f[0,n-2]
@@ -94,9 +139,9 @@ let ym = (y[1,n-1] + y[0,n-2])/2
 let total = mean(df*ym)*(n-1)
 let noise_mv = sqrt(total)*1e3
 let noise_lsb = noise_mv/(const.lsb*1e3)
-let window_ns = tran1.window*1e9
-let cap_ff = op1.node_cap*1e15
-let ktc_mv = sqrt(op1.kt/op1.node_cap)*1e3
+let window_ns = const.window*1e9
+let cap_ff = const.node_cap*1e15
+let ktc_mv = sqrt(const.kt/const.node_cap)*1e3
 let ktc_ratio = noise_mv/ktc_mv
 echo "noise_lsb = $&noise_lsb"
 echo "noise_mv = $&noise_mv"

@@ -95,25 +95,25 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l39 sig_type=std_logic lab=clk_gated}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {clk_gated rises in 0.1 ns, a sharp start of integration} 260 890 0 0 0.2 0.2 {}
 T {First stage} 1740 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MTAIL W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MTAIL W=1 L=0.15 nf=2 mult=1
+ad=0.145 as=0.29 pd=1.58 ps=3.16
+nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l41 sig_type=std_logic lab=clk_gated}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l42 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {switch, tail stays below 30 mV at every corner, so the pair sets the current} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 0 {name=MINP W=4 L=0.5 nf=2 mult=1
-ad=0.58 as=1.16 pd=4.58 ps=9.16
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {switch of two fingers around the axis, tail stays below 60 mV at every corner} 2060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 0 {name=MINP W=8 L=0.5 nf=4 mult=1
+ad=1.16 as=1.45 pd=9.16 ps=11.45
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l45 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l46 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {lvt with L 0.5 conducts at 0.6 V at ss_cold, W sets 1.4 ns of integration at tt} 2060 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MINN W=4 L=0.5 nf=2 mult=1
-ad=0.58 as=1.16 pd=4.58 ps=9.16
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt with L 0.5 conducts at 0.6 V at ss_cold, four 2 um fingers interleaved with MINN} 2060 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MINN W=8 L=0.5 nf=4 mult=1
+ad=1.16 as=1.45 pd=9.16 ps=11.45
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l49 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l50 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l51 sig_type=std_logic lab=tail}
@@ -151,30 +151,22 @@ C {devices/lab_pin.sym} 1820 570 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l67 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {as MPREP} 2060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MINTP W=1.32 L=1.32 nf=1 mult=1
-ad=0.3828 as=0.3828 pd=3.22 ps=3.22
-nrd=0.2197 nrs=0.2197 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MINTP W=1.95 L=1.95 nf=1 mult=1
+ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+nrd=0.1487 nrs=0.1487 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l69 sig_type=std_logic lab=first_p}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {integration capacitance, 14.5 fF of the 17.7 fF node, sets the noise at 0.34 LSB at tt} 2060 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MINTN W=1.32 L=1.32 nf=1 mult=1
-ad=0.3828 as=0.3828 pd=3.22 ps=3.22
-nrd=0.2197 nrs=0.2197 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {integration capacitance, sets the noise level at about 0.33 LSB at tt} 2060 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MINTN W=1.95 L=1.95 nf=1 mult=1
+ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+nrd=0.1487 nrs=0.1487 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l73 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {as MINTP, a gate capacitor, which holds within 1% over corners where MIM moves 30%} 2060 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 900 0 0 {name=CWP m=1 value=2f}
-C {devices/lab_pin.sym} 1800 870 0 1 {name=l77 sig_type=std_logic lab=first_p}
-C {devices/lab_pin.sym} 1800 930 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {wire estimate, about 20 um of met1 and met2} 2060 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1000 0 0 {name=CWN m=1 value=2f}
-C {devices/lab_pin.sym} 1800 970 0 1 {name=l79 sig_type=std_logic lab=first_n}
-C {devices/lab_pin.sym} 1800 1030 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {wire estimate, as CWP} 2060 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=MCLRP W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -200,14 +192,14 @@ C {devices/lab_pin.sym} 1820 1330 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 1300 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {minimum, holds the tail when both inputs are below threshold} 2060 1290 0 0 0.2 0.2 {}
 T {Second stage} 3540 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MLTP W=2 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MLTP W=4.9 L=0.15 nf=2 mult=1
+ad=0.7105 as=1.421 pd=5.48 ps=10.96
+nrd=0.1184 nrs=0.1184 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l93 sig_type=std_logic lab=clk_gated_b}
 C {devices/lab_pin.sym} 3620 -30 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3620 30 0 1 {name=l95 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {latch supply, decision within 3.3 ns at ss_cold for inputs of microvolts} 3860 -10 0 0 0.2 0.2 {}
+T {latch supply, wide so that the latch fires early at every corner} 3860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=MLTN W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -216,33 +208,33 @@ C {devices/lab_pin.sym} 3620 70 0 1 {name=l98 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 130 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 100 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {minimum, keeps latch_tail at VSS in reset and power-down} 3860 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=MLPP W=1.5 L=0.3 nf=1 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58
-nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=MLPP W=8.8 L=0.35 nf=4 mult=1
+ad=1.276 as=1.914 pd=9.96 ps=14.94
+nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 200 0 0 {name=l101 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 170 0 1 {name=l102 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l103 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {L 0.3 for matching, W/L sets when the latch fires and with it the noise spread} 3860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MLPN W=1.5 L=0.3 nf=1 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58
-nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide, so the latch fires after a small swing of first_p at ss_cold and the swing grows toward ff_hot, which offsets the rise of noise with temperature} 3860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MLPN W=8.8 L=0.35 nf=4 mult=1
+ad=1.276 as=1.914 pd=9.96 ps=14.94
+nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l105 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 270 0 1 {name=l106 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l107 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 300 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {as MLPP} 3860 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MLNP W=0.5 L=0.15 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
-nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MLNP W=1.2 L=0.15 nf=1 mult=1
+ad=0.348 as=0.348 pd=2.98 ps=2.98
+nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l109 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l110 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 430 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 400 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {cross-coupled NMOS, small, since its mismatch barely moves the trip point} 3860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=MLNN W=0.5 L=0.15 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
-nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross-coupled NMOS, sized with MLPP for the noise spread over corners} 3860 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=MLNN W=1.2 L=0.15 nf=1 mult=1
+ad=0.348 as=0.348 pd=2.98 ps=2.98
+nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 500 0 0 {name=l113 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 470 0 1 {name=l114 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 530 0 1 {name=l115 sig_type=std_logic lab=vss}
