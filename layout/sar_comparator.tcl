@@ -241,10 +241,11 @@ foreach net {latch_p latch_n latch_tail} { track ch1 $net 4.0 }
 foreach net {first_p first_n} { track ch2 $net 7.1 }
 track ch2 cg 7.6
 track ch2 cgb 8.1
-track ch2 vss 8.6
-track ch2 latch_n 9.1
-track ch2 latch_p 9.6
-track ch2b vss 10.1
+track ch2 clk_late_b 8.6
+track ch2 vss 9.1
+track ch2 latch_n 9.6
+track ch2 latch_p 10.1
+track ch2b vss 10.6
 
 # Input pair
 # Eight fingers of 2 um in the order A A B B B B A A (A is MINP, B is MINN), so
@@ -332,11 +333,11 @@ wire m2 0.26 [list [strip 4] 1.65 [expr {[strip 8]+0.5}] 1.65 [expr {[strip 8]+0
 set y2 4.4
 dev n -0.585 1 $y2 0.5 0.15 2 {vss tail vss} cg ch1 ch2
 dev n -1.585 1 $y2 0.42 0.15 1 {vss tail} cgb ch1 ch2
-dev n 1.585 -1 $y2 0.42 0.15 1 {vss latch_tail} cgb ch1 ch2
+dev n 1.585 -1 $y2 0.42 0.15 1 {vss latch_tail} clk_late_b ch1 ch2
 foreach s {-1 1} side {p n} other {n p} {
-    dev n [expr {$s*3.0}] [expr {-$s}] $y2 1.2 0.15 1 [list latch_$side vss] latch_$other ch1 ch2
+    dev n [expr {$s*3.0}] [expr {-$s}] $y2 0.5 0.15 1 [list latch_$side vss] latch_$other ch1 ch2
     dev n [expr {$s*4.0}] [expr {-$s}] $y2 0.42 0.15 1 [list vss latch_$side] first_$side ch1 ch2
-    lassign [dev n [expr {$s*7.0}] [expr {-$s}] $y2 1.95 1.95 1 {- vss} first_$side ch1 ch2] cap
+    lassign [dev n [expr {$s*7.1}] [expr {-$s}] $y2 1.2 1.2 1 {- vss} first_$side ch1 ch2] cap
     rect li [lindex $cap 0] [expr {$y2-0.19}] [lindex $cap 1] [expr {$y2-0.02}]
     rect li [expr {[lindex $cap 0]-0.085}] [expr {$y2-0.19}] [expr {[lindex $cap 0]+0.085}] $y2
     rect li [expr {[lindex $cap 1]-0.085}] [expr {$y2-0.19}] [expr {[lindex $cap 1]+0.085}] $y2
@@ -344,18 +345,18 @@ foreach s {-1 1} side {p n} other {n p} {
 
 # Third row in its n-well: latch supply, latch PMOS and precharge
 # Gates go down to ch2, sources and drains up to ch3.
-set y3 11.0
+set y3 11.5
 track ch3 latch_tail 13.9
 foreach net {latch_p latch_n} { track ch3 $net 14.4 }
 track ch3 vdd 14.9
 foreach net {first_p first_n} { track ch3 $net 15.4 }
-dev p -0.585 1 $y3 2.45 0.15 2 {vdd latch_tail vdd} cgb ch3 ch2
+dev p -0.585 1 $y3 1.25 0.15 2 {vdd latch_tail vdd} clk_late_b ch3 ch2
 foreach s {-1 1} side {p n} other {n p} {
-    dev p [expr {$s*3.735}] [expr {-$s}] $y3 2.2 0.35 4 [list latch_tail latch_$side latch_tail latch_$side latch_tail] latch_$other ch3 ch2 [expr {$s*2.635}]
-    dev p [expr {$s*4.765}] [expr {-$s}] $y3 0.5 0.15 1 [list vdd first_$side] cg ch3 ch2
-    tap n [expr {$s*5.95}] [expr {$s*5.15}] $y3 ch3 vdd
+    dev p [expr {$s*2.355}] [expr {-$s}] $y3 1.5 0.3 2 [list latch_tail latch_$side latch_tail] latch_$other ch3 ch2
+    dev p [expr {$s*3.385}] [expr {-$s}] $y3 0.5 0.15 1 [list vdd first_$side] cg ch3 ch2
+    tap n [expr {$s*4.55}] [expr {$s*3.75}] $y3 ch3 vdd
 }
-rect nwell -6.13 [expr {$y3-0.18}] 6.13 [expr {$y3+2.45+0.18}]
+rect nwell -4.73 [expr {$y3-0.18}] 4.73 [expr {$y3+1.5+0.18}]
 
 # Logic: clock gate, power-down inverter, SR latch and output
 # The NMOS row sends sources and drains down to ch3 and gates up to ch4, the
@@ -364,17 +365,18 @@ rect nwell -6.13 [expr {$y3-0.18}] 6.13 [expr {$y3+2.45+0.18}]
 # keeps the latch tracks of ch4 apart from the others.
 track ch3 vss 15.9
 foreach net {cgb pd_b set_b reset_b hold hold_b out} { track ch3 $net 16.4 }
-track ch3 cg 16.9
+foreach net {cg clk_late_b} { track ch3 $net 16.9 }
 foreach net {clk latch_p latch_n} { track ch4 $net 19.8 }
 track ch4 en 20.3
 track ch4 vss 20.3
 foreach net {pd set_b} { track ch4 $net 20.8 }
 track ch4 reset_b 21.3
 foreach net {cgb hold} { track ch4 $net 21.8 }
+track ch4 cg 21.3
 track ch4 pd_b 22.3
 track ch4 hold_b 22.8
 track ch5 vdd 26.7
-foreach net {cgb pd_b set_b reset_b hold hold_b} { track ch5 $net 27.2 }
+foreach net {cgb pd_b set_b reset_b hold hold_b clk_late_b} { track ch5 $net 27.2 }
 foreach net {cg out} { track ch5 $net 27.7 }
 
 set y4 17.4
@@ -391,6 +393,9 @@ foreach s {-1 1} side {p n} out {set_b reset_b} {
     dev n [expr {$s*1.3}] [expr {-$s}] $y4 0.42 0.15 1 [list $out vss] latch_$side ch3 ch4
     dev p [expr {$s*1.3}] [expr {-$s}] $y5 0.84 0.15 1 [list $out vdd] latch_$side ch5 ch4
 }
+# Latch clock delay, a slow inverter from clk_gated
+dev n -10.35 1 $y4 0.46 0.7 1 {clk_late_b vss} cg ch3 ch4
+dev p -10.35 1 $y5 0.92 0.7 1 {clk_late_b vdd} cg ch5 ch4
 # NAND2 and NAND3 of the SR latch, output inverter
 dev n 2.0 1 $y4 0.64 0.15 2 {hold - vss} {set_b hold_b} ch3 ch4
 dev p 2.0 1 $y5 0.42 0.15 2 {vdd hold vdd} {set_b hold_b} ch5 ch4
@@ -400,11 +405,11 @@ dev n 5.65 1 $y4 0.65 0.15 1 {out vss} hold_b ch3 ch4
 dev p 5.65 1 $y5 1.0 0.15 1 {out vdd} hold_b ch5 ch4
 
 # Taps and wells of the logic
-foreach s {-1 1} {
-    tap p [expr {$s*7.6}] [expr {$s*7.0}] $y4 ch3 vss
-    tap n [expr {$s*7.6}] [expr {$s*7.0}] $y5 ch5 vdd
+foreach x {-7.45 7.0} {
+    tap p $x [expr {$x+0.5}] $y4 ch3 vss
+    tap n $x [expr {$x+0.5}] $y5 ch5 vdd
 }
-rect nwell -7.78 [expr {$y5-0.18}] 7.78 [expr {$y5+2.0+0.18}]
+rect nwell -10.53 [expr {$y5-0.18}] 7.68 [expr {$y5+2.0+0.18}]
 
 # Spines
 # The clock spines run the full height on both sides, so first_p and first_n
@@ -418,7 +423,8 @@ foreach s {-1 1} side {p n} {
     wire m3 0.3 [list [expr {$s*8.8}] $::track(ch0,cgb) [expr {$s*8.8}] $::track(ch5,cgb)]
 }
 spine latch_tail 0.8 {ch1 ch3}
-spine cg -8.15 {ch0 ch2 ch3 ch5}
+spine cg -8.15 {ch0 ch2 ch3 ch4 ch5}
+spine clk_late_b -9.45 {ch2 ch3 ch5}
 spine cgb -8.8 {ch0 ch2 ch3 ch4 ch5}
 spine cg 8.15 {ch0 ch2}
 spine cgb 8.8 {ch0 ch2}
@@ -431,7 +437,8 @@ spine out 5.95 {ch3 ch5}
 
 # Ports at the cell edges, inputs on m3 and the rest on m2
 set edge 9.4
-foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { onto $ch $net -$edge }
+set left -10.6
+foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { onto $ch $net $left }
 foreach {net ch} {out ch3 vss ch3} { onto $ch $net $edge }
 tracks
 proc pin {net layer x y} {
@@ -443,7 +450,7 @@ proc pin {net layer x y} {
 }
 pin inp m3 -1.2 [expr {$ybot+0.2}]
 pin inn m3 1.2 [expr {$ybot+0.2}]
-foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { pin $net m2 [expr {-$edge+0.2}] $::track($ch,$net) }
+foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { pin $net m2 [expr {$left+0.2}] $::track($ch,$net) }
 foreach {net ch} {out ch3 vss ch3} { pin $net m2 [expr {$edge-0.2}] $::track($ch,$net) }
 
 # Write the layout

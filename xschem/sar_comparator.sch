@@ -151,17 +151,17 @@ C {devices/lab_pin.sym} 1820 570 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l67 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {as MPREP} 2060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MINTP W=1.95 L=1.95 nf=1 mult=1
-ad=0.5655 as=0.5655 pd=4.48 ps=4.48
-nrd=0.1487 nrs=0.1487 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MINTP W=1.2 L=1.2 nf=1 mult=1
+ad=0.348 as=0.348 pd=2.98 ps=2.98
+nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l69 sig_type=std_logic lab=first_p}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {integration capacitance, sets the noise level at about 0.33 LSB at tt} 2060 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MINTN W=1.95 L=1.95 nf=1 mult=1
-ad=0.5655 as=0.5655 pd=4.48 ps=4.48
-nrd=0.1487 nrs=0.1487 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {integration capacitance, sets the noise level} 2060 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MINTN W=1.2 L=1.2 nf=1 mult=1
+ad=0.348 as=0.348 pd=2.98 ps=2.98
+nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l73 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l75 sig_type=std_logic lab=vss}
@@ -192,49 +192,49 @@ C {devices/lab_pin.sym} 1820 1330 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 1300 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {minimum, holds the tail when both inputs are below threshold} 2060 1290 0 0 0.2 0.2 {}
 T {Second stage} 3540 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MLTP W=4.9 L=0.15 nf=2 mult=1
-ad=0.7105 as=1.421 pd=5.48 ps=10.96
-nrd=0.1184 nrs=0.1184 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l93 sig_type=std_logic lab=clk_gated_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MLTP W=2.5 L=0.15 nf=2 mult=1
+ad=0.3625 as=0.725 pd=3.08 ps=6.16
+nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l93 sig_type=std_logic lab=clk_late_b}
 C {devices/lab_pin.sym} 3620 -30 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3620 30 0 1 {name=l95 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {latch supply, wide so that the latch fires early at every corner} 3860 -10 0 0 0.2 0.2 {}
+T {latch supply, switched by the delayed clock, so the latch fires after the first stage has integrated for the delay} 3860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=MLTN W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3580 100 0 0 {name=l97 sig_type=std_logic lab=clk_gated_b}
+C {devices/lab_pin.sym} 3580 100 0 0 {name=l97 sig_type=std_logic lab=clk_late_b}
 C {devices/lab_pin.sym} 3620 70 0 1 {name=l98 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 130 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 100 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {minimum, keeps latch_tail at VSS in reset and power-down} 3860 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=MLPP W=8.8 L=0.35 nf=4 mult=1
-ad=1.276 as=1.914 pd=9.96 ps=14.94
-nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=MLPP W=3 L=0.3 nf=2 mult=1
+ad=0.435 as=0.87 pd=3.58 ps=7.16
+nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 200 0 0 {name=l101 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 170 0 1 {name=l102 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l103 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {wide, so the latch fires after a small swing of first_p at ss_cold and the swing grows toward ff_hot, which offsets the rise of noise with temperature} 3860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MLPN W=8.8 L=0.35 nf=4 mult=1
-ad=1.276 as=1.914 pd=9.96 ps=14.94
-nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L 0.3 for matching, W/L sets when the latch fires at the slow corners and with it the noise spread} 3860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MLPN W=3 L=0.3 nf=2 mult=1
+ad=0.435 as=0.87 pd=3.58 ps=7.16
+nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l105 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 270 0 1 {name=l106 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l107 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 300 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {as MLPP} 3860 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MLNP W=1.2 L=0.15 nf=1 mult=1
-ad=0.348 as=0.348 pd=2.98 ps=2.98
-nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MLNP W=0.5 L=0.15 nf=1 mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l109 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l110 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 430 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 400 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {cross-coupled NMOS, sized with MLPP for the noise spread over corners} 3860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=MLNN W=1.2 L=0.15 nf=1 mult=1
-ad=0.348 as=0.348 pd=2.98 ps=2.98
-nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross-coupled NMOS, small, since its mismatch barely moves the trip point} 3860 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=MLNN W=0.5 L=0.15 nf=1 mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 500 0 0 {name=l113 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 470 0 1 {name=l114 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 530 0 1 {name=l115 sig_type=std_logic lab=vss}
@@ -385,3 +385,20 @@ C {devices/lab_pin.sym} 5420 1470 0 1 {name=l186 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5420 1530 0 1 {name=l187 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 5420 1500 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {as MON} 5660 1490 0 0 0.2 0.2 {}
+T {Latch clock delay} 3540 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1100 0 0 {name=MDLN W=0.46 L=0.7 nf=1 mult=1
+ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+nrd=0.6304 nrs=0.6304 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3580 1100 0 0 {name=l197 sig_type=std_logic lab=clk_gated}
+C {devices/lab_pin.sym} 3620 1070 0 1 {name=l198 sig_type=std_logic lab=clk_late_b}
+C {devices/lab_pin.sym} 3620 1130 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 1100 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {L 0.7 sets the delay, which tracks process and temperature with the first stage and lengthens at low VDD} 3860 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MDLP W=0.92 L=0.7 nf=1 mult=1
+ad=0.2668 as=0.2668 pd=2.42 ps=2.42
+nrd=0.3152 nrs=0.3152 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3580 1200 0 0 {name=l201 sig_type=std_logic lab=clk_gated}
+C {devices/lab_pin.sym} 3620 1170 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 1230 0 1 {name=l203 sig_type=std_logic lab=clk_late_b}
+C {devices/lab_pin.sym} 3620 1200 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {as MDLN} 3860 1190 0 0 0.2 0.2 {}
