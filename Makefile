@@ -12,7 +12,7 @@ all: netlists logic layout
 demo: all
 	signoff sim signoff/sar_adc.toml demo --corner tt
 
-# Run the tests, then the sign-off, which must not end in FAIL or ERROR
+# Run the tests, then both sign-off configurations, which must not end in FAIL or ERROR
 check: test signoff
 
 test:
@@ -20,6 +20,8 @@ test:
 
 signoff: all
 	@mkdir -p build
+	signoff run signoff/sar_comparator.toml 2>&1 | tee build/signoff_comparator.log
+	@tail -n 1 build/signoff_comparator.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "comparator sign-off did not pass"; exit 1; }
 	signoff run signoff/sar_adc.toml 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off did not pass"; exit 1; }
 

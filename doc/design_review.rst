@@ -106,3 +106,14 @@ the project's own, in the sign-off configuration beside the locked rows.
      - Source, switch and driver resistance budgeted together at 10.2 ns or less (R_on at most 0.6 kohm, MSB-half
        driver at most 1.0 kohm).
      - *tracking* with the real drivers at every corner.
+   * - F6
+     - Comparator noise spread over the whole window, 0.275 LSB at ss_cold and 0.382 at ff_hot, 0.240 to 0.445 at
+       the crossings, so entropy_stretch at ss_cold and the SNDR budget at ff_hot were both at risk.
+     - Minor
+     - A slow inverter from the gated clock switches the latch supply, so the first stage integrates for a delay
+       that tracks it over process and temperature, with a moderate latch (3/0.3 um) to keep the first-stage gain.
+       Extracted: 0.275 (ss_cold), 0.290 (tt), 0.327 (ff_hot) and 0.222 to 0.267 LSB at the crossings. ss_cold
+       stays under the plan's 0.30, and the offset grew to 23.7 mV one sigma.
+     - comparator_noise on the extracted comparator at every corner, in signoff/sar_comparator.toml and in every
+       run of sar_adc.toml; the crossings in the run records (Comparator, drawn); entropy_stretch once the model
+       exists.

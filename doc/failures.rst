@@ -60,6 +60,37 @@ Kickback bench blind to the held output
    With a constant top plate every decision repeated the one before, so coupling from the held output could not show.
    The two trip-point runs now start with the latch at 0 and enable the clock only after the tracking edge.
 
+Latch firing after a small swing
+   The first retune narrowed the noise spread by making the latch PMOS wide (8.8/0.35 um), so that the latch fired
+   after a small swing of the first stage at ss_cold. The noise estimate then met 0.30 to 0.36 LSB, but the first
+   stage had a gain of only about 1.1 at the decision. A 5 mV shift of one second-stage input moved the trip point
+   by 4.5 mV, and one of a latch PMOS by 20.5 mV (the first cut: 0.7 and 1.4 mV). In eight of ten mismatch samples
+   the offset search ran past 50 mV. The noise estimate leaves the latch out, so it read low where the real noise
+   was not. The latch supply is now switched by a slow inverter from the gated clock, so that the first stage
+   integrates for a delay that tracks process and temperature, and the latch PMOS is back at 3/0.3 um.
+
+Offset from asymmetric wiring
+   The first drawn comparator had -27 mV of offset at tt and +9.4 mV at ss_cold without mismatch. The clock spines
+   ran the full height on one side only, so first_p saw 1.61 fF of clk_gated and first_n 0.93 fF, inp left beside a
+   clock track, and one latch track ran beside clk_gated_b. The clock spines now run the full height on both sides,
+   the inputs leave downward on m3 at equal distances from the axis, and VSS tracks shield the latch tracks where
+   they cross the axis. The offset without mismatch is now 0.2 to 2.4 mV at the corners and crossings.
+
+Noise window timed away from the trip point
+   The noise bench timed its window with 0.1 mV over VCM. With a few mV of wiring offset the extracted comparator
+   decided the other way at ss_cold, so the measure failed, and at tt it timed a fast decision (0.44 ns) and read
+   0.56 LSB. The bench now finds the trip point to 2.4 uV first and times the window 0.1 mV above it.
+
+Dummies kept by LVS
+   The dummy fingers of the input pair had their gates on VSS and their source and drain on the tail, so LVS
+   counted a third device. Their gates now tie to the tail too, and the shorted dummies are dropped.
+
+First stage spent before the delayed latch
+   With a delay inverter of L 1.6 um or more, or with less integration capacitance, the first stage reached the
+   bottom of its swing before the latch supply turned on at the 1.62 V crossings (ss and ff at 85 C, ff at -40 C),
+   and the trip-point search found no trip point within 20 mV. The delay inverter is L 0.7 um, which keeps every
+   corner and crossing deciding.
+
 Controller
 ----------
 

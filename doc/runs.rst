@@ -172,6 +172,80 @@ The noise is an estimate from .noise at the integration bias, integrated over th
 tt, 2.74 ns at ss_cold, 1.01 ns at ff_hot). The untrimmed offset is 13.6 mV one sigma over ten mismatch samples at
 tt (``--samples 10``).
 
+Comparator, drawn
+-----------------
+
+The comparator is drawn by ``layout/sar_comparator.tcl`` in Magic, which ``make layout`` runs into
+build/layout/sar_comparator.gds (the picture is doc/sar_comparator.png, made by ``klayout -zz -r
+scripts/layout_png.py``). The input pair has eight 2 um fingers in the order A A B B B B A A with a shorted dummy
+at each end and a substrate ring around it. The first-stage outputs with their capacitors, the latch and the two
+inverters on the latch outputs are mirrored about the same axis. The latch supply is switched by a slow inverter
+(L 0.7 um) from the gated clock, so the first stage integrates for a delay that shortens at fast corners less than
+the first stage speeds up. The estimated wire loads of the
+schematic are gone, and sar_adc.toml simulates the extracted netlist (capacitance only) in every bench.
+
+``signoff run signoff/sar_comparator.toml -j 2`` passed on the working copy of this section: DRC with no
+violation, LVS with 48 devices and 8 ports matched, comparator_noise at every corner, and the planted layout fault
+caught by LVS. It took 37 s of wall time and 52 s of CPU. The layout is 612 um2 and adds 115 fF of wiring.
+
+The figures below come from ``signoff sim signoff/sar_adc.toml BENCH --corner CORNER -j 1``, on the extracted
+comparator, and the same with ``--schematic`` on the schematic, one ngspice thread each. Times are CPU times of
+each run.
+
+=========  ===========  =========  ============  ==================  =================  ==========
+Corner     View         noise_lsb  kickback_lsb  decision_shift_lsb  vcm_msb_shift_lsb  CPU (s)
+=========  ===========  =========  ============  ==================  =================  ==========
+tt         schematic    0.395      3.7e-4        1.7e-4              6.5e-5             7 + 65
+tt         extracted    0.290      8.2e-4        1.0e-4              5.0e-4             11 + 93
+ss_cold    schematic    0.385      6.5e-4        2.1e-4              2.9e-4             9 + 82
+ss_cold    extracted    0.275      3.9e-4        2.4e-4              1.1e-3             10 + 106
+ff_hot     schematic    0.450      5.0e-4        1.1e-4              3.1e-5             8 + 76
+ff_hot     extracted    0.327      1.8e-3        1.2e-4              1.5e-4             9 + 106
+=========  ===========  =========  ============  ==================  =================  ==========
+
+The CPU column gives cmp_noise, then kickback. The noise bench first finds the trip point to 2.4 uV and then
+times the integration window 0.1 mV above it. The extracted comparator trips at -1.37 mV (tt), -2.40 mV
+(ss_cold) and -1.12 mV (ff_hot) without mismatch, from its wiring, and its windows are 1.22, 1.75 and 0.89 ns.
+The schematic has no wiring at all now, so its first-stage nodes carry 13 to 15 fF instead of 20 to 21 fF and its
+noise reads 30 to 40 % higher. The extracted figures are the ones the row judges.
+
+Offset over ten mismatch samples at tt (``--samples 10``):
+
+===========  ===================  ==========================  ===============  =======
+View         Offset, one sigma    Range                       Decision time    CPU (s)
+===========  ===================  ==========================  ===============  =======
+schematic    17.0 mV              -34.0 to 17.8 mV            0.36 to 0.51 ns  206
+extracted    23.7 mV              -42.8 to 38.3 mV            0.61 to 1.01 ns  325
+===========  ===================  ==========================  ===============  =======
+
+The offset is larger than the first cut's 13.6 mV. The delayed latch leaves the first stage less gain at the
+decision than the first cut had, so the latch's own mismatch counts for more. The offset is folded into the trip
+point of every decision and gates nothing, but it moves the usable input range by as much, which the 8-level rows
+at nominal devices cannot see.
+
+At ss_cold the slowest decision within microvolts of the trip point takes 2.21 ns of the 41.7 ns half clock. That
+is the offset bench's decision time on the extracted comparator without mismatch, run from a scratch copy of
+signoff's deck (42 s of wall time). The power-down paths are those of the first cut, and pd_current was not run.
+
+Noise at the crossings, run once outside CI. Each run is signoff's own deck for cmp_noise (its run.sp header, the
+netlist and its .spiceinit), copied into a scratch folder with the corner files, temperature and supply changed by
+hand, and run by ngspice with one thread. Passives follow the specification's crossings, although the comparator
+holds no resistor or MIM capacitor. Times are wall times.
+
+===========================================  =========  =========  =================
+Crossing                                     Schematic  Extracted  Wall (s), both
+===========================================  =========  =========  =================
+ss, 85 C, 1.62 V, passives low               0.359      0.263      8 + 13
+ff, -40 C, 1.62 V, passives high             0.313      0.222      10 + 13
+ff, -40 C, 1.98 V, passives high             0.336      0.252      10 + 14
+ff, 85 C, 1.62 V, passives high              0.379      0.267      9 + 12
+===========================================  =========  =========  =================
+
+Over the three corners and four crossings the extracted noise spans 0.222 to 0.327 LSB, against 0.240 to 0.445
+for the first cut's schematic, and ff_hot against ss_cold is 1.19 instead of 1.39. The plan's 0.30 to 0.36 LSB at
+the three corners is met at ff_hot only: ss_cold reads 0.275 and tt 0.290. The lowest crossing, ff at -40 C and
+1.62 V, is 0.022 LSB over the row's floor of 0.2.
+
 Crossings
 ---------
 
