@@ -181,12 +181,19 @@ scripts/layout_png.py``). The input pair has eight 2 um fingers in the order A A
 at each end and a substrate ring around it. The first-stage outputs with their capacitors, the latch and the two
 inverters on the latch outputs are mirrored about the same axis. The latch supply is switched by a slow inverter
 (L 0.7 um) from the gated clock, so the first stage integrates for a delay that shortens at fast corners less than
-the first stage speeds up. The estimated wire loads of the
-schematic are gone, and sar_adc.toml simulates the extracted netlist (capacitance only) in every bench.
+the first stage speeds up. The estimated wire loads of the schematic are gone, and sar_adc.toml simulates the
+extracted netlist (capacitance only) in every bench.
 
-``signoff run signoff/sar_comparator.toml -j 2`` passed on the working copy of this section: DRC with no
+``signoff run signoff/sar_comparator.toml -j 2`` passed on a working copy with these sources: DRC with no
 violation, LVS with 48 devices and 8 ports matched, comparator_noise at every corner, and the planted layout fault
-caught by LVS. It took 37 s of wall time and 52 s of CPU. The layout is 612 um2 and adds 115 fF of wiring.
+(tests/faults/open_pair_drain.patch) caught by LVS. It took 37 s of wall time and 52 s of CPU, and 27 s and 47 s
+on a clean clone after ``make all``. The layout is 612 um2 and adds 115 fF of wiring.
+
+The planted circuit fault of sar_adc.toml (tests/faults/large_integration_caps.patch) was checked on a patched
+clone with ``signoff sim signoff/sar_adc.toml cmp_noise``: 0.169 LSB at ss_cold, 0.214 at tt and 0.248 at ff_hot,
+so comparator_noise fails at ss_cold. ``signoff run signoff/sar_adc.toml --only faults -j 2`` ran the row on its
+own patched copy of an earlier, smaller version of the fault (0.187 LSB at ss_cold, failed), but its clean run
+started every row of the configuration and was stopped, so the fault check itself did not finish here.
 
 The figures below come from ``signoff sim signoff/sar_adc.toml BENCH --corner CORNER -j 1``, on the extracted
 comparator, and the same with ``--schematic`` on the schematic, one ngspice thread each. Times are CPU times of
@@ -206,8 +213,9 @@ ff_hot     extracted    0.327      1.8e-3        1.2e-4              1.5e-4     
 The CPU column gives cmp_noise, then kickback. The noise bench first finds the trip point to 2.4 uV and then
 times the integration window 0.1 mV above it. The extracted comparator trips at -1.37 mV (tt), -2.40 mV
 (ss_cold) and -1.12 mV (ff_hot) without mismatch, from its wiring, and its windows are 1.22, 1.75 and 0.89 ns.
-The schematic has no wiring at all now, so its first-stage nodes carry 13 to 15 fF instead of 20 to 21 fF and its
-noise reads 30 to 40 % higher. The extracted figures are the ones the row judges.
+The schematic has no wiring at all now, so its first-stage nodes carry about 13 to 15 fF instead of 20 to 21 fF
+and its noise reads 36 to 40 % higher. At ff_hot the schematic alone reads 0.4505 LSB, just over the row's 0.45.
+The extracted figures are the ones the row judges.
 
 Offset over ten mismatch samples at tt (``--samples 10``):
 
