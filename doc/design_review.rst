@@ -148,6 +148,17 @@ cut, and their failing cases are simulations of it.
      - Short bridge and d_cosim delays (10 ps, 0.2 ns, 0.1 ns edges), kit buffers on transistors at every analog
        input, and a bench that converts the same four sine samples with both controllers at every corner.
      - *controller_codes* on the power bench at every corner.
+   * - F6
+     - Comparator noise spread over the whole window, 0.275 LSB at ss_cold and 0.382 at ff_hot, 0.240 to 0.445 at
+       the crossings, so entropy_stretch at ss_cold and the SNDR budget at ff_hot were both at risk.
+     - Minor
+     - A slow inverter from the gated clock switches the latch supply, so the first stage integrates for a delay
+       that tracks it over process and temperature, with a moderate latch (3/0.3 um) to keep the first-stage gain.
+       Extracted: 0.275 (ss_cold), 0.290 (tt), 0.327 (ff_hot) and 0.222 to 0.267 LSB at the crossings. ss_cold
+       stays under the plan's 0.30, and the offset grew to 23.7 mV one sigma.
+     - comparator_noise on the extracted comparator at every corner, in signoff/sar_comparator.toml and in every
+       run of sar_adc.toml; the crossings in the run records (Comparator, drawn); entropy_stretch once the model
+       exists.
    * - F8
      - The tracking figure mixes settling with the sampling pedestal. At ss, 85 C, 1.62 V with passives low it read
        0.643 LSB, most of it a straight-line slope of the pedestal over VIN, which is a gain error.
