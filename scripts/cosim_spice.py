@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from logic_spice import NetlistError, expand_ports, read_kit, read_verilog
+from logic_spice import NetlistError, expand_ports, read_file, read_kit, read_verilog, resolve_aliases
 
 # Pins that a kit cell drives
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO"}
@@ -20,11 +20,8 @@ CAPACITANCE = re.compile(r"^\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;")
 
 def read_header(path):
     """Ports of the Verilated model in the order that the shim takes them, each bus MSB first."""
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip() and not line.startswith("/*")]
-    except OSError as error:
-        raise NetlistError(f"can't read Verilator header {path}: {error.strerror}")
+    text = read_file(path, "Verilator header")
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("/*")]
     bits = []
     for line in lines:
         match = HEADER_LINE.match(line)
@@ -44,11 +41,7 @@ def read_header(path):
 
 def read_pin_capacitance(path, cells):
     """Input capacitance in pF of every pin of the named cells, from a Liberty file."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"can't read Liberty {path}: {error.strerror}")
+    text = read_file(path, "Liberty")
     capacitance = {}
     cell = pin = None
     for line in text.splitlines():
@@ -97,11 +90,13 @@ def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing, d
         raise NetlistError(f"{' '.join(unknown)} are no outputs of the netlist")
 
     # Find the cell that drives each output and the cell pins on each input
+    rename = resolve_aliases(module)
     drivers, readers = {}, {bit: [] for bit in inputs}
     for cell, instance, connections in module.instances:
         for pin, net in connections.items():
             if net is None:
                 continue
+            net = rename.get(net, net)
             if pin in OUTPUT_PINS and net in outputs:
                 drivers[net] = cell
             elif pin not in OUTPUT_PINS and net in readers:

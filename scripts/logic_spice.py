@@ -27,13 +27,17 @@ def plain(name):
     return name[1:] if name.startswith("\\") else name
 
 
-def read_kit(path):
-    """Return the port list of every subcircuit in the kit's SPICE."""
+def read_file(path, what):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
-        raise NetlistError(f"can't read kit SPICE {path}: {error.strerror}")
+        raise NetlistError(f"can't read {what} {path}: {error.strerror}")
+
+
+def read_kit(path):
+    """Return the port list of every subcircuit in the kit's SPICE."""
+    text = read_file(path, "kit SPICE")
 
     # Join continuation lines
     text = re.sub(r"\n\+", " ", text)
@@ -109,11 +113,7 @@ def net_of(module, text, where):
 
 
 def read_verilog(path, top):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"can't read netlist {path}: {error.strerror}")
+    text = read_file(path, "netlist")
 
     module = None
     found = None
