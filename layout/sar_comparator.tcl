@@ -331,13 +331,13 @@ wire m2 0.26 [list [strip 4] 1.65 [expr {[strip 8]+0.5}] 1.65 [expr {[strip 8]+0
 # Second row: tail switch, latch reset, second-stage inputs and integration caps
 # Sources and drains go down to ch1, gates up to ch2.
 set y2 4.4
-dev n -0.585 1 $y2 0.5 0.15 2 {vss tail vss} cg ch1 ch2
-dev n -1.585 1 $y2 0.42 0.15 1 {vss tail} cgb ch1 ch2
-dev n 1.585 -1 $y2 0.42 0.15 1 {vss latch_tail} clk_late_b ch1 ch2
+dev n -0.735 1 $y2 0.5 0.3 2 {vss tail vss} cg ch1 ch2
+dev n -1.785 1 $y2 0.42 0.15 1 {vss tail} cgb ch1 ch2
+dev n 1.785 -1 $y2 0.42 0.15 1 {vss latch_tail} clk_late_b ch1 ch2
 foreach s {-1 1} side {p n} other {n p} {
-    dev n [expr {$s*3.0}] [expr {-$s}] $y2 0.5 0.15 1 [list latch_$side vss] latch_$other ch1 ch2
+    dev n [expr {$s*3.0}] [expr {-$s}] $y2 0.6 0.15 1 [list latch_$side vss] latch_$other ch1 ch2
     dev n [expr {$s*4.0}] [expr {-$s}] $y2 0.42 0.15 1 [list vss latch_$side] first_$side ch1 ch2
-    lassign [dev n [expr {$s*7.1}] [expr {-$s}] $y2 1.2 1.2 1 {- vss} first_$side ch1 ch2] cap
+    lassign [dev n [expr {$s*7.1}] [expr {-$s}] $y2 1.1 1.0 1 {- vss} first_$side ch1 ch2] cap
     rect li [lindex $cap 0] [expr {$y2-0.19}] [lindex $cap 1] [expr {$y2-0.02}]
     rect li [expr {[lindex $cap 0]-0.085}] [expr {$y2-0.19}] [expr {[lindex $cap 0]+0.085}] $y2
     rect li [expr {[lindex $cap 1]-0.085}] [expr {$y2-0.19}] [expr {[lindex $cap 1]+0.085}] $y2
@@ -352,11 +352,11 @@ track ch3 vdd 14.9
 foreach net {first_p first_n} { track ch3 $net 15.4 }
 dev p -0.585 1 $y3 1.25 0.15 2 {vdd latch_tail vdd} clk_late_b ch3 ch2
 foreach s {-1 1} side {p n} other {n p} {
-    dev p [expr {$s*2.355}] [expr {-$s}] $y3 1.5 0.3 2 [list latch_tail latch_$side latch_tail] latch_$other ch3 ch2
+    dev p [expr {$s*2.355}] [expr {-$s}] $y3 2.0 0.3 2 [list latch_tail latch_$side latch_tail] latch_$other ch3 ch2
     dev p [expr {$s*3.385}] [expr {-$s}] $y3 0.5 0.15 1 [list vdd first_$side] cg ch3 ch2
     tap n [expr {$s*4.55}] [expr {$s*3.75}] $y3 ch3 vdd
 }
-rect nwell -4.73 [expr {$y3-0.18}] 4.73 [expr {$y3+1.5+0.18}]
+rect nwell -4.73 [expr {$y3-0.18}] 4.73 [expr {$y3+2.0+0.18}]
 
 # Logic: clock gate, power-down inverter, SR latch and output
 # The NMOS row sends sources and drains down to ch3 and gates up to ch4, the

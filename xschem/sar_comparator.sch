@@ -95,14 +95,14 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l39 sig_type=std_logic lab=clk_gated}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {clk_gated rises in 0.1 ns, a sharp start of integration} 260 890 0 0 0.2 0.2 {}
 T {First stage} 1740 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MTAIL W=1 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MTAIL W=1 L=0.3 nf=2 mult=1
 ad=0.145 as=0.29 pd=1.58 ps=3.16
 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l41 sig_type=std_logic lab=clk_gated}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l42 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {switch of two fingers around the axis, tail stays below 60 mV at every corner} 2060 -10 0 0 0.2 0.2 {}
+T {switch of two fingers around the axis, L 0.3 trims the pair current and so raises the noise, tail stays below 75 mV} 2060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 0 {name=MINP W=8 L=0.5 nf=4 mult=1
 ad=1.16 as=1.45 pd=9.16 ps=11.45
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -151,17 +151,17 @@ C {devices/lab_pin.sym} 1820 570 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l67 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {as MPREP} 2060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MINTP W=1.2 L=1.2 nf=1 mult=1
-ad=0.348 as=0.348 pd=2.98 ps=2.98
-nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MINTP W=1.1 L=1 nf=1 mult=1
+ad=0.319 as=0.319 pd=2.78 ps=2.78
+nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l69 sig_type=std_logic lab=first_p}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {integration capacitance, sets the noise level} 2060 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MINTN W=1.2 L=1.2 nf=1 mult=1
-ad=0.348 as=0.348 pd=2.98 ps=2.98
-nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MINTN W=1.1 L=1 nf=1 mult=1
+ad=0.319 as=0.319 pd=2.78 ps=2.78
+nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l73 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l75 sig_type=std_logic lab=vss}
@@ -208,33 +208,33 @@ C {devices/lab_pin.sym} 3620 70 0 1 {name=l98 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 130 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 100 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {minimum, keeps latch_tail at VSS in reset and power-down} 3860 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=MLPP W=3 L=0.3 nf=2 mult=1
-ad=0.435 as=0.87 pd=3.58 ps=7.16
-nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=MLPP W=4 L=0.3 nf=2 mult=1
+ad=0.58 as=1.16 pd=4.58 ps=9.16
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 200 0 0 {name=l101 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 170 0 1 {name=l102 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l103 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {L 0.3 for matching, W/L sets when the latch fires at the slow corners and with it the noise spread} 3860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MLPN W=3 L=0.3 nf=2 mult=1
-ad=0.435 as=0.87 pd=3.58 ps=7.16
-nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MLPN W=4 L=0.3 nf=2 mult=1
+ad=0.58 as=1.16 pd=4.58 ps=9.16
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l105 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 270 0 1 {name=l106 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l107 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 300 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {as MLPP} 3860 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MLNP W=0.5 L=0.15 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
-nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MLNP W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l109 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l110 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 430 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 400 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {cross-coupled NMOS, small, since its mismatch barely moves the trip point} 3860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=MLNN W=0.5 L=0.15 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
-nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=MLNN W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 500 0 0 {name=l113 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 470 0 1 {name=l114 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 530 0 1 {name=l115 sig_type=std_logic lab=vss}
