@@ -153,9 +153,10 @@ cut, and their failing cases are simulations of it.
        the crossings, so entropy_stretch at ss_cold and the SNDR budget at ff_hot were both at risk.
      - Minor
      - A slow inverter from the gated clock switches the latch supply, so the first stage integrates for a delay
-       that tracks it over process and temperature, with a moderate latch (3/0.3 um) to keep the first-stage gain.
-       Extracted: 0.275 (ss_cold), 0.290 (tt), 0.327 (ff_hot) and 0.222 to 0.267 LSB at the crossings. ss_cold
-       stays under the plan's 0.30, and the offset grew to 23.7 mV one sigma.
+       that tracks it over process and temperature. A tail switch of L 0.3 um, a 4/0.3 um latch PMOS and 1.1 x 1.0
+       um integration capacitors then lift tt and ss_cold into the band. Extracted: 0.302 (ss_cold), 0.305 (tt),
+       0.353 (ff_hot) and 0.230 to 0.286 LSB at the crossings, with 22.0 mV of offset one sigma at tt. ss_cold is
+       0.002 LSB above the band's floor of 0.30.
      - comparator_noise on the extracted comparator at every corner, in signoff/sar_comparator.toml and in every
        run of sar_adc.toml; the crossings in the run records (Comparator, drawn); entropy_stretch once the model
        exists.

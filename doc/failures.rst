@@ -126,6 +126,21 @@ First stage spent before the delayed latch
    and the trip-point search found no trip point within 20 mV. The delay inverter is L 0.7 um, which keeps every
    corner and crossing deciding.
 
+Noise under its band at tt and ss_cold
+   With the delayed latch and 1.2 x 1.2 um integration capacitors, the extracted noise estimate read 0.290 LSB at tt,
+   0.275 at ss_cold and 0.327 at ff_hot, under the 0.30 to 0.36 LSB that the budget asks at tt and ss_cold. The
+   estimate falls as the square root of the integration window, and most of that window is the regeneration of the
+   latch after its supply turns on, which waits for the first stage to release the second-stage inputs. The delay and
+   the capacitors alone therefore could not raise the three corners together. A delay inverter of L 0.6 um raised
+   them by 0.5 to 1.6 %, and 1.0 x 1.0 um capacitors raised ss_cold by 5 % but lowered tt by 3 %. These trials were
+   by-hand runs of signoff's cmp_noise deck with the device sizes edited in the extracted netlist. Three changes now
+   share the rise. The tail switch has L 0.3 um, so the tail rises by 5 to 16 mV more (up to 71 mV at ff_hot) and the
+   pair current falls, which adds 3 to 5 % at every corner. The latch PMOS is 4/0.3 um and fires the latch sooner,
+   mostly at ss_cold. The integration capacitors are 1.1 x 1.0 um and the cross-coupled latch NMOS 0.6 um wide, which
+   balance tt against ss_cold. On the drawn comparator ``signoff sim signoff/sar_adc.toml cmp_noise`` gives 0.305 LSB
+   (tt), 0.302 (ss_cold) and 0.353 (ff_hot), with 0.230 to 0.286 LSB at the crossings and 22.0 mV of offset one sigma
+   at tt. Note that ss_cold is only 0.002 LSB above the band.
+
 Controller
 ----------
 

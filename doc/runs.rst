@@ -346,19 +346,24 @@ scripts/layout_png.py``). The input pair has eight 2 um fingers in the order A A
 at each end and a substrate ring around it. The first-stage outputs with their capacitors, the latch and the two
 inverters on the latch outputs are mirrored about the same axis. The latch supply is switched by a slow inverter
 (L 0.7 um) from the gated clock, so the first stage integrates for a delay that shortens at fast corners less than
-the first stage speeds up. The estimated wire loads of the schematic are gone, and sar_adc.toml simulates the
-extracted netlist (capacitance only) in every bench.
+the first stage speeds up. The tail switch has L 0.3 um, the latch PMOS is 4/0.3 um, the cross-coupled latch NMOS
+is 0.6/0.15 um and the integration capacitors are 1.1 x 1.0 um, which together hold the noise estimate in its
+band (see the design failures, Comparator). The estimated wire loads of the schematic are gone, and sar_adc.toml
+simulates the extracted netlist (capacitance only) in every bench.
 
 ``signoff run signoff/sar_comparator.toml -j 2`` passed on a working copy with these sources: DRC with no
-violation, LVS with 48 devices and 8 ports matched, comparator_noise at every corner, and the planted layout fault
-(tests/faults/open_pair_drain.patch) caught by LVS. It took 37 s of wall time and 52 s of CPU, and 27 s and 47 s
-on a clean clone after ``make all``. The layout is 612 um2 and adds 115 fF of wiring.
+violation, LVS with 48 devices and 8 ports matched, comparator_noise at every corner (0.302 to 0.353 LSB), and the
+planted layout fault (tests/faults/open_pair_drain.patch) caught by LVS. It took 20 s of wall time and 36 s of
+CPU. The layout is 612 um2 and adds 116 fF of wiring.
 
-The planted circuit fault of sar_adc.toml (tests/faults/large_integration_caps.patch) was checked on a patched
-clone with ``signoff sim signoff/sar_adc.toml cmp_noise``: 0.169 LSB at ss_cold, 0.214 at tt and 0.248 at ff_hot,
-so comparator_noise fails at ss_cold. ``signoff run signoff/sar_adc.toml --only faults -j 2`` ran the row on its
-own patched copy of an earlier, smaller version of the fault (0.187 LSB at ss_cold, failed), but its clean run
-started every row of the configuration and was stopped, so the fault check itself did not finish here.
+The planted circuit fault of sar_adc.toml (tests/faults/large_integration_caps.patch) enlarges the integration
+capacitors to 4.0 x 2.4 um. It was checked on a patched working copy with ``signoff sim signoff/sar_adc.toml
+cmp_noise --corner CORNER -j 1`` after ``make netlists layout``: 0.186 LSB at ss_cold, 0.228 at tt and 0.253 at
+ff_hot (12, 15 and 13 s of CPU), so comparator_noise fails at ss_cold. The 3.0 x 2.4 um capacitors of its earlier
+version gave 0.198 LSB at ss_cold with these sources, too close to the floor to rely on. ``signoff run
+signoff/sar_adc.toml --only faults -j 2`` once ran the row on its own patched copy of a still earlier version
+(0.187 LSB at ss_cold, failed), but its clean run started every row of the configuration and was stopped, so the
+fault check itself did not finish here.
 
 The figures below come from ``signoff sim signoff/sar_adc.toml BENCH --corner CORNER -j 1``, on the extracted
 comparator, and the same with ``--schematic`` on the schematic, one ngspice thread each. Times are CPU times of
@@ -367,28 +372,28 @@ each run.
 =========  ===========  =========  ============  ==================  =================  ==========
 Corner     View         noise_lsb  kickback_lsb  decision_shift_lsb  vcm_msb_shift_lsb  CPU (s)
 =========  ===========  =========  ============  ==================  =================  ==========
-tt         schematic    0.395      3.7e-4        1.7e-4              6.5e-5             7 + 65
-tt         extracted    0.290      8.2e-4        1.0e-4              5.0e-4             11 + 93
-ss_cold    schematic    0.385      6.5e-4        2.1e-4              2.9e-4             9 + 82
-ss_cold    extracted    0.275      3.9e-4        2.4e-4              1.1e-3             10 + 106
-ff_hot     schematic    0.450      5.0e-4        1.1e-4              3.1e-5             8 + 76
-ff_hot     extracted    0.327      1.8e-3        1.2e-4              1.5e-4             9 + 106
+tt         schematic    0.390      3.4e-4        1.6e-4              5.6e-5             7 + 73
+tt         extracted    0.305      6.2e-4        1.0e-4              4.5e-4             10 + 85
+ss_cold    schematic    0.339      6.2e-5        2.2e-4              2.4e-4             7 + 86
+ss_cold    extracted    0.302      4.5e-4        1.8e-4              1.1e-3             9 + 86
+ff_hot     schematic    0.465      3.2e-4        6.8e-5              2.7e-5             6 + 87
+ff_hot     extracted    0.353      1.4e-3        5.0e-5              2.4e-4             9 + 103
 =========  ===========  =========  ============  ==================  =================  ==========
 
 The CPU column gives cmp_noise, then kickback. The noise bench first finds the trip point to 2.4 uV and then
-times the integration window 0.1 mV above it. The extracted comparator trips at -1.37 mV (tt), -2.40 mV
-(ss_cold) and -1.12 mV (ff_hot) without mismatch, from its wiring, and its windows are 1.22, 1.75 and 0.89 ns.
-The schematic has no wiring at all now, so its first-stage nodes carry about 13 to 15 fF instead of 20 to 21 fF
-and its noise reads 36 to 40 % higher. At ff_hot the schematic alone reads 0.4505 LSB, just over the row's 0.45.
-The extracted figures are the ones the row judges.
+times the integration window 0.1 mV above it. The extracted comparator trips at -1.39 mV (tt), -2.52 mV
+(ss_cold) and -1.14 mV (ff_hot) without mismatch, from its wiring, and its windows are 1.19, 1.57 and 0.85 ns.
+The schematic has no wiring at all now, so its first-stage nodes carry about 10 to 14 fF instead of 17 to 19 fF
+and its noise reads 12 to 32 % higher. At ff_hot the schematic alone reads 0.465 LSB, over the row's 0.45. The
+extracted figures are the ones the row judges.
 
-Offset over ten mismatch samples at tt (``--samples 10``):
+Offset over ten mismatch samples at tt (``--samples 10 -j 2``):
 
 ===========  ===================  ==========================  ===============  =======
 View         Offset, one sigma    Range                       Decision time    CPU (s)
 ===========  ===================  ==========================  ===============  =======
-schematic    17.0 mV              -34.0 to 17.8 mV            0.36 to 0.51 ns  206
-extracted    23.7 mV              -42.8 to 38.3 mV            0.61 to 1.01 ns  325
+schematic    15.6 mV              -30.6 to 15.7 mV            0.28 to 0.34 ns  268
+extracted    22.0 mV              -19.0 to 45.2 mV            0.57 to 0.85 ns  307
 ===========  ===================  ==========================  ===============  =======
 
 The offset is larger than the first cut's 13.6 mV. The delayed latch leaves the first stage less gain at the
@@ -396,28 +401,29 @@ decision than the first cut had, so the latch's own mismatch counts for more. Th
 point of every decision and gates nothing, but it moves the usable input range by as much, which the 8-level rows
 at nominal devices cannot see.
 
-At ss_cold the slowest decision within microvolts of the trip point takes 2.21 ns of the 41.7 ns half clock. That
-is the offset bench's decision time on the extracted comparator without mismatch, run from a scratch copy of
-signoff's deck (42 s of wall time). The power-down paths are those of the first cut, and pd_current was not run.
+At ss_cold the slowest decision within microvolts of the trip point takes 1.91 ns of the 41.7 ns half clock. That
+is the offset bench's decision time on the extracted comparator without mismatch (offset -2.52 mV), run by
+ngspice from a scratch copy of signoff's deck with the ss_cold corner files, temperature and supply (31 s of
+CPU). The power-down paths are those of the first cut, and pd_current was not run.
 
 Noise at the crossings, run once outside CI. Each run is signoff's own deck for cmp_noise (its run.sp header, the
 netlist and its .spiceinit), copied into a scratch folder with the corner files, temperature and supply changed by
 hand, and run by ngspice with one thread. Passives follow the specification's crossings, although the comparator
-holds no resistor or MIM capacitor. Times are wall times.
+holds no resistor or MIM capacitor. Times are CPU times.
 
-===========================================  =========  =========  =================
-Crossing                                     Schematic  Extracted  Wall (s), both
-===========================================  =========  =========  =================
-ss, 85 C, 1.62 V, passives low               0.359      0.263      8 + 13
-ff, -40 C, 1.62 V, passives high             0.313      0.222      10 + 13
-ff, -40 C, 1.98 V, passives high             0.336      0.252      10 + 14
-ff, 85 C, 1.62 V, passives high              0.379      0.267      9 + 12
-===========================================  =========  =========  =================
+===========================================  =========  =========  ================
+Crossing                                     Schematic  Extracted  CPU (s), both
+===========================================  =========  =========  ================
+ss, 85 C, 1.62 V, passives low               0.342      0.281      5 + 7
+ff, -40 C, 1.62 V, passives high             0.255      0.230      6 + 7
+ff, -40 C, 1.98 V, passives high             0.373      0.279      6 + 8
+ff, 85 C, 1.62 V, passives high              0.369      0.286      6 + 7
+===========================================  =========  =========  ================
 
-Over the three corners and four crossings the extracted noise spans 0.222 to 0.327 LSB, against 0.240 to 0.445
-for the first cut's schematic, and ff_hot against ss_cold is 1.19 instead of 1.39. The plan's 0.30 to 0.36 LSB at
-the three corners is met at ff_hot only: ss_cold reads 0.275 and tt 0.290. The lowest crossing, ff at -40 C and
-1.62 V, is 0.022 LSB over the row's floor of 0.2.
+Over the three corners and four crossings the extracted noise spans 0.230 to 0.353 LSB, and ff_hot against
+ss_cold is 1.17. The plan's 0.30 to 0.36 LSB is met at all three corners, with little margin at ss_cold (0.002
+LSB) and tt (0.005 LSB). Every crossing is well under 0.45, and the lowest, ff at -40 C and 1.62 V, is 0.030 LSB
+over the row's floor of 0.2.
 
 Crossings
 ---------
