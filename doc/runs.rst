@@ -262,6 +262,10 @@ The worst sample leaves about 0.5 dB above the 54 dB row at every corner, not th
 margin needs the DAC error at 0.28 LSB or less (a unit of about 1.5 x 1.5 um), or the comparator at 0.30 LSB at
 every corner, which gives 55.1 dB with this array.
 
+With the noise of the drawn comparator (0.305, 0.302 and 0.353 LSB extracted, see Comparator) in place of 0.36, and
+the gains of the cdac bench, the same sum gives 55.0 dB at tt and ss_cold and 54.6 dB at ff_hot. The 1 dB margin
+is missed at ff_hot, and the case is on the open list.
+
 Tracking (R1, S1, S4, F8)
 -------------------------
 
@@ -320,25 +324,8 @@ Controller reset (R4)
 report 0 unknown output bits after reset, and the testbench's sequence checks pass over 13 conversions and four
 wakes at different release phases.
 
-Comparator
-----------
-
-``signoff sim signoff/sar_adc.toml BENCH --corner CORNER``:
-
-============  =========  ============  ==================  =================
-Corner        noise_lsb  kickback_lsb  decision_shift_lsb  vcm_msb_shift_lsb
-============  =========  ============  ==================  =================
-tt            0.339      1.5e-4        3e-5                6e-5
-ss_cold       0.275      6.4e-4        2e-5                4.9e-4
-ff_hot        0.382      2.2e-4        1e-5                7e-6
-============  =========  ============  ==================  =================
-
-The noise is an estimate from .noise at the integration bias, integrated over the integration window (1.37 ns at
-tt, 2.74 ns at ss_cold, 1.01 ns at ff_hot). The untrimmed offset is 13.6 mV one sigma over ten mismatch samples at
-tt (``--samples 10``).
-
-Comparator, drawn
------------------
+Comparator (F6)
+---------------
 
 The comparator is drawn by ``layout/sar_comparator.tcl`` in Magic, which ``make layout`` runs into
 build/layout/sar_comparator.gds (the picture is doc/sar_comparator.png, made by ``klayout -zz -r
@@ -425,24 +412,8 @@ ss_cold is 1.17. The plan's 0.30 to 0.36 LSB is met at all three corners, with l
 LSB) and tt (0.005 LSB). Every crossing is well under 0.45, and the lowest, ff at -40 C and 1.62 V, is 0.030 LSB
 over the row's floor of 0.2.
 
-Crossings
----------
-
-Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI.
-
-==========================================  =====================  ========
-Crossing                                    Figure                 Value
-==========================================  =====================  ========
-ss, 85 C, 1.62 V                            noise_lsb              0.445
-ff, -40 C, 1.62 V                           noise_lsb              0.264
-ff, -40 C, 1.98 V                           noise_lsb              0.240
-ff, 85 C, 1.62 V                            noise_lsb              0.399
-==========================================  =====================  ========
-
-The noise at ss and 85 C is 1 % under its limit.
-
 Sampling network at the crossings
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+---------------------------------
 
 The track and cdac benches were run on the 1.2 um array at every temperature and supply crossing of ss and ff, with
 the passives against the transistors (low with ss, high with ff). ``signoff sim`` takes only the corners of its
