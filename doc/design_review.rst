@@ -56,7 +56,8 @@ cut, and their failing cases are simulations of it.
      - Serious
      - CPU time measured on one whole-macro conversion, each bench's time recorded, wake runs stop after the
        second code, faults aimed at short rows.
-     - The CI run, with times in the run record. A whole run still takes about 65 minutes, which is open.
+     - The CI run, with each bench's CPU time in the run records. It takes 21 minutes on 8 cores and 118 minutes
+       of CPU, which is over the 90 minutes that the part before the model may take and is open.
    * - M1
      - Driver and switch resistances missed their own time constants.
      - Minor

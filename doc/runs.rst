@@ -1,70 +1,72 @@
 Run records
 ===========
 
-Every figure here comes from ngspice on the schematics (the leaves are not drawn yet), with the controller as
-sky130_fd_sc_hd cells on transistors in the whole-macro runs, one ngspice thread a run. The sign-off run was made on
-a clean clone, and the block benches in a working copy of the same sources. Times are wall times on the 8-core
-machine of this project, with up to eight runs side by side.
+Every figure here comes from ngspice with the leaves as schematics and the comparator as its extracted layout
+(capacitance only), one ngspice thread a run. The conversion benches run the controller's gate netlist in d_cosim,
+and the power and pd_current benches run it as sky130_fd_sc_hd cells on transistors. The sign-off run was made on a
+clean clone, and the block and bench runs in working copies of the same sources. Times are CPU times, or wall
+times where a table says so, on the 8-core machine of this project.
 
 Sign-off run
 ------------
 
-``.ci/run`` on a clean clone of commit 9bad01b, with an empty HOME and CI=true. It installed its packages, built
-every netlist and the logic from source, passed 41 pytest tests and ran ``signoff run signoff/sar_adc.toml``, which
-ended SIGNOFF OPEN with 19 of 26 rows passed. The seven rows that failed are on the open list because their parts
-are not built (model_agreement, entropy, sndr, logic_bench and the three flow rows). The whole CI run took 65 minutes
-26 seconds of wall time and 289 minutes of CPU, and the sign-off's spec check 3,914 s. The report holds every run's
-deck and log under build/signoff/sar_adc/spec.
+``.ci/run`` on a clean clone of commit 22e599d, with an empty HOME and CI=true. It installed its packages, built
+every netlist, the layout, the logic and the event-driven controller from source, passed 87 pytest tests, and ran
+``signoff run`` on both configurations:
 
-A later commit moved the power arithmetic from the sine and demo decks into ``scripts/adc_measure.py``. Applied to
-the same sine run's output it gives the same 45.64 uW, and ``signoff sim signoff/sar_adc.toml demo --corner tt``,
-which ``make demo`` runs, went through it on a working copy (codes 381 381 381 381, random bits 0 0 0 0, 45.96 uW).
-That commit was not run through CI here.
+* signoff/sar_adc.toml ended SIGNOFF OPEN, with 24 of 31 spec items passed in 1,218 s of wall time and its planted
+  circuit fault caught. The seven items that failed are on the open list because their parts are not built
+  (model_agreement, entropy, sndr, logic_bench and the three flow rows).
+* signoff/sar_comparator.toml ended SIGNOFF PASS: DRC, LVS, extraction, comparator_noise at every corner, and its
+  planted layout fault caught by LVS.
+
+The whole CI run took 21 minutes 23 seconds of wall time and 118 minutes of CPU. The CPU times of the benches are
+in CPU time below. The report holds every run's deck and log under build/signoff/sar_adc/spec. The commits after
+22e599d change only the documents and the open list.
 
 Wake-up (R2)
 ------------
 
 The wake bench holds PD high for 0.3 us and releases it 1 ns before a rising clock edge, so the first MSB decision
 comes 333 ns after release. The first code is compared with the second, and VCM at the first MSB decision with VCM
-at the same instant one conversion later.
+at the same instant one conversion later. The event-driven controller takes that edge, so it gives the earliest
+MSB decision that release can give.
 
-``signoff run`` (rows wake_first_code and wake_vcm). Codes as first / second, and the first-code error in LSB.
+``signoff run`` (rows wake_first_code and wake_vcm). Codes as first / second:
 
-=======  ==============  ==============  ==============
-VIN (V)  tt              ss_cold         ff_hot
-=======  ==============  ==============  ==============
-0.1      69 / 69, 0      73 / 73, 0      63 / 63, 0
-0.2981   245 / 245, 0    248 / 248, 0    241 / 241, 0
-0.4481   379 / 378, 1    380 / 380, 0    377 / 377, 0
-0.5971   511 / 511, 0    512 / 512, 0    511 / 511, 0
-0.6029   516 / 516, 0    516 / 517, 1    516 / 517, 1
-0.7527   649 / 650, 1    648 / 648, 0    651 / 651, 0
-0.9027   783 / 783, 0    781 / 781, 0    787 / 786, 1
-1.1      958 / 959, 1    954 / 955, 1    965 / 964, 1
-=======  ==============  ==============  ==============
+=======  ==========  ==========  ==========
+VIN (V)  tt          ss_cold     ff_hot
+=======  ==========  ==========  ==========
+0.1      71 / 71     77 / 77     66 / 66
+0.2981   247 / 247   251 / 251   243 / 243
+0.4481   380 / 380   382 / 382   378 / 378
+0.5971   512 / 512   514 / 514   511 / 511
+0.6029   517 / 517   519 / 519   516 / 516
+0.7527   650 / 650   650 / 650   651 / 651
+0.9027   783 / 783   782 / 782   785 / 785
+1.1      958 / 958   956 / 956   962 / 962
+=======  ==========  ==========  ==========
 
-The VCM error at the first MSB decision is 0.044 to 0.053 LSB at every corner and level. The first and second codes
-differ by at most 1 LSB, in both directions and with no pattern over level or corner. With the first step control
-they differed by up to 2 LSB.
+The first and second codes agree at every level and corner (the first cut had up to 1 LSB between them). The VCM
+error at the first MSB decision is 0.038 to 0.051 LSB.
 
 Sine at tt
 ----------
 
-``signoff run`` (rows power and function_tt), and ``signoff sim signoff/sar_adc.toml sine_tt --corner tt`` on a
-working copy of the same sources, which gave the same figures. Sixteen conversions of a 1 Vpp sine of 187.5 kHz
-(three cycles in sixteen samples):
+``signoff run`` (rows function_tt and trip_spread_sine). Sixteen conversions of a 1 Vpp sine of 187.5 kHz (three
+cycles in sixteen samples):
 
-* Total supply power from VDD and VREF over the sixteen conversions: 45.6 uW (limit 150 uW).
-* SNDR of the sixteen codes: 59.6 dB (limit 54 dB).
-* Codes: 835 921 505 99 206 692 959 676 193 107 523 929 822 335 69 352.
-* Residue before each random decision, top plate against VCM: 0.27 0.82 0.27 1.04 0.49 1.05 0.20 0.22 0.40 0.19
-  0.63 -0.15 0.51 0.61 0.79 0.65 LSB.
+* SNDR of the sixteen codes: 61.9 dB (limit 54 dB).
+* Codes: 834 921 506 102 207 692 958 676 195 109 523 927 822 337 72 353.
+* Trip-point spread over the 176 decisions: +0.036 LSB (largest residue decided low -0.087, smallest decided high
+  -0.123).
+* Residue before each random decision, top plate against VCM: -0.09 -0.22 -0.15 -0.27 0.20 0.10 -0.21 0.19 -0.17
+  -0.55 0.20 0.30 -0.10 -0.28 -0.58 -0.21 LSB.
 
-Fifteen residues lie within 0.19 to 1.05 LSB, a band of one LSB around the trip point. The sixteenth lies 0.34 LSB
-below it. The run took 43 minutes of wall time in the sign-off run.
-
-The first sine run, at reltol 1e-4 with the default trtol and a 1 ns maximum step, gave 51.8 dB, because in 6 of the
-16 conversions the residue ended about 1 LSB outside that band.
+Every random-decision residue lies within 0.5 LSB of the trip point, so the half-LSB pair centres the residue as
+intended. The trip point sits about 0.1 LSB below VCM, where the extracted comparator's systematic offset and the
+kick of its firing put it. The first cut's sine run gave 59.6 dB, with one random-decision residue 0.34 LSB outside
+that window.
 
 Event-driven controller (F1, F3, F5)
 ------------------------------------
@@ -90,11 +92,20 @@ the build instead of swapping bits. The power bench ties the two controllers tog
 samples of the sine of sine_tt with the controller on kit-cell transistors and again in d_cosim, at every corner
 (``signoff sim signoff/sar_adc.toml power --corner CORNER``):
 
-=========  ===================  ===================  ==========  =============
-Corner     Transistors          d_cosim              Difference  Power (uW)
-=========  ===================  ===================  ==========  =============
-POWERTABLE
-=========  ===================  ===================  ==========  =============
+=========  ===================  ===================  ==========  ==========  ====================
+Corner     Transistors          d_cosim              Difference  Power (uW)  CPU (s), both runs
+=========  ===================  ===================  ==========  ==========  ====================
+tt         834 921 506 102      834 921 506 102      0           51.2        727 + 102
+ss_cold    832 919 508 107      832 920 509 107      1           45.3        748 + 96
+ff_hot     837 924 504 96       837 924 504 96       0           67.5        694 + 97
+=========  ===================  ===================  ==========  ==========  ====================
+
+These are the sign-off run's figures (rows power at tt and controller_codes at every corner). The power is taken
+from VDD and VREF over four whole frames (350.5 ns to 4350.5 ns) with the controller on transistors, and the charge
+that the reference decoupling gave up is counted. It is 51.2 uW at tt against the first cut's 45.6 uW, because the
+1.2 um array takes 1.44 times the charge from VREF. The ss_cold conversions 2 and 3 differ by 1 LSB in the LSB
+decision, whose residue lies within the trip point's own spread. The transistor run is the longest of the sign-off,
+about 12 minutes at each corner.
 
 Step control (F2)
 -----------------
@@ -123,7 +134,8 @@ reltol 3e-5, trtol 3, bypass                             -0.17        224 s
 reltol 1e-4, trtol 3, bypass, chgtol 1e-16               -0.16        365 s
 reltol 1e-4, trtol 3, bypass, gear                       -0.08        165 s
 the same, sixteen conversions                            +0.31        474 s
-reltol 1e-4, trtol 5 or 7, bypass, gear                  +0.68, +1.73 150 to 171 s
+reltol 1e-4, trtol 5, bypass, gear                       +0.68        171 s
+reltol 1e-4, trtol 7, bypass, gear                       +1.73        150 s
 reltol 2e-4, trtol 3, bypass, gear                       +0.65        152 s
 reltol 1e-4, trtol 1, bypass, gear                       -0.17        171 s
 reltol 1e-4, trtol 1, bypass, no buffers on DOUT         -0.08        135 s
@@ -159,19 +171,25 @@ point in the first cut.
 Transfer (R1, S2)
 -----------------
 
-``signoff run`` (rows function, input_range_low and input_range_high). Eight conversions with VIN stepped in the
-order 0.1, 1.1, 0.2981, 0.9027, 0.4481, 0.7527, 0.5971, 0.6029 V, so that tracking sees steps up to 1 V.
+``signoff run`` (rows function, trip_spread, input_range_low and input_range_high). Eight conversions with VIN
+stepped in the order 0.1, 1.1, 0.2981, 0.9027, 0.4481, 0.7527, 0.5971, 0.6029 V, so that tracking sees steps up to
+1 V.
 
-=======  =====================================  ========  =====  ===========  ===========
-Corner   Codes in that order                    INL       Gain   vin_min_v    vin_max_v
-=======  =====================================  ========  =====  ===========  ===========
-tt       69 959 245 783 379 649 511 516         0.90      1.043  0.022        1.172
-ss_cold  73 955 248 781 380 649 511 516         0.56      1.034  0.017        1.177
-ff_hot   63 964 241 786 376 651 511 516         0.64      1.056  0.030        1.165
-=======  =====================================  ========  =====  ===========  ===========
+=======  =====================================  =====  =====  =========  =========  ===========  ========
+Corner   Codes in that order                    INL    Gain   vin_min_v  vin_max_v  Trip spread  CPU (s)
+=======  =====================================  =====  =====  =========  =========  ===========  ========
+tt       71 958 247 783 380 650 512 517         0.29   1.039  0.020      1.173      -0.024       326
+ss_cold  77 956 251 782 382 650 514 519         0.98   1.030  0.012      1.176      -0.151       330
+ff_hot   66 962 243 785 378 651 511 516         0.60   1.050  0.026      1.168      -0.118       310
+=======  =====================================  =====  =====  =========  =========  ===========  ========
 
-Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal. With the first step control the INL
-was 1.46, 2.05 and 1.11 LSB, and at ss_cold the level 0.5971 V read 513 where the end-point line gives 511.
+Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal, because the top-plate parasitics
+(about 259 fF) attenuate every step. The trip spread is in LSB over the 88 decisions of the run, and a negative
+figure means that they agree on one trip point. That trip point lies at -0.09 to -0.07 LSB at tt, -1.6 to -1.5 LSB
+at ss_cold and 0.59 to 0.71 LSB at ff_hot, from the systematic offset of the extracted comparator, which moves the
+codes by about as much. The first cut, with the controller on transistors and the schematic comparator, gave an INL
+of 0.90, 0.56 and 0.64 LSB. The input range stays wider than 0.1 to 1.1 V at every corner, and the comparator's
+offset (22 mV one sigma, see Comparator) moves both ends by as much.
 
 Capacitor array (F4)
 --------------------
@@ -301,21 +319,24 @@ widening. The 0.1 to 1.1 V step is in the same run, so max_thin_v covers the boo
 Power-down (R3, R5)
 -------------------
 
-``signoff run`` (rows pd_current, pd_abort_low and pd_abort_high). PD raised in state 5 of the first conversion:
+``signoff run`` (rows pd_current, pd_abort_low and pd_abort_high). PD raised in state 5 of the first conversion,
+with the controller in d_cosim:
 
 =======  =====  ===========  ===================  ======================
 Corner   VIN    top_min_v    top_headroom_v       top plate after 0.41 us
 =======  =====  ===========  ===================  ======================
-tt       0.1    0.0001       1.217                0.0001
-tt       1.1    0.0018       0.700                0.0018
-ss_cold  0.1    0.0003       1.038                0.0003
-ss_cold  1.1    0.0089       0.520                0.0089
-ff_hot   0.1    0.00001      1.331                0.00001
-ff_hot   1.1    0.0002       0.880                0.0002
+tt       0.1    0.0006       1.218                0.0006
+tt       1.1    0.0123       0.700                0.0123
+ss_cold  0.1    0.0014       1.037                0.0014
+ss_cold  1.1    0.0385       0.520                0.0385
+ff_hot   0.1    0.0001       1.399                0.0001
+ff_hot   1.1    0.0022       0.880                0.0022
 =======  =====  ===========  ===================  ======================
 
-The top plate stays within the rails and is clamped toward VSS. The power-down current at ff_hot, clock stopped, is
-0.75 uA from VDD and VREF together.
+The top plate stays within the rails and is clamped toward VSS. The clamp now takes the 1.44 times larger array, so
+at ss_cold and 1.1 V the top plate is still 38 mV above VSS at the end of the run, against 9 mV in the first cut. The
+power-down current at ff_hot, clock stopped and the controller on transistors, is 0.78 uA from VDD and VREF
+together.
 
 Controller reset (R4)
 ---------------------
@@ -441,27 +462,44 @@ The tracking error at ss, 85 C, 1.62 V with passives low misses 0.5 LSB. At 0 V 
 high, because the charge dummy takes back more than the switch leaves there. Three attempts to mend it are in the
 design failures, and the case is on the open list. With the 1 x 1 um array of the first cut it read 0.643 LSB.
 
-CPU time (R6)
--------------
+CPU time (R6, F1)
+-----------------
 
-Wall time of each run of the sign-off run above, from ngspice's own total for the .tran decks and from the run
-folder's files for the others:
+Each run's time in the sign-off run above, from the time stamps of its run folder (deck written to last log line).
+Every run is one ngspice thread, and up to eight ran side by side on the eight hardware threads, so each run
+here took its time in CPU as well. The sign-off's spec check took 1,218 s of wall time.
 
-==============================  =====  ============  =================
-Bench                           Runs   Simulated     Wall time a run
-==============================  =====  ============  =================
-wake                            24     2.62 us       379 to 476 s
-transfer                        3      8.45 us       1,268 to 1,407 s
-sine_tt                         1      16.4 us       2,578 s
-pd_abort                        6      1.2 us        157 to 196 s
-pd_current                      1      1.2 us        16 s
-kickback                        3                    101 to 110 s
-cmp_offset                      10                   about 29 s
-track                           3      3.8 us        22 to 28 s
-cmp_noise                       3                    about 1 s
-==============================  =====  ============  =================
+============  =====  ===========  =============  ==========  =========================
+Bench         Runs   Simulated    CPU a run (s)  CPU in all  Controller
+============  =====  ===========  =============  ==========  =========================
+power         3      2 x 4.45 us  807 to 856     41.6 min    transistors, then d_cosim
+wake          24     2.62 us      63 to 106      30.8 min    d_cosim
+transfer      3      8.45 us      310 to 330     16.1 min    d_cosim
+sine_tt       1      16.4 us      509            8.5 min     d_cosim
+cmp_offset    10                  40 to 47       7.2 min     none
+kickback      3                   130 to 141     6.8 min     none
+pd_abort      6      1.2 us       36 to 49       4.2 min     d_cosim
+track         3      3.8 us       19 to 23       1.0 min     none
+cmp_noise     3                   12 to 13       0.6 min     none
+cdac          13                  1 to 2         0.4 min     none
+pd_current    1      1.2 us       14             0.2 min     transistors
+logic_bench   1                   2              0.0 min     Icarus
+============  =====  ===========  =============  ==========  =========================
 
-One whole-macro conversion, a microsecond simulated, costs about 150 s at tt (the sine run). Every run also spends
-about 80 s before its first time point expanding the kit's transistor subcircuits. The first setting cost about
-200 s a microsecond and gave wrong decisions. The locked rows put the 24 wake runs first, so the sine run starts after
-them, at 22 minutes, and ends the whole run at 65 minutes. That misses the 45-minute aim and is on the open list.
+The runs add up to 118 minutes, as the whole CI run's CPU time does (the build, pytest and the comparator's own
+sign-off take about a minute). The power bench splits into about 12 minutes on transistors and 1.6 minutes in
+d_cosim at each corner. The demo bench has no row, so the sign-off does not run it.
+
+The conversion benches ran about twice as long here as alone on the machine. The same transfer at ss_cold took
+152 to 173 s of CPU alone and 330 s among eight runs, the sine 346 s and 509 s, and a wake run 54 s and 63 to 106 s,
+while the transistor half of the power bench took 737 s alone and about the same here. Added from runs made alone,
+the sign-off comes to about 91 minutes of CPU.
+
+The first cut took 289 minutes of CPU and 65 minutes on 8 cores. With the controller in d_cosim a microsecond of
+conversion costs about 18 s of CPU alone at the chosen step control, against about 150 s with the controller on
+transistors. Each run also spends about 7 s before its first time point under the sign-off's .spiceinit
+(ngbehavior=hsa). The 80 s that the first cut's records gave was a deck run by hand without it.
+
+The sign-off now takes 21 minutes on 8 cores, inside the 30 minutes aimed at, but its 118 minutes of CPU miss the
+90 minutes that the part before the model may take, and the case is on the open list. The power bench's transistor
+runs alone take 36 minutes of it, at every corner because the code agreement row holds there.

@@ -41,30 +41,35 @@ samples both ways to tie the two together.
 
 ## Results
 
-Figures from the sign-off run recorded in doc/runs.rst. Every figure is from the schematics, with the controller as
-kit cells on transistors in the whole-macro runs; no leaf is drawn or extracted yet. Every row that is not met or not built yet is on the list in `signoff/pending`.
+Figures from the sign-off run recorded in doc/runs.rst. The leaves are schematics and the comparator is its extracted
+layout in every run. "d_cosim" marks the whole-macro runs with the controller's gate netlist in ngspice's
+event-driven simulation, and "transistors" those with the controller as kit cells on transistors. Every row that is
+not met or not built yet is on the list in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
-| First code after wake against the second, worst of 8 levels | 2 LSB | 1 | 1 | 1 | schematic, whole macro |
-| End-point INL at the 8 levels | 2 LSB | 0.90 | 0.56 | 0.64 | schematic, whole macro |
-| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.022 to 1.172 V | 0.017 to 1.177 V | 0.030 to 1.165 V | schematic, whole macro |
-| Codes per ideal LSB (top-plate parasitics) | | 1.043 | 1.034 | 1.056 | schematic, whole macro |
-| SNDR, sixteen conversions of a 1 Vpp sine | 54 dB | 59.6 | | | schematic, whole macro |
-| Total supply power at 1 MS/s | 150 uW | 45.6 | | | schematic, whole macro |
-| Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.339 | 0.275 | 0.382 | schematic, one block |
-| Signal-dependent kickback on the top plate | 0.25 LSB | 0.00015 | 0.00064 | 0.00022 | schematic, one block |
-| Comparator offset, one sigma of 10 samples | reported | 13.6 mV | | | schematic, one block |
-| Power-down current, clock stopped | 10 uA | | | 0.75 uA | schematic, whole macro |
-| Tracking error after one track phase | 0.5 LSB | 0.30 | 0.38 | 0.40 | schematic, switch, array and drivers |
-| Hold droop over 0.92 us | 0.1 LSB | | | 0.007 | schematic, switch, array and drivers |
+| First code after wake against the second, worst of 8 levels | 2 LSB | 0 | 0 | 0 | whole macro, d_cosim |
+| End-point INL at the 8 levels | 2 LSB | 0.29 | 0.98 | 0.60 | whole macro, d_cosim |
+| Trip-point spread over every decision of the 8 levels | 0.1 LSB | -0.02 | -0.15 | -0.12 | whole macro, d_cosim |
+| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.020 to 1.173 V | 0.012 to 1.176 V | 0.026 to 1.168 V | whole macro, d_cosim |
+| Codes per ideal LSB (top-plate parasitics) | | 1.039 | 1.030 | 1.050 | whole macro, d_cosim |
+| SNDR, sixteen conversions of a 1 Vpp sine | 54 dB | 61.9 | | | whole macro, d_cosim |
+| Total supply power at 1 MS/s | 150 uW | 51.2 | 45.3 | 67.5 | whole macro, transistors |
+| Codes of four sine conversions, transistors against d_cosim | 1 LSB | 0 | 1 | 0 | whole macro, both |
+| Power-down current, clock stopped | 10 uA | | | 0.78 uA | whole macro, transistors |
+| Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.305 | 0.302 | 0.353 | comparator, extracted |
+| Signal-dependent kickback on the top plate | 0.25 LSB | 0.0006 | 0.0004 | 0.0014 | comparator on the array, extracted |
+| Comparator offset, one sigma of 10 samples | reported | 22.0 mV | | | comparator, extracted |
+| Smallest DNL of the array, worst of 10 mismatch samples | above -1 LSB | -0.60 | | | array, schematic |
+| Tracking error after one track phase | 0.5 LSB | 0.27 | 0.46 | 0.46 | switch, array and drivers, schematic |
+| Hold droop over 0.92 us | 0.1 LSB | | | 0.009 | switch, array and drivers, schematic |
 
-The real-number model, the entropy of the random bit and the model's SNDR over corners and mismatch are not built
-yet.
+The power at ss_cold and ff_hot is printed by the same bench, and the row holds it at tt only. The real-number
+model, the entropy of the random bit and the model's SNDR over corners and mismatch are not built yet.
 
-The input range is narrower than 0 to VREF because the switch, the wiring and the comparator add about 230 fF to
-the top plate, which attenuates every DAC step by about 4 %. The comparator offset moves the range further, by
-13.6 mV one sigma.
+The input range is narrower than 0 to VREF because the switch, the wiring and the comparator add about 259 fF to
+the top plate, which attenuates every DAC step by 3 to 5 %. The comparator offset moves the range further, by
+22 mV one sigma.
 
 ## Running it
 
@@ -80,7 +85,7 @@ supply power (about 3 minutes, the build included):
 make demo
 ```
 
-This runs the tests and the whole sign-off, as CI does (about 65 minutes on 8 cores):
+This runs the tests and the whole sign-off of both configurations, as CI does (about 21 minutes on 8 cores):
 
 ```
 make check
