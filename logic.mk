@@ -38,8 +38,10 @@ build/cosim/sar_ctrl_cosim.so: build/cosim/sar_ctrl_cosim.v
 
 # Wrap the library with bridges, kit buffers and the product's input loads
 # The digital outputs drive only the bench's loads, so they leave the bridge with no kit buffer, which
-# saved a third of the CPU time of a conversion.
+# saved a third of the CPU time of a conversion. The comparator output drives the controller's cells on
+# transistors, as it does in the product.
 build/logic/sar_ctrl_cosim.spice: build/cosim/sar_ctrl_cosim.so build/logic/sar_ctrl.v scripts/cosim_spice.py \
 		scripts/logic_spice.py
 	$(PYTHON) scripts/cosim_spice.py build/logic/sar_ctrl.v build/cosim/sar_ctrl_cosim_obj_dir -o $@ \
-		--library '$$ROOT/build/cosim/sar_ctrl_cosim.so' --ports '$(LOGIC_PORTS)' --direct 'dout[9:0] rnd valid'
+		--library '$$ROOT/build/cosim/sar_ctrl_cosim.so' --ports '$(LOGIC_PORTS)' --direct 'dout[9:0] rnd valid' \
+		--cell-loads cmp

@@ -76,7 +76,7 @@ def drive_strength(cell):
     return max(size for size in BUFFER_STRENGTHS if size <= max(strength, 1))
 
 
-def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing, direct=()):
+def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing, direct=(), cell_loads=()):
     port_bits = module.port_bits()
     direction = {bit: module.directions[name] for name in module.port_names for bit in module.bits(name)}
     if sorted(inputs + outputs) != sorted(port_bits):
@@ -88,6 +88,9 @@ def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing, d
     unknown = sorted(set(direct) - set(outputs))
     if unknown:
         raise NetlistError(f"{' '.join(unknown)} are no outputs of the netlist")
+    unknown = sorted(set(cell_loads) - set(inputs))
+    if unknown:
+        raise NetlistError(f"{' '.join(unknown)} are no inputs of the netlist")
 
     # Find the cell that drives each output and the cell pins on each input
     rename = resolve_aliases(module)
@@ -109,7 +112,7 @@ def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing, d
     text = [f".subckt {module.name} {' '.join(flat(port) for port in ports)}"]
 
     # Bridge the inputs into the Verilated netlist
-    text += ["", "* Inputs at half the supply"]
+    text += ["", "* Inputs, switching between 40 and 60 % of the supply"]
     text.append(f"ainputs [{' '.join(flat(bit) for bit in inputs)}] [{' '.join(digital(bit) for bit in inputs)}]"
                 " controller_inputs")
     text.append(f".model controller_inputs adc_bridge in_low={{{timing['low']}*vdd}} in_high={{{timing['high']}*vdd}}"
@@ -134,11 +137,11 @@ def wrapper(module, kit, capacitance, inputs, outputs, ports, library, timing, d
         text.append(f"xbuffer_{flat(bit)} {' '.join(nodes[pin] for pin in kit[buffer])} {buffer}")
 
     # Load each input with the pins it drives in the product
-    # The comparator output drives combinational cells, which are placed here on transistors with their
-    # other inputs low. Clock and power-down drive flip-flops, whose pins are given as their Liberty capacitance.
+    # The named inputs get the very cells on transistors, with their other inputs low, and the rest the Liberty
+    # capacitance of their pins, which keeps the flip-flops of the clock tree out of the simulation.
     text += ["", "* Input loads of the product's cells"]
     for bit in inputs:
-        if bit == "cmp":
+        if bit in cell_loads:
             for cell, instance, pin in readers[bit]:
                 nodes = []
                 for name in kit[cell]:
@@ -176,6 +179,7 @@ def main(argv=None):
     parser.add_argument("--bridge", default="10p", help="adc_bridge delay")
     parser.add_argument("--edge", default="0.1n", help="dac_bridge rise and fall time")
     parser.add_argument("--direct", default="", help="outputs that the bridge drives with no kit buffer")
+    parser.add_argument("--cell-loads", default="", help="inputs loaded by their cells on transistors")
     args = parser.parse_args(argv)
 
     if "PDK_ROOT" not in os.environ:
@@ -195,7 +199,7 @@ def main(argv=None):
         print(f"cosim_spice: Verilated inputs {' '.join(inputs)}")
         print(f"cosim_spice: Verilated outputs {' '.join(outputs)}")
         text = wrapper(module, kit, capacitance, inputs, outputs, expand_ports(args.ports), args.library, timing,
-                       expand_ports(args.direct))
+                       expand_ports(args.direct), expand_ports(args.cell_loads))
     except NetlistError as error:
         print(f"cosim_spice: error: {error}", file=sys.stderr)
         return 1

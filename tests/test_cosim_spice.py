@@ -29,10 +29,10 @@ def small():
     return logic_spice.read_verilog(SMALL, "small"), kit
 
 
-def wrap(direct=(), pins=PINS, ports="y q[0:1] d[1:0] clk vdd vss"):
+def wrap(direct=(), pins=PINS, ports="y q[0:1] d[1:0] clk vdd vss", cell_loads=()):
     module, kit = small()
     return cosim_spice.wrapper(module, kit, pins, ["clk", "d[1]", "d[0]"], ["y", "q[1]", "q[0]"],
-                               logic_spice.expand_ports(ports), "/lib/small.so", TIMING, direct)
+                               logic_spice.expand_ports(ports), "/lib/small.so", TIMING, direct, cell_loads)
 
 
 # Verilator headers
@@ -84,6 +84,18 @@ def test_inputs_carry_the_liberty_capacitance_of_their_pins():
     text = wrap()
     assert "cclk_pins clk vss 3.40f" in text
     assert "cd1_pins d1 vss 1.80f" in text
+
+
+def test_cell_load_places_the_cell_with_its_other_inputs_low():
+    text = wrap(cell_loads=["d[1]"])
+    assert "xload__2_ vss d1 vss vss vdd vdd open__2__Q sky130_fd_sc_hd__dfxtp_1" in text
+    assert "cd1_pins" not in text
+    assert "cd0_pins d0 vss 1.80f" in text
+
+
+def test_cell_load_that_is_no_input_fails():
+    with pytest.raises(logic_spice.NetlistError, match="no inputs"):
+        wrap(cell_loads=["y"])
 
 
 def test_pin_without_capacitance_fails():
