@@ -492,8 +492,9 @@ d_cosim at each corner. The demo bench has no row, so the sign-off does not run 
 
 The conversion benches ran about twice as long here as alone on the machine. The same transfer at ss_cold took
 152 to 173 s of CPU alone and 330 s among eight runs, the sine 346 s and 509 s, and a wake run 54 s and 63 to 106 s,
-while the transistor half of the power bench took 737 s alone and about the same here. Added from runs made alone,
-the sign-off comes to about 91 minutes of CPU.
+while the transistor half of the power bench took 737 s alone and about the same here. Added from the runs of this
+record made with fewer runs beside them (two to five), the sign-off comes to about 92 minutes of CPU, so the
+figure depends on how loaded the machine is.
 
 The first cut took 289 minutes of CPU and 65 minutes on 8 cores. With the controller in d_cosim a microsecond of
 conversion costs about 18 s of CPU alone at the chosen step control, against about 150 s with the controller on
