@@ -126,7 +126,7 @@ def transfer(figures, vref):
     levels = series(figures, "level", TRANSFER_CONVERSIONS)
     codes = codes_of(series(figures, "code", TRANSFER_CONVERSIONS))
     residues, decisions = decision_record(figures, TRANSFER_CONVERSIONS)
-    check_decisions(codes, decisions[:, BITS], decisions)
+    check_decisions(codes, None, decisions)
     return {**end_point_inl(levels, codes, vref), **trip_spread(residues, decisions)}
 
 
@@ -140,13 +140,14 @@ def decision_record(figures, conversions):
 
 
 def check_decisions(codes, bits, decisions):
-    """The code must be the bit decisions and RND the last one, or the residues were read at the wrong edges."""
+    """The code must be the bit decisions and RND, where the run read it, the last one."""
     weights = 2 ** np.arange(BITS - 1, -1, -1)
     decided = decisions[:, :BITS] @ weights
-    for index, (code, bit, value, random) in enumerate(zip(codes, bits, decided, decisions[:, BITS])):
+    for index, (code, value, random) in enumerate(zip(codes, decided, decisions[:, BITS])):
         if code != value:
             raise MeasureError(f"conversion {index}: code {code}, but the decisions read give {value}")
-        if bit != random:
+        bit = None if bits is None else bits[index]
+        if bit is not None and bit != random:
             raise MeasureError(f"conversion {index}: RND {bit}, but the random decision read is {random}")
 
 

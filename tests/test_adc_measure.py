@@ -368,3 +368,10 @@ def test_demo_table_lists_each_conversion():
 def test_demo_without_codes_fails():
     with pytest.raises(measure.MeasureError, match="no code"):
         measure.demo(measure.read_figures(demo_lines([], [], [])), 1.8, 1.2)
+
+
+def test_decisions_without_rnd_still_check_the_code():
+    codes, _, decisions = sar_record([300.4, 640.7])
+    measure.check_decisions(np.array(codes), None, decisions)
+    with pytest.raises(measure.MeasureError, match="conversion 0"):
+        measure.check_decisions(np.array([codes[0] - 1, codes[1]]), None, decisions)
