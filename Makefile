@@ -11,6 +11,7 @@ all: netlists logic layout
 
 # Convert four times at tt and print codes, random bits and power
 demo: all
+	@echo "demo: four conversions of the whole macro at tt in ngspice, about 1.5 minutes of CPU; the table follows"
 	signoff sim signoff/sar_adc.toml demo --corner tt
 	@SIGNOFF_VDD=1.8 SIGNOFF_VREF=1.2 $(PYTHON) scripts/adc_measure.py demo build/signoff/sar_adc.sim.demo/spec/demo/tt/run.log
 

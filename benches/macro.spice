@@ -5,6 +5,7 @@
 .include fixture.spice
 
 * Use KLU, which runs the kit cells about twice as fast as the default solver
-* Hold reltol at 1e-4 and trtol at 3, because looser step control moved the comparator's trip point by
-* up to 1 LSB from one decision to the next
-.options klu reltol=1e-4 trtol=3 bypass=1
+* reltol 2e-4 and trtol 3, chosen by measurement (run records, Step control): against reltol 1e-4 it
+* takes a quarter less CPU, moves the supply currents by at most 0.9 %, and gives the same codes as the
+* event-driven controller at every corner
+.options klu reltol=2e-4 trtol=3 bypass=1

@@ -121,7 +121,8 @@ cut, and their failing cases are simulations of it.
        with the event-driven controller at loose step control the decisions wandered by up to 1.75 LSB.
      - Serious
      - Every decision's residue is read and checked against the code, and the trip-point spread is printed. Step
-       control chosen by that spread: trtol 3 with a time grid over each comparator firing.
+       control chosen by that spread: reltol 1e-4 and trtol 3; the time grid over each comparator firing that the
+       comparator before its third retuning needed was measured again on the retuned one and dropped.
      - *trip_spread* (transfer, every corner) and *trip_spread_sine* (sine_tt at tt); the step-control tables in the
        run records.
    * - F3

@@ -208,9 +208,11 @@ Decisions off the trip point with the event-driven controller
    trtol 3, device bypass), the residues of five sine conversions at tt put decisions up to 0.96 LSB on the wrong
    side of the trip point that the other decisions showed, and gear integration at trtol 3 held five conversions but
    not sixteen (0.31 LSB). The event-driven controller changes where ngspice places its time points around the clock
-   edges, where the input pair pulls its charge from both inputs. The conversion benches now run at reltol 1e-4 and
-   trtol 1 with device bypass, which held the sixteen sine conversions within 0.04 LSB. The comparison of settings
-   is in the run records.
+   edges, where the input pair pulls its charge from both inputs. reltol 1e-4 and trtol 1 with device bypass held
+   the sixteen sine conversions within 0.04 LSB but not the transfer at ss_cold (0.74 LSB), and trtol 3 with a time
+   grid of 0.1 ns steps after every rising clock edge held both. After the comparator's third retuning the same
+   benches held one trip point at every corner without the grid, at about a quarter less CPU, so the grid went.
+   The comparisons of settings are in the run records (Step control).
 
 Measure names that shadow nodes
    In the first transfer run the readout loop stored its measure under the name code, which is also the probe

@@ -164,9 +164,68 @@ points 0.1 ns apart over the 4 ns after every rising clock edge, where the input
 plate (7.7 pF) and VCM (about 1.2 pF). It makes the charge that sets the trip point independent of where ngspice
 would have put its steps, and it costs less than a tighter reltol. With it, trtol 3 (set through xtrtol in the
 configuration, because ngspice lowers trtol to 1 for XSPICE devices) held the transfer at tt (-0.08 LSB, 152 s) and
-the sixteen sine conversions at tt (-0.08 LSB, 346 s), and it is the setting of every conversion bench. The
-controller on kit-cell transistors (the power bench) keeps reltol 1e-4, trtol 3 and bypass, which held one trip
-point in the first cut.
+the sixteen sine conversions at tt (-0.08 LSB, 346 s), and the sign-off run of 22e599d used it.
+
+Those two tables were run on the comparator before its third retuning (see Comparator). On the retuned, extracted
+comparator of this record the grid costs more than it gives. The third table reruns the transfer at every corner
+and the sine at tt from fresh ``signoff sim`` run folders, with only the options and the grid sources changed, all
+at trtol 3 through xtrtol, KLU, bypass and a 10 ns maximum step. Points are ngspice's data rows. CPU is user time
+from ``/usr/bin/time`` with three to seven runs side by side, so only runs of one batch compare; the batches are
+marked a to e.
+
+========================================  =========  =========  ======  ===========  ========  ==========
+Setting                                   Bench      Spread     INL     Points       CPU (s)   Batch
+========================================  =========  =========  ======  ===========  ========  ==========
+reltol 1e-4, grid 0.1 ns over 4 ns        ss_cold    -0.151     0.98    30,982       266, 170  a, b
+reltol 1e-4, grid 0.2 ns over 4 ns        ss_cold    -0.143     0.98    23,443       213       a
+reltol 1e-4, grid 0.1 ns over 2 ns        ss_cold    -0.153     0.98    23,597       217       a
+reltol 1e-4, grid 0.4 ns over 4.8 ns      ss_cold    -0.025     0.72    21,078       193       a
+reltol 1e-4, grid 0.4 ns over 2.8 ns      ss_cold    -0.038     0.72    19,675       129       b
+reltol 1e-4, no grid                      ss_cold    -0.159     0.98    17,750       125       b
+reltol 1e-4, grid 0.4 ns over 2.8 ns      tt         -0.051     0.29    18,538       124       c
+reltol 1e-4, no grid                      tt         -0.129     0.29    16,653       122       c
+reltol 1e-4, grid 0.4 ns over 2.8 ns      ff_hot     -0.024     0.60    18,209       120       c
+reltol 1e-4, no grid                      ff_hot     -0.037     0.60    16,249       118       c
+reltol 2e-4, no grid                      ss_cold    -0.164     0.98    13,971       122       d
+reltol 2e-4, no grid                      tt         -0.017     0.29    13,392       119       d
+reltol 2e-4, no grid                      ff_hot     -0.161     0.75    12,892       117       d
+========================================  =========  =========  ======  ===========  ========  ==========
+
+The sixteen sine conversions at tt (sine_tt, spread in LSB, SNDR of the sixteen codes):
+
+========================================  =========  =========  ===========  ========  ==========
+Setting                                   Spread     SNDR (dB)  Points       CPU (s)   Batch
+========================================  =========  =========  ===========  ========  ==========
+reltol 1e-4, grid 0.1 ns over 4 ns        +0.036     61.85      58,238       not kept  e
+reltol 1e-4, grid 0.4 ns over 2.8 ns      -0.004     61.92      36,087       272       e
+reltol 1e-4, no grid                      -0.134     64.80      32,671       274       e
+reltol 2e-4, no grid                      -0.029     61.85      26,206       253       d
+========================================  =========  =========  ===========  ========  ==========
+
+Every setting held one trip point. Without the grid the codes of the transfer are those of the grid run at every
+corner, and two sine codes move by 1 LSB (109 to 108 and 72 to 71), which the sixteen-point SNDR turns into 3 dB.
+Without the grid a run takes about a quarter less CPU; reltol 2e-4 takes a fifth fewer points again but hardly less
+CPU, and it moved a code at ff_hot. So every conversion bench now runs at reltol 1e-4 and trtol 3 without the grid
+(benches/macro_cosim.spice). The wake run at ss_cold and 0.5971 V gave 514 and 514 with and without the grid, in
+9,225 and 5,039 points.
+
+The controller on kit-cell transistors (the power and pd_current benches, benches/macro.spice) ran the power bench's
+transistor half at every corner at reltol 1e-4 and 2e-4, side by side (six runs, with the first code of each
+d_cosim run from the same batch):
+
+=========  =====================  ==============  =====================  ==============  ============
+Corner     Codes, reltol 1e-4     CPU (s)         Codes, reltol 2e-4     CPU (s)         VDD current
+=========  =====================  ==============  =====================  ==============  ============
+tt         834 921 506 102        677             834 921 506 102        516             +0.27 %
+ss_cold    832 919 508 107        721             832 920 509 107        552             -0.35 %
+ff_hot     837 924 504 96         662             837 924 504 96         511             +0.88 %
+=========  =====================  ==============  =====================  ==============  ============
+
+The d_cosim codes of the same batch are 834 921 506 102, 832 920 509 107 and 837 924 504 96, so at reltol 2e-4 the
+transistor codes equal them at every corner, and the current from VREF moves by less than 0.01 %. The transistor
+controller now runs at reltol 2e-4 and trtol 3 with bypass, for a quarter less CPU; the first cut had held it at
+1e-4 because looser step control moved the first-cut comparator's trip point. pd_current at ff_hot gives 0.778 uA at
+2e-4 against 0.78 uA in the sign-off run of 22e599d.
 
 Transfer (R1, S2)
 -----------------
