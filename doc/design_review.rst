@@ -56,8 +56,8 @@ cut, and their failing cases are simulations of it.
      - Serious
      - CPU time measured on one whole-macro conversion, each bench's time recorded, wake runs stop after the
        second code, faults aimed at short rows.
-     - The CI run, with each bench's CPU time in the run records. It takes 21 minutes on 8 cores and 118 minutes
-       of CPU, which is over the 90 minutes that the part before the model may take and is open.
+     - The CI run, with each bench's CPU time in the run records. It takes 16 minutes on 8 cores and 82 minutes
+       of CPU, inside the 90 minutes that the part before the model may take.
    * - M1
      - Driver and switch resistances missed their own time constants.
      - Minor
@@ -114,8 +114,8 @@ cut, and their failing cases are simulations of it.
      - Serious
      - The conversion benches run the controller's gate netlist in d_cosim (Verilator), with kit buffers on
        transistors at every analog input and the product's load on the comparator output. The power and pd_current
-       benches keep the controller on transistors.
-     - The sign-off run, with each bench's CPU time in the run records.
+       benches keep the controller on transistors, at reltol 2e-4 since the step control was measured again.
+     - The sign-off run, with each bench's CPU time in the run records (82 minutes of CPU, 16 on 8 cores).
    * - F2
      - In the sine run one random-decision residue lay 0.30 to 0.44 LSB outside the window of one trip point, and
        with the event-driven controller at loose step control the decisions wandered by up to 1.75 LSB.

@@ -10,19 +10,21 @@ times where a table says so, on the 8-core machine of this project.
 Sign-off run
 ------------
 
-``.ci/run`` on a clean clone of commit 22e599d, with an empty HOME and CI=true. It installed its packages, built
-every netlist, the layout, the logic and the event-driven controller from source, passed 87 pytest tests, and ran
+``.ci/run`` on a clean clone of commit 107c7db, with an empty HOME and CI=true. It installed its packages, built
+every netlist, the layout, the logic and the event-driven controller from source, passed 90 pytest tests, and ran
 ``signoff run`` on both configurations:
 
-* signoff/sar_adc.toml ended SIGNOFF OPEN, with 24 of 31 spec items passed in 1,218 s of wall time and its planted
+* signoff/sar_adc.toml ended SIGNOFF OPEN, with 24 of 31 spec items passed in 894 s of wall time and its planted
   circuit fault caught. The seven items that failed are on the open list because their parts are not built
   (model_agreement, entropy, sndr, logic_bench and the three flow rows).
 * signoff/sar_comparator.toml ended SIGNOFF PASS: DRC, LVS, extraction, comparator_noise at every corner, and its
   planted layout fault caught by LVS.
 
-The whole CI run took 21 minutes 23 seconds of wall time and 118 minutes of CPU. The CPU times of the benches are
-in CPU time below. The report holds every run's deck and log under build/signoff/sar_adc/spec. The commits after
-22e599d change only the documents and the open list.
+The whole CI run took 16 minutes 3 seconds of wall time and 82.4 minutes of CPU (user and system time of
+``/usr/bin/time`` around ``.ci/run``). The CPU times of the benches are in CPU time below. The report holds every
+run's deck and log under build/signoff/sar_adc/spec. The commits after 107c7db change only the documents and the
+open list. The run before it, on 22e599d, had the time grid in the conversion benches and reltol 1e-4 for the
+transistor controller; where its figures differ they are named below.
 
 Wake-up (R2)
 ------------
@@ -56,17 +58,18 @@ Sine at tt
 ``signoff run`` (rows function_tt and trip_spread_sine). Sixteen conversions of a 1 Vpp sine of 187.5 kHz (three
 cycles in sixteen samples):
 
-* SNDR of the sixteen codes: 61.9 dB (limit 54 dB).
-* Codes: 834 921 506 102 207 692 958 676 195 109 523 927 822 337 72 353.
-* Trip-point spread over the 176 decisions: +0.036 LSB (largest residue decided low -0.087, smallest decided high
-  -0.123).
-* Residue before each random decision, top plate against VCM: -0.09 -0.22 -0.15 -0.27 0.20 0.10 -0.21 0.19 -0.17
-  -0.55 0.20 0.30 -0.10 -0.28 -0.58 -0.21 LSB.
+* SNDR of the sixteen codes: 64.8 dB (limit 54 dB).
+* Codes: 834 921 506 102 207 692 958 676 195 108 523 927 822 337 71 353.
+* Trip-point spread over the 176 decisions: -0.134 LSB (largest residue decided low -0.109, smallest decided high
+  +0.025).
+* Residue before each random decision, top plate against VCM: -0.11 -0.32 -0.22 -0.32 0.15 0.03 -0.27 0.14 -0.20
+  0.37 0.14 0.23 -0.15 -0.36 0.33 -0.30 LSB.
 
 Every random-decision residue lies within 0.5 LSB of the trip point, so the half-LSB pair centres the residue as
-intended. The trip point sits about 0.1 LSB below VCM, where the extracted comparator's systematic offset and the
-kick of its firing put it. The first cut's sine run gave 59.6 dB, with one random-decision residue 0.34 LSB outside
-that window.
+intended. The trip point sits about 0.04 LSB below VCM, where the extracted comparator's systematic offset and the
+kick of its firing put it. The run of 22e599d, with the time grid, gave 61.9 dB with codes 109 and 72 in place of 108
+and 71, which is all that moves the sixteen-point SNDR by 3 dB (see Step control). The first cut's sine run gave
+59.6 dB, with one random-decision residue 0.34 LSB outside that window.
 
 Event-driven controller (F1, F3, F5)
 ------------------------------------
@@ -95,17 +98,18 @@ samples of the sine of sine_tt with the controller on kit-cell transistors and a
 =========  ===================  ===================  ==========  ==========  ====================
 Corner     Transistors          d_cosim              Difference  Power (uW)  CPU (s), both runs
 =========  ===================  ===================  ==========  ==========  ====================
-tt         834 921 506 102      834 921 506 102      0           51.2        727 + 102
-ss_cold    832 919 508 107      832 920 509 107      1           45.3        748 + 96
-ff_hot     837 924 504 96       837 924 504 96       0           67.5        694 + 97
+tt         834 921 506 102      834 921 506 102      0           51.2        539 + 77
+ss_cold    832 920 509 107      832 920 509 107      0           45.3        573 + 64
+ff_hot     837 924 504 96       837 924 504 96       0           67.8        527 + 79
 =========  ===================  ===================  ==========  ==========  ====================
 
 These are the sign-off run's figures (rows power at tt and controller_codes at every corner). The power is taken
 from VDD and VREF over four whole frames (350.5 ns to 4350.5 ns) with the controller on transistors, and the charge
 that the reference decoupling gave up is counted. It is 51.2 uW at tt against the first cut's 45.6 uW, because the
-1.2 um array takes 1.44 times the charge from VREF. The ss_cold conversions 2 and 3 differ by 1 LSB in the LSB
-decision, whose residue lies within the trip point's own spread. The transistor run is the longest of the sign-off,
-about 12 minutes at each corner.
+1.2 um array takes 1.44 times the charge from VREF. The CPU times are those that the bench prints for each run.
+In the run of 22e599d, with the transistor controller at reltol 1e-4, the ss_cold conversions 2 and 3 differed by
+1 LSB in the LSB decision (919 and 508), whose residue lies within the trip point's own spread, and the power at
+ff_hot read 67.5 uW. The transistor run is the longest of the sign-off, about 9 minutes at each corner.
 
 Step control (F2)
 -----------------
@@ -159,10 +163,12 @@ reltol 1e-4, trtol 3, bypass, time grid                      -0.03        173 s
 ===========================================================  ===========  ===========
 
 The wrong decisions all lay within about 0.5 LSB of the trip point, and every setting that held put that trip point
-between 0.49 and 0.56 LSB. The time grid is ten pulse sources in benches/macro_cosim.spice whose corners force time
-points 0.1 ns apart over the 4 ns after every rising clock edge, where the input pair pulls its charge from the top
-plate (7.7 pF) and VCM (about 1.2 pF). It makes the charge that sets the trip point independent of where ngspice
-would have put its steps, and it costs less than a tighter reltol. With it, trtol 3 (set through xtrtol in the
+between 0.49 and 0.56 LSB. The time grid was ten pulse sources in benches/macro_cosim.spice whose corners put
+breakpoints 0.1 ns apart over the 4 ns after every rising clock edge, where the input pair pulls its charge from the
+top plate (7.7 pF) and VCM (about 1.2 pF). It made the charge that sets the trip point independent of where ngspice
+would have put its steps, and it cost less than a tighter reltol. Because ngspice cuts its first step after each
+breakpoint to a tenth of the gap to the next, the grid cost about 195 time points per edge, 70 % of the points of a
+wake run (counted on a 1.5 us wake run at ss_cold). With it, trtol 3 (set through xtrtol in the
 configuration, because ngspice lowers trtol to 1 for XSPICE devices) held the transfer at tt (-0.08 LSB, 152 s) and
 the sixteen sine conversions at tt (-0.08 LSB, 346 s), and the sign-off run of 22e599d used it.
 
@@ -237,15 +243,15 @@ stepped in the order 0.1, 1.1, 0.2981, 0.9027, 0.4481, 0.7527, 0.5971, 0.6029 V,
 =======  =====================================  =====  =====  =========  =========  ===========  ========
 Corner   Codes in that order                    INL    Gain   vin_min_v  vin_max_v  Trip spread  CPU (s)
 =======  =====================================  =====  =====  =========  =========  ===========  ========
-tt       71 958 247 783 380 650 512 517         0.29   1.039  0.020      1.173      -0.024       326
-ss_cold  77 956 251 782 382 650 514 519         0.98   1.030  0.012      1.176      -0.151       330
-ff_hot   66 962 243 785 378 651 511 516         0.60   1.050  0.026      1.168      -0.118       310
+tt       71 958 247 783 380 650 512 517         0.29   1.039  0.020      1.173      -0.129       176
+ss_cold  77 956 251 782 382 650 514 519         0.98   1.030  0.012      1.176      -0.159       181
+ff_hot   66 962 243 785 378 651 511 516         0.60   1.050  0.026      1.168      -0.037       163
 =======  =====================================  =====  =====  =========  =========  ===========  ========
 
 Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal, because the top-plate parasitics
 (about 259 fF) attenuate every step. The trip spread is in LSB over the 88 decisions of the run, and a negative
-figure means that they agree on one trip point. That trip point lies at -0.09 to -0.07 LSB at tt, -1.6 to -1.5 LSB
-at ss_cold and 0.59 to 0.71 LSB at ff_hot, from the systematic offset of the extracted comparator, which moves the
+figure means that they agree on one trip point. That trip point lies at -0.09 to +0.04 LSB at tt, -1.64 to -1.48 LSB
+at ss_cold and 0.61 to 0.65 LSB at ff_hot, from the systematic offset of the extracted comparator, which moves the
 codes by about as much. The first cut, with the controller on transistors and the schematic comparator, gave an INL
 of 0.90, 0.56 and 0.64 LSB. The input range stays wider than 0.1 to 1.1 V at every corner, and the comparator's
 offset (22 mV one sigma, see Comparator) moves both ends by as much.
@@ -524,42 +530,44 @@ design failures, and the case is on the open list. With the 1 x 1 um array of th
 CPU time (R6, F1)
 -----------------
 
-Each run's time in the sign-off run above, from the time stamps of its run folder (deck written to last log line).
-Every run is one ngspice thread, and up to eight ran side by side on the eight hardware threads, so each run
-here took its time in CPU as well. The sign-off's spec check took 1,218 s of wall time.
+Each run's time in the sign-off run of 107c7db above, from the time stamps of its run folder (deck written to last
+log line). Every run is one ngspice thread, and up to eight ran side by side on the eight hardware threads, so each
+run here took its time in CPU as well. The sign-off's spec check took 894 s of wall time. The last column is the run
+of 22e599d, with the time grid in the conversion benches and the transistor controller at reltol 1e-4.
 
-============  =====  ===========  =============  ==========  =========================
-Bench         Runs   Simulated    CPU a run (s)  CPU in all  Controller
-============  =====  ===========  =============  ==========  =========================
-power         3      2 x 4.45 us  807 to 856     41.6 min    transistors, then d_cosim
-wake          24     2.62 us      63 to 106      30.8 min    d_cosim
-transfer      3      8.45 us      310 to 330     16.1 min    d_cosim
-sine_tt       1      16.4 us      509            8.5 min     d_cosim
-cmp_offset    10                  40 to 47       7.2 min     none
-kickback      3                   130 to 141     6.8 min     none
-pd_abort      6      1.2 us       36 to 49       4.2 min     d_cosim
-track         3      3.8 us       19 to 23       1.0 min     none
-cmp_noise     3                   12 to 13       0.6 min     none
-cdac          13                  1 to 2         0.4 min     none
-pd_current    1      1.2 us       14             0.2 min     transistors
-logic_bench   1                   2              0.0 min     Icarus
-============  =====  ===========  =============  ==========  =========================
+============  =====  ===========  =============  ==========  =========================  ===========
+Bench         Runs   Simulated    CPU a run (s)  CPU in all  Controller                 22e599d
+============  =====  ===========  =============  ==========  =========================  ===========
+power         3      2 x 4.45 us  612 to 642     31.2 min    transistors, then d_cosim  41.6 min
+wake          24     2.62 us      43 to 56       19.9 min    d_cosim                    30.8 min
+transfer      3      8.45 us      163 to 181     8.7 min     d_cosim                    16.1 min
+cmp_offset    10                  28 to 43       6.1 min     none                       7.2 min
+kickback      3                   103 to 113     5.3 min     none                       6.8 min
+sine_tt       1      16.4 us      314            5.2 min     d_cosim                    8.5 min
+pd_abort      6      1.2 us       13 to 22       1.9 min     d_cosim                    4.2 min
+track         3      3.8 us       19 to 25       1.1 min     none                       1.0 min
+cmp_noise     3                   10 to 13       0.6 min     none                       0.6 min
+cdac          13                  1 to 2         0.3 min     none                       0.4 min
+pd_current    1      1.2 us       15             0.3 min     transistors                0.2 min
+logic_bench   1                   1              0.0 min     Icarus                     0.0 min
+============  =====  ===========  =============  ==========  =========================  ===========
 
-The runs add up to 118 minutes, as the whole CI run's CPU time does (the build, pytest and the comparator's own
-sign-off take about a minute). The power bench splits into about 12 minutes on transistors and 1.6 minutes in
-d_cosim at each corner. The demo bench has no row, so the sign-off does not run it.
+The runs add up to 80.6 minutes, and the whole CI run to 82.4 minutes of CPU (the build, pytest and the comparator's
+own sign-off take the rest). The power bench splits into 9 to 9.6 minutes on transistors and 1.1 to 1.3 minutes in
+d_cosim at each corner (its own figures). The demo bench has no row, so the sign-off does not run it; ``make demo``
+took 1 minute 30 seconds on a built tree, the table included.
 
-The conversion benches ran about twice as long here as alone on the machine. The same transfer at ss_cold took
-152 to 173 s of CPU alone and 330 s among eight runs, the sine 346 s and 509 s, and a wake run 54 s and 63 to 106 s,
-while the transistor half of the power bench took 737 s alone and about the same here. Added from the runs of this
-record made with fewer runs beside them (two to five), the sign-off comes to about 92 minutes of CPU, so the
-figure depends on how loaded the machine is.
+cmp_offset and kickback, whose decks and netlists did not change, came out 15 and 22 % faster than in the run of
+22e599d, so part of the gain is a lighter load on the machine: the same deck run eight times side by side took 1.2 times its
+CPU alone, and runs of one deck in different batches of this record differ by up to 1.5 times (Step control). The
+rest is the step control: without the grid a conversion run takes about a quarter less CPU, and the transistor
+controller at reltol 2e-4 another quarter less.
 
 The first cut took 289 minutes of CPU and 65 minutes on 8 cores. With the controller in d_cosim a microsecond of
-conversion costs about 18 s of CPU alone at the chosen step control, against about 150 s with the controller on
-transistors. Each run also spends about 7 s before its first time point under the sign-off's .spiceinit
-(ngbehavior=hsa). The 80 s that the first cut's records gave was a deck run by hand without it.
+conversion costs about 16 to 21 s of CPU at the chosen step control, against about 125 s with the controller on
+transistors. Each run also spends a few seconds before its first time point reading the kit under the sign-off's
+.spiceinit (ngbehavior=hsa). The 80 s that the first cut's records gave was a deck run by hand without it.
 
-The sign-off now takes 21 minutes on 8 cores, inside the 30 minutes aimed at, but its 118 minutes of CPU miss the
-90 minutes that the part before the model may take, and the case is on the open list. The power bench's transistor
-runs alone take 36 minutes of it, at every corner because the code agreement row holds there.
+The sign-off now takes 16 minutes on 8 cores and 82 minutes of CPU, inside the 30 minutes and the 90 minutes that
+the part before the model may take. That leaves about 68 minutes of the 150 for the model (30 runs of at most 60 s),
+the flow and the faults.

@@ -41,7 +41,7 @@ samples both ways to tie the two together.
 
 ## Results
 
-Figures from the sign-off run recorded in doc/runs.rst. The leaves are schematics and the comparator is its extracted
+Figures from the sign-off run of 107c7db recorded in doc/runs.rst. The leaves are schematics and the comparator is its extracted
 layout in every run. "d_cosim" marks the whole-macro runs with the controller's gate netlist in ngspice's
 event-driven simulation, and "transistors" those with the controller as kit cells on transistors. Every row that is
 not met or not built yet is on the list in `signoff/pending`.
@@ -50,12 +50,13 @@ not met or not built yet is on the list in `signoff/pending`.
 |---|---|---|---|---|---|
 | First code after wake against the second, worst of 8 levels | 2 LSB | 0 | 0 | 0 | whole macro, d_cosim |
 | End-point INL at the 8 levels | 2 LSB | 0.29 | 0.98 | 0.60 | whole macro, d_cosim |
-| Trip-point spread over every decision of the 8 levels | 0.1 LSB | -0.02 | -0.15 | -0.12 | whole macro, d_cosim |
+| Trip-point spread over every decision of the 8 levels | 0.1 LSB | -0.13 | -0.16 | -0.04 | whole macro, d_cosim |
 | Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.020 to 1.173 V | 0.012 to 1.176 V | 0.026 to 1.168 V | whole macro, d_cosim |
 | Codes per ideal LSB (top-plate parasitics) | | 1.039 | 1.030 | 1.050 | whole macro, d_cosim |
-| SNDR, sixteen conversions of a 1 Vpp sine | 54 dB | 61.9 | | | whole macro, d_cosim |
-| Total supply power at 1 MS/s | 150 uW | 51.2 | 45.3 | 67.5 | whole macro, transistors |
-| Codes of four sine conversions, transistors against d_cosim | 1 LSB | 0 | 1 | 0 | whole macro, both |
+| SNDR, sixteen conversions of a 1 Vpp sine | 54 dB | 64.8 | | | whole macro, d_cosim |
+| Trip-point spread over every decision of the sixteen | 0.1 LSB | -0.13 | | | whole macro, d_cosim |
+| Total supply power at 1 MS/s | 150 uW | 51.2 | 45.3 | 67.8 | whole macro, transistors |
+| Codes of four sine conversions, transistors against d_cosim | 1 LSB | 0 | 0 | 0 | whole macro, both |
 | Power-down current, clock stopped | 10 uA | | | 0.78 uA | whole macro, transistors |
 | Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.305 | 0.302 | 0.353 | comparator, extracted |
 | Signal-dependent kickback on the top plate | 0.25 LSB | 0.0006 | 0.0004 | 0.0014 | comparator on the array, extracted |
@@ -79,13 +80,13 @@ the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. Only a la
 `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
 From a fresh clone, this converts four DC levels at the typical corner and prints the codes, the random bits and the
-supply power (about 3 minutes, the build included):
+supply power (about 1.5 minutes of simulation after the build):
 
 ```
 make demo
 ```
 
-This runs the tests and the whole sign-off of both configurations, as CI does (about 21 minutes on 8 cores):
+This runs the tests and the whole sign-off of both configurations, as CI does (about 16 minutes on 8 cores and 82 minutes of CPU):
 
 ```
 make check
