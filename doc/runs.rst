@@ -212,12 +212,14 @@ Every setting held one trip point. Without the grid the codes of the transfer ar
 corner, and two sine codes move by 1 LSB (109 to 108 and 72 to 71), which the sixteen-point SNDR turns into 3 dB.
 Without the grid a run takes about a quarter less CPU; reltol 2e-4 takes a fifth fewer points again but hardly less
 CPU, and it moved a code at ff_hot. So every conversion bench now runs at reltol 1e-4 and trtol 3 without the grid
-(benches/macro_cosim.spice). The wake run at ss_cold and 0.5971 V gave 514 and 514 with and without the grid, in
-9,225 and 5,039 points.
+(benches/macro_cosim.spice). The wake run at ss_cold and 0.5971 V gave 514 as first and as second code both with
+and without the grid, in 9,225 and 5,039 points.
 
 The controller on kit-cell transistors (the power and pd_current benches, benches/macro.spice) ran the power bench's
-transistor half at every corner at reltol 1e-4 and 2e-4, side by side (six runs, with the first code of each
-d_cosim run from the same batch):
+transistor half at every corner at reltol 1e-4 and 2e-4, six runs side by side. The 1e-4 runs are the transistor
+halves of ``signoff sim signoff/sar_adc.toml power --corner tt,ss_cold,ff_hot``, whose d_cosim halves followed them;
+the 2e-4 runs are copies of the same decks with only reltol changed. The last column is the change of the current
+from VDD at 2e-4 against 1e-4:
 
 =========  =====================  ==============  =====================  ==============  ============
 Corner     Codes, reltol 1e-4     CPU (s)         Codes, reltol 2e-4     CPU (s)         VDD current
@@ -227,7 +229,7 @@ ss_cold    832 919 508 107        721             832 920 509 107        552    
 ff_hot     837 924 504 96         662             837 924 504 96         511             +0.88 %
 =========  =====================  ==============  =====================  ==============  ============
 
-The d_cosim codes of the same batch are 834 921 506 102, 832 920 509 107 and 837 924 504 96, so at reltol 2e-4 the
+The d_cosim codes of that power run are 834 921 506 102, 832 920 509 107 and 837 924 504 96, so at reltol 2e-4 the
 transistor codes equal them at every corner, and the current from VREF moves by less than 0.01 %. The transistor
 controller now runs at reltol 2e-4 and trtol 3 with bypass, for a quarter less CPU; the first cut had held it at
 1e-4 because looser step control moved the first-cut comparator's trip point. pd_current at ff_hot gives 0.778 uA at
