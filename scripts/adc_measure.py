@@ -146,9 +146,8 @@ def check_decisions(codes, bits, decisions):
     for index, (code, value, random) in enumerate(zip(codes, decided, decisions[:, BITS])):
         if code != value:
             raise MeasureError(f"conversion {index}: code {code}, but the decisions read give {value}")
-        bit = None if bits is None else bits[index]
-        if bit is not None and bit != random:
-            raise MeasureError(f"conversion {index}: RND {bit}, but the random decision read is {random}")
+        if bits is not None and bits[index] != random:
+            raise MeasureError(f"conversion {index}: RND {bits[index]}, but the random decision read is {random}")
 
 
 def trip_spread(residues, decisions):
