@@ -45,3 +45,11 @@ build/logic/sar_ctrl_cosim.spice: build/cosim/sar_ctrl_cosim.so build/logic/sar_
 	$(PYTHON) scripts/cosim_spice.py build/logic/sar_ctrl.v build/cosim/sar_ctrl_cosim_obj_dir -o $@ \
 		--library '$$ROOT/build/cosim/sar_ctrl_cosim.so' --ports '$(LOGIC_PORTS)' --direct 'dout[9:0] rnd valid' \
 		--cell-loads cmp
+
+# Run the stock OpenROAD flow into build/flow
+# The flow's make follows the RTL and the SDC but not config.mk or post_cts.tcl, so remove build/flow after
+# editing those. The logic_flow bench always starts afresh in its own folder.
+.PHONY: flow
+
+flow:
+	flow/run.sh
