@@ -412,6 +412,53 @@ Controller reset (R4)
 report 0 unknown output bits after reset, and the testbench's sequence checks pass over 13 conversions and four
 wakes at different release phases.
 
+Controller layout flow
+----------------------
+
+``signoff sim signoff/sar_adc.toml logic_flow`` runs ``scripts/logic_flow.py``. It takes rtl/sar_ctrl.sv through
+the stock OpenROAD flow on sky130hd (``flow/run.sh``, one thread, synthesis through read_slang) to a routed and
+finished design, then times 6_final.odb with the flow's extracted 6_final.spef in a fresh OpenROAD session
+(``flow/final_timing.tcl``). That session reads the slow and fast Liberty views and flow/sar_ctrl.sdc against the
+built tree, with the 5 % derate on every cell and net. The flow itself repairs at both corners, and repairs timing
+after the clock tree with the constraints read again, because the port delays count from the tree's mean arrival.
+
+Three runs were made, each from a clean folder, the second with an empty HOME as in CI. All gave the same
+figures:
+
+==============================  ==========================  ==========================  ==============
+Figure                          slow (ss, -40 C, 1.60 V)    fast (ff, -40 C, 1.95 V)    Limit
+==============================  ==========================  ==========================  ==============
+Worst setup slack               17.680 ns                   19.292 ns                   0 ns or more
+Worst hold slack                0.645 ns                    0.156 ns                    0 ns or more
+Routing DRC errors                                                                      0
+Antenna violations                                                                      0
+==============================  ==========================  ==========================  ==============
+
+The flow's own final report gave the same worst slacks (17.68 and 0.156 ns). The smallest setup slack is PD's
+20 ns bound to the set pin of ctlp[8]. The clocked paths with the least setup slack are cmp to ctln[2] (19.21 ns)
+and ctlp[7] to its port (19.23 ns). The worst hold path is sync[0] to sync[1] at the fast corner, after the
+flow's hold repair with a 0.1 ns margin. On the same layout the hot slow view (ss, 100 C, 1.60 V) gave 18.115 ns
+of setup slack, so the cold one is timed, and the hot fast view (ff, 100 C, 1.95 V) gave 0.170 ns of hold slack
+against the cold view's 0.156 ns.
+
+The design has 212 logic cells with 40 flip-flops, and 52 tap cells, on a die of 72.6 x 72.6 um. The cells
+cover 50 % of the core.
+
+Two limits of this timing remain. One extraction with the platform's nominal OpenRCX rules serves both corners, so
+neither corner sees its own wire RC, and the kit's fastest view is 1.95 V, short of the 1.98 V supply maximum.
+Setup keeps 17.7 ns against the first. Both leave the fast corner a little slower than the fastest case, which can
+move hold slack either way by an amount that was not measured, so the 0.156 ns of hold slack at the fast corner is
+the figure with the least room.
+
+The flow's GDS (6_final.gds of the second run) was checked once by hand, outside the bench. KLayout with the
+kit's sky130A_mr.drc, front and back end on one thread, found nothing in 161 rule categories (10.5 s of CPU), and
+Magic's drc(full) found no error (2.3 s). The conb_1 tie cell needed no padding, because no npc.2 error appeared.
+
+The bench took 198.7, 180.1 and 190.7 s of CPU (user and system) in the three runs, and 3 minutes 17 seconds, 2
+minutes 58 seconds and 3 minutes 8 seconds of wall time, measured by ``/usr/bin/time`` around ``signoff sim``.
+Global and detailed routing took 114 s of the second run, 80 s of that in pin access, which the global and the
+detailed router each run. ``make flow`` runs the same flow into build/flow.
+
 Comparator (F6)
 ---------------
 

@@ -74,8 +74,8 @@ the top plate, which attenuates every DAC step by 3 to 5 %. The comparator offse
 
 ## Running it
 
-You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Verilator, Magic, Python 3 with NumPy and pytest,
-and `signoff`,
+You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Verilator, Magic, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy and pytest, and `signoff`,
 the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
@@ -93,6 +93,7 @@ make check
 ```
 
 `signoff sim signoff/sar_adc.toml BENCH --corner tt` runs a single bench while you work on a block.
+`make flow` runs the controller through the stock OpenROAD flow into build/flow (about 3.5 minutes of CPU).
 
 ## Repository
 
@@ -101,8 +102,9 @@ make check
 | xschem/ | Leaf schematics and symbols |
 | spice/ | Top level with the wire estimates between blocks |
 | rtl/ | Controller |
+| flow/ | OpenROAD flow configuration, constraints and timing script of the controller |
 | benches/ | ngspice decks |
-| scripts/ | Measurements, the logic netlist writer and the logic bench |
+| scripts/ | Measurements, the logic netlist writer, the logic bench and the flow bench |
 | signoff/ | Sign-off configuration, the locked limits and the open list |
 | layout/ | Magic Tcl script of the comparator |
 | synth/ | Synthesis script, and the flip-flop map of the event-driven netlist |
