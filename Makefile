@@ -5,9 +5,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout demo check test signoff clean
+.PHONY: all netlists layout model demo check test signoff clean
 
-all: netlists logic layout
+all: netlists logic layout model
 
 # Convert four times at tt and print codes, random bits and power
 demo: all
@@ -48,6 +48,20 @@ build/layout/sar_comparator.gds: layout/sar_comparator.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sar_comparator.tcl > magic.log 2>&1
 	@test -s $@ || { cat build/layout/magic.log; echo "no GDS written"; exit 1; }
+
+# Build the real-number model with its testbench as one Verilator binary
+# The block benches set it at run time through plusargs, so one build serves every corner and sample.
+# -O2 runs the entropy record a third faster than the default -Os.
+MODEL_SOURCES := model/sar_adc_model.sv model/sar_adc_model_tb.sv rtl/sar_ctrl.sv
+
+model: build/model/sar_adc_model
+
+build/model/sar_adc_model: $(MODEL_SOURCES)
+	@rm -rf build/model && mkdir -p build/model
+	verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module sar_adc_model_tb \
+		-Mdir build/model/obj -o sar_adc_model -MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/sar_adc_model $@
 
 include logic.mk
 

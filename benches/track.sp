@@ -13,16 +13,24 @@ rref vref_ext vref 10
 cref vref 0 100n
 
 * Input steps at each rising trk edge: 0, 1.2, 0, 0.67, 0.81, 0.1, 1.1 V
-vin_src vin_ext 0 pwl(0 0 400n 0 401n 1.2 1500n 1.2 1501n 0
-+ 2600n 0 2601n 0.67 2900n 0.67 2901n 0.81 3200n 0.81 3201n 0.1
-+ 3500n 0.1 3501n 1.1)
+* The first two samples are held for droop_hold. The model bench shortens that hold to save time,
+* which leaves its droop figures meaningless.
+.param droop_hold=1100e-9
+.param step1=400e-9 step2={step1+droop_hold} step3={step2+droop_hold}
+.param step4={step3+300e-9} step5={step4+300e-9} step6={step5+300e-9} stop={step6+300e-9}
+vin_src vin_ext 0 pwl(0 0 {step1} 0 {step1+1n} 1.2 {step2} 1.2 {step2+1n} 0
++ {step3} 0 {step3+1n} 0.67 {step4} 0.67 {step4+1n} 0.81 {step5} 0.81 {step5+1n} 0.1
++ {step6} 0.1 {step6+1n} 1.1)
 rin vin_ext vin 500
 
 * One clock of tracking in every frame, 1 ns edges
 vtrk trk_ext 0 pwl(0 0 100n 0 101n {vdd} 183.3n {vdd} 184.3n 0
-+ 400n 0 401n {vdd} 483.3n {vdd} 484.3n 0 1500n 0 1501n {vdd} 1583.3n {vdd} 1584.3n 0
-+ 2600n 0 2601n {vdd} 2683.3n {vdd} 2684.3n 0 2900n 0 2901n {vdd} 2983.3n {vdd} 2984.3n 0
-+ 3200n 0 3201n {vdd} 3283.3n {vdd} 3284.3n 0 3500n 0 3501n {vdd} 3583.3n {vdd} 3584.3n 0)
++ {step1} 0 {step1+1n} {vdd} {step1+83.3n} {vdd} {step1+84.3n} 0
++ {step2} 0 {step2+1n} {vdd} {step2+83.3n} {vdd} {step2+84.3n} 0
++ {step3} 0 {step3+1n} {vdd} {step3+83.3n} {vdd} {step3+84.3n} 0
++ {step4} 0 {step4+1n} {vdd} {step4+83.3n} {vdd} {step4+84.3n} 0
++ {step5} 0 {step5+1n} {vdd} {step5+83.3n} {vdd} {step5+84.3n} 0
++ {step6} 0 {step6+1n} {vdd} {step6+83.3n} {vdd} {step6+84.3n} 0)
 rtrk trk_ext trk 100
 
 * Control bits held at the reset pattern
@@ -61,36 +69,36 @@ xdrivers ctlp8 ctlp7 ctlp6 ctlp5 ctlp4 ctlp3 ctlp2 ctlp1 ctlp0
 * Top-plate route to the comparator and its input, wire estimate
 ctop_wire top 0 40f
 
-.tran 0.5n 3800n
+.tran 0.5n {stop}
 .save v(bothn) v(bothp) v(botn0) v(botn1) v(botn2) v(botn3) v(botn4) v(botn5) v(botn6) v(botn7) v(botn8) v(botp0) v(botp1) v(botp2) v(botp3) v(botp4) v(botp5) v(botp6) v(botp7) v(botp8) v(top) v(trk) v(vdd) v(vin_ext) v(xswitch.hold) v(xswitch.late) v(xswitch.nand_mid) v(xswitch.ramp) v(xswitch.switch_gate) v(xswitch.trk_inverted)
 
 * Held top plate 10 ns after each falling trk edge, against the source
-.meas tran held1 find v(top) at=493.8n
+.meas tran held1 find v(top) at={step1+93.8n}
 .meas tran error1 param='abs(held1-1.2)/lsb'
-.meas tran held2 find v(top) at=1593.8n
+.meas tran held2 find v(top) at={step2+93.8n}
 .meas tran error2 param='abs(held2-0)/lsb'
-.meas tran held3 find v(top) at=2693.8n
+.meas tran held3 find v(top) at={step3+93.8n}
 .meas tran error3 param='abs(held3-0.67)/lsb'
-.meas tran held4 find v(top) at=2993.8n
+.meas tran held4 find v(top) at={step4+93.8n}
 .meas tran error4 param='abs(held4-0.81)/lsb'
-.meas tran held5 find v(top) at=3293.8n
+.meas tran held5 find v(top) at={step5+93.8n}
 .meas tran error5 param='abs(held5-0.1)/lsb'
-.meas tran held6 find v(top) at=3593.8n
+.meas tran held6 find v(top) at={step6+93.8n}
 .meas tran error6 param='abs(held6-1.1)/lsb'
 .meas tran track_error_lsb param='max(max(max(max(max(error1,error2),error3),error4),error5),error6)'
 
 * Top plate 1 ns before each falling trk edge, against the source
-.meas tran tracked1 find v(top) at=482.8n
+.meas tran tracked1 find v(top) at={step1+82.8n}
 .meas tran early1 param='abs(tracked1-1.2)/lsb'
-.meas tran tracked2 find v(top) at=1582.8n
+.meas tran tracked2 find v(top) at={step2+82.8n}
 .meas tran early2 param='abs(tracked2-0)/lsb'
-.meas tran tracked3 find v(top) at=2682.8n
+.meas tran tracked3 find v(top) at={step3+82.8n}
 .meas tran early3 param='abs(tracked3-0.67)/lsb'
-.meas tran tracked4 find v(top) at=2982.8n
+.meas tran tracked4 find v(top) at={step4+82.8n}
 .meas tran early4 param='abs(tracked4-0.81)/lsb'
-.meas tran tracked5 find v(top) at=3282.8n
+.meas tran tracked5 find v(top) at={step5+82.8n}
 .meas tran early5 param='abs(tracked5-0.1)/lsb'
-.meas tran tracked6 find v(top) at=3582.8n
+.meas tran tracked6 find v(top) at={step6+82.8n}
 .meas tran early6 param='abs(tracked6-1.1)/lsb'
 .meas tran tracked_error_lsb param='max(max(max(max(max(early1,early2),early3),early4),early5),early6)'
 
@@ -119,103 +127,103 @@ ctop_wire top 0 40f
 .meas tran settling_error_lsb param='max(max(max(max(max(residual1,residual2),residual3),residual4),residual5),residual6)'
 
 * Droop over 0.92 us of hold after the samples at 1.2 V and 0 V
-.meas tran after1 find v(top) at=1413.8n
+.meas tran after1 find v(top) at={step2-86.2n}
 .meas tran droop1 param='abs(after1-held1)/lsb'
-.meas tran after2 find v(top) at=2513.8n
+.meas tran after2 find v(top) at={step3-86.2n}
 .meas tran droop2 param='abs(after2-held2)/lsb'
 .meas tran droop_lsb param='max(droop1,droop2)'
 
 * Closing and opening delays of the switch gate in the frame at 0 V
-.meas tran trk_rise when v(trk)={vdd/2} rise=1 from=1499n
-.meas tran gate_rise when v(xswitch.switch_gate)={vdd/2} rise=1 from=1499n
-.meas tran trk_fall when v(trk)={vdd/2} fall=1 from=1510n
-.meas tran gate_fall when v(xswitch.switch_gate)={vdd/2} fall=1 from=1510n
+.meas tran trk_rise when v(trk)={vdd/2} rise=1 from={step2-1n}
+.meas tran gate_rise when v(xswitch.switch_gate)={vdd/2} rise=1 from={step2-1n}
+.meas tran trk_fall when v(trk)={vdd/2} fall=1 from={step2+10n}
+.meas tran gate_fall when v(xswitch.switch_gate)={vdd/2} fall=1 from={step2+10n}
 .meas tran close_delay_ns param='(gate_rise-trk_rise)*1e9'
 .meas tran open_delay_ns param='(gate_fall-trk_fall)*1e9'
 
 * Largest voltage across two terminals of a thin-oxide device in the switch, step 0.1 to 1.1 V
-.meas tran thin0 max par('abs(v(xswitch.hold)-v(xswitch.late))') from=3495n to=3800n
-.meas tran thin1 max par('abs(v(xswitch.hold)-v(xswitch.nand_mid))') from=3495n to=3800n
-.meas tran thin2 max par('abs(v(xswitch.hold)-v(trk))') from=3495n to=3800n
-.meas tran thin3 max par('abs(v(xswitch.hold)-v(vdd))') from=3495n to=3800n
-.meas tran thin4 max par('abs(v(xswitch.hold))') from=3495n to=3800n
-.meas tran thin5 max par('abs(v(xswitch.late)-v(xswitch.nand_mid))') from=3495n to=3800n
-.meas tran thin6 max par('abs(v(xswitch.late)-v(xswitch.ramp))') from=3495n to=3800n
-.meas tran thin7 max par('abs(v(xswitch.late)-v(vdd))') from=3495n to=3800n
-.meas tran thin8 max par('abs(v(xswitch.late))') from=3495n to=3800n
-.meas tran thin9 max par('abs(v(xswitch.nand_mid)-v(trk))') from=3495n to=3800n
-.meas tran thin10 max par('abs(v(xswitch.nand_mid))') from=3495n to=3800n
-.meas tran thin11 max par('abs(v(xswitch.ramp)-v(vdd))') from=3495n to=3800n
-.meas tran thin12 max par('abs(v(xswitch.ramp))') from=3495n to=3800n
-.meas tran thin13 max par('abs(v(trk)-v(xswitch.trk_inverted))') from=3495n to=3800n
-.meas tran thin14 max par('abs(v(trk)-v(vdd))') from=3495n to=3800n
-.meas tran thin15 max par('abs(v(trk))') from=3495n to=3800n
-.meas tran thin16 max par('abs(v(xswitch.trk_inverted)-v(vdd))') from=3495n to=3800n
-.meas tran thin17 max par('abs(v(xswitch.trk_inverted))') from=3495n to=3800n
+.meas tran thin0 max par('abs(v(xswitch.hold)-v(xswitch.late))') from={step6-5n} to={stop}
+.meas tran thin1 max par('abs(v(xswitch.hold)-v(xswitch.nand_mid))') from={step6-5n} to={stop}
+.meas tran thin2 max par('abs(v(xswitch.hold)-v(trk))') from={step6-5n} to={stop}
+.meas tran thin3 max par('abs(v(xswitch.hold)-v(vdd))') from={step6-5n} to={stop}
+.meas tran thin4 max par('abs(v(xswitch.hold))') from={step6-5n} to={stop}
+.meas tran thin5 max par('abs(v(xswitch.late)-v(xswitch.nand_mid))') from={step6-5n} to={stop}
+.meas tran thin6 max par('abs(v(xswitch.late)-v(xswitch.ramp))') from={step6-5n} to={stop}
+.meas tran thin7 max par('abs(v(xswitch.late)-v(vdd))') from={step6-5n} to={stop}
+.meas tran thin8 max par('abs(v(xswitch.late))') from={step6-5n} to={stop}
+.meas tran thin9 max par('abs(v(xswitch.nand_mid)-v(trk))') from={step6-5n} to={stop}
+.meas tran thin10 max par('abs(v(xswitch.nand_mid))') from={step6-5n} to={stop}
+.meas tran thin11 max par('abs(v(xswitch.ramp)-v(vdd))') from={step6-5n} to={stop}
+.meas tran thin12 max par('abs(v(xswitch.ramp))') from={step6-5n} to={stop}
+.meas tran thin13 max par('abs(v(trk)-v(xswitch.trk_inverted))') from={step6-5n} to={stop}
+.meas tran thin14 max par('abs(v(trk)-v(vdd))') from={step6-5n} to={stop}
+.meas tran thin15 max par('abs(v(trk))') from={step6-5n} to={stop}
+.meas tran thin16 max par('abs(v(xswitch.trk_inverted)-v(vdd))') from={step6-5n} to={stop}
+.meas tran thin17 max par('abs(v(xswitch.trk_inverted))') from={step6-5n} to={stop}
 .meas tran max_thin_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(thin0,thin1),thin2),thin3),thin4),thin5),thin6),thin7),thin8),thin9),thin10),thin11),thin12),thin13),thin14),thin15),thin16),thin17)'
 
 * Largest voltage across two terminals of a thin-oxide driver device over every step
 * Each output device has its gate at 0 or VDD and its source at VSS or VREF, so the extremes of
 * the bottom plate, which the top plate kicks through the array, set the worst pair.
-.meas tran high_botp8 max v(botp8) from=395n to=3800n
-.meas tran low_botp8 min v(botp8) from=395n to=3800n
+.meas tran high_botp8 max v(botp8) from={step1-5n} to={stop}
+.meas tran low_botp8 min v(botp8) from={step1-5n} to={stop}
 .meas tran span_botp8 param='max(high_botp8,vdd-low_botp8)'
-.meas tran high_botp7 max v(botp7) from=395n to=3800n
-.meas tran low_botp7 min v(botp7) from=395n to=3800n
+.meas tran high_botp7 max v(botp7) from={step1-5n} to={stop}
+.meas tran low_botp7 min v(botp7) from={step1-5n} to={stop}
 .meas tran span_botp7 param='max(high_botp7,vdd-low_botp7)'
-.meas tran high_botp6 max v(botp6) from=395n to=3800n
-.meas tran low_botp6 min v(botp6) from=395n to=3800n
+.meas tran high_botp6 max v(botp6) from={step1-5n} to={stop}
+.meas tran low_botp6 min v(botp6) from={step1-5n} to={stop}
 .meas tran span_botp6 param='max(high_botp6,vdd-low_botp6)'
-.meas tran high_botp5 max v(botp5) from=395n to=3800n
-.meas tran low_botp5 min v(botp5) from=395n to=3800n
+.meas tran high_botp5 max v(botp5) from={step1-5n} to={stop}
+.meas tran low_botp5 min v(botp5) from={step1-5n} to={stop}
 .meas tran span_botp5 param='max(high_botp5,vdd-low_botp5)'
-.meas tran high_botp4 max v(botp4) from=395n to=3800n
-.meas tran low_botp4 min v(botp4) from=395n to=3800n
+.meas tran high_botp4 max v(botp4) from={step1-5n} to={stop}
+.meas tran low_botp4 min v(botp4) from={step1-5n} to={stop}
 .meas tran span_botp4 param='max(high_botp4,vdd-low_botp4)'
-.meas tran high_botp3 max v(botp3) from=395n to=3800n
-.meas tran low_botp3 min v(botp3) from=395n to=3800n
+.meas tran high_botp3 max v(botp3) from={step1-5n} to={stop}
+.meas tran low_botp3 min v(botp3) from={step1-5n} to={stop}
 .meas tran span_botp3 param='max(high_botp3,vdd-low_botp3)'
-.meas tran high_botp2 max v(botp2) from=395n to=3800n
-.meas tran low_botp2 min v(botp2) from=395n to=3800n
+.meas tran high_botp2 max v(botp2) from={step1-5n} to={stop}
+.meas tran low_botp2 min v(botp2) from={step1-5n} to={stop}
 .meas tran span_botp2 param='max(high_botp2,vdd-low_botp2)'
-.meas tran high_botp1 max v(botp1) from=395n to=3800n
-.meas tran low_botp1 min v(botp1) from=395n to=3800n
+.meas tran high_botp1 max v(botp1) from={step1-5n} to={stop}
+.meas tran low_botp1 min v(botp1) from={step1-5n} to={stop}
 .meas tran span_botp1 param='max(high_botp1,vdd-low_botp1)'
-.meas tran high_botp0 max v(botp0) from=395n to=3800n
-.meas tran low_botp0 min v(botp0) from=395n to=3800n
+.meas tran high_botp0 max v(botp0) from={step1-5n} to={stop}
+.meas tran low_botp0 min v(botp0) from={step1-5n} to={stop}
 .meas tran span_botp0 param='max(high_botp0,vdd-low_botp0)'
-.meas tran high_botn8 max v(botn8) from=395n to=3800n
-.meas tran low_botn8 min v(botn8) from=395n to=3800n
+.meas tran high_botn8 max v(botn8) from={step1-5n} to={stop}
+.meas tran low_botn8 min v(botn8) from={step1-5n} to={stop}
 .meas tran span_botn8 param='max(high_botn8,vdd-low_botn8)'
-.meas tran high_botn7 max v(botn7) from=395n to=3800n
-.meas tran low_botn7 min v(botn7) from=395n to=3800n
+.meas tran high_botn7 max v(botn7) from={step1-5n} to={stop}
+.meas tran low_botn7 min v(botn7) from={step1-5n} to={stop}
 .meas tran span_botn7 param='max(high_botn7,vdd-low_botn7)'
-.meas tran high_botn6 max v(botn6) from=395n to=3800n
-.meas tran low_botn6 min v(botn6) from=395n to=3800n
+.meas tran high_botn6 max v(botn6) from={step1-5n} to={stop}
+.meas tran low_botn6 min v(botn6) from={step1-5n} to={stop}
 .meas tran span_botn6 param='max(high_botn6,vdd-low_botn6)'
-.meas tran high_botn5 max v(botn5) from=395n to=3800n
-.meas tran low_botn5 min v(botn5) from=395n to=3800n
+.meas tran high_botn5 max v(botn5) from={step1-5n} to={stop}
+.meas tran low_botn5 min v(botn5) from={step1-5n} to={stop}
 .meas tran span_botn5 param='max(high_botn5,vdd-low_botn5)'
-.meas tran high_botn4 max v(botn4) from=395n to=3800n
-.meas tran low_botn4 min v(botn4) from=395n to=3800n
+.meas tran high_botn4 max v(botn4) from={step1-5n} to={stop}
+.meas tran low_botn4 min v(botn4) from={step1-5n} to={stop}
 .meas tran span_botn4 param='max(high_botn4,vdd-low_botn4)'
-.meas tran high_botn3 max v(botn3) from=395n to=3800n
-.meas tran low_botn3 min v(botn3) from=395n to=3800n
+.meas tran high_botn3 max v(botn3) from={step1-5n} to={stop}
+.meas tran low_botn3 min v(botn3) from={step1-5n} to={stop}
 .meas tran span_botn3 param='max(high_botn3,vdd-low_botn3)'
-.meas tran high_botn2 max v(botn2) from=395n to=3800n
-.meas tran low_botn2 min v(botn2) from=395n to=3800n
+.meas tran high_botn2 max v(botn2) from={step1-5n} to={stop}
+.meas tran low_botn2 min v(botn2) from={step1-5n} to={stop}
 .meas tran span_botn2 param='max(high_botn2,vdd-low_botn2)'
-.meas tran high_botn1 max v(botn1) from=395n to=3800n
-.meas tran low_botn1 min v(botn1) from=395n to=3800n
+.meas tran high_botn1 max v(botn1) from={step1-5n} to={stop}
+.meas tran low_botn1 min v(botn1) from={step1-5n} to={stop}
 .meas tran span_botn1 param='max(high_botn1,vdd-low_botn1)'
-.meas tran high_botn0 max v(botn0) from=395n to=3800n
-.meas tran low_botn0 min v(botn0) from=395n to=3800n
+.meas tran high_botn0 max v(botn0) from={step1-5n} to={stop}
+.meas tran low_botn0 min v(botn0) from={step1-5n} to={stop}
 .meas tran span_botn0 param='max(high_botn0,vdd-low_botn0)'
-.meas tran high_bothp max v(bothp) from=395n to=3800n
-.meas tran low_bothp min v(bothp) from=395n to=3800n
+.meas tran high_bothp max v(bothp) from={step1-5n} to={stop}
+.meas tran low_bothp min v(bothp) from={step1-5n} to={stop}
 .meas tran span_bothp param='max(high_bothp,vdd-low_bothp)'
-.meas tran high_bothn max v(bothn) from=395n to=3800n
-.meas tran low_bothn min v(bothn) from=395n to=3800n
+.meas tran high_bothn max v(bothn) from={step1-5n} to={stop}
+.meas tran low_bothn min v(bothn) from={step1-5n} to={stop}
 .meas tran span_bothn param='max(high_bothn,vdd-low_bothn)'
 .meas tran driver_max_thin_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(span_botp8,span_botp7),span_botp6),span_botp5),span_botp4),span_botp3),span_botp2),span_botp1),span_botp0),span_botn8),span_botn7),span_botn6),span_botn5),span_botn4),span_botn3),span_botn2),span_botn1),span_botn0),span_bothp),span_bothn)'
 

@@ -81,6 +81,20 @@ def agreement(bits, lsbs):
     return agreeing / total
 
 
+def entropy_given_lsb(bits, lsbs):
+    """Shannon entropy of RND left to someone who knows DOUT[0]: the mean of H(RND) over each LSB value."""
+    bits = bit_stream(bits, "RND stream")
+    lsbs = bit_stream(lsbs, "DOUT[0] stream")
+    if bits.size != lsbs.size:
+        raise MeasureError(f"RND has {bits.size} bits but DOUT[0] has {lsbs.size}")
+    total = 0.0
+    for value in (0, 1):
+        chosen = bits[lsbs == value]
+        if chosen.size:
+            total += chosen.size / bits.size * shannon_entropy(chosen)
+    return total
+
+
 def worst_magnitude(values):
     """The value of largest magnitude with its sign, the first one on a tie."""
     return values[int(np.argmax(np.abs(values)))]
@@ -92,7 +106,7 @@ def bit_figures(records):
         raise MeasureError("the record holds no input")
 
     # Measure each input
-    entropies, min_entropies, biases, correlations = [], [], [], []
+    entropies, min_entropies, biases, correlations, conditional = [], [], [], [], []
     agreeing = total = 0
     for index, (vin, rnd, dout0) in enumerate(records):
         try:
@@ -105,6 +119,7 @@ def bit_figures(records):
         min_entropies.append(min_entropy(rnd))
         biases.append(bias(rnd))
         correlations.append(lag1_correlation(rnd))
+        conditional.append(entropy_given_lsb(rnd, dout0))
         same, length = matches(rnd, dout0)
         agreeing += same
         total += length
@@ -119,6 +134,7 @@ def bit_figures(records):
         "lag1_correlation": float(np.mean(correlations)),
         "lag1_worst": float(worst_magnitude(correlations)),
         "rnd_lsb_agreement": agreeing / total,
+        "entropy_given_lsb": float(np.mean(conditional)),
     }
 
 

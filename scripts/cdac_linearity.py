@@ -78,8 +78,9 @@ def read_log(text):
 def need(figures, name):
     if name not in figures:
         raise MeasureError(f"missing from the run: {name}")
+    # Accept zero, which a half with nothing on its bottom plate reads
     value = figures[name]
-    if value <= 0:
+    if value < 0:
         raise MeasureError(f"{name} = {value} is not a capacitance")
     return value
 

@@ -103,6 +103,26 @@ def test_agreement_counts_equal_bits():
     assert measure.agreement([0, 1, 1, 0], [0, 1, 0, 0]) == 0.75
 
 
+def test_rnd_that_copies_its_lsb_leaves_nothing_to_someone_who_knows_it():
+    lsbs = np.array([0, 1] * 500)
+    assert measure.shannon_entropy(lsbs) == pytest.approx(1.0)
+    assert measure.entropy_given_lsb(lsbs, lsbs) == 0.0
+    assert measure.entropy_given_lsb(1 - lsbs, lsbs) == 0.0
+
+
+def test_entropy_given_lsb_weights_each_lsb_value():
+    # A quarter of the bits have LSB 1 and a fair RND; the rest have LSB 0 and RND stuck at 0
+    lsbs = np.array([1] * 200 + [0] * 600)
+    bits = np.array([0, 1] * 100 + [0] * 600)
+    assert measure.entropy_given_lsb(bits, lsbs) == pytest.approx(0.25)
+    assert measure.entropy_given_lsb(bits, lsbs) < measure.shannon_entropy(bits)
+
+
+def test_entropy_given_lsb_of_unequal_lengths_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.entropy_given_lsb(np.array([0, 1, 1]), np.array([0, 1]))
+
+
 def test_agreement_of_unequal_lengths_fails():
     with pytest.raises(measure.MeasureError, match="DOUT"):
         measure.agreement([0, 1, 1], [0, 1])
@@ -309,7 +329,7 @@ def test_command_prints_bit_figures(tmp_path):
     assert "bit_measure: reading" in done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert list(figures) == ["entropy", "entropy_worst", "min_entropy", "bias", "bias_worst", "lag1_correlation",
-                             "lag1_worst", "rnd_lsb_agreement"]
+                             "lag1_worst", "rnd_lsb_agreement", "entropy_given_lsb"]
     assert float(figures["entropy"]) == pytest.approx(1.0, abs=1e-6)
     assert float(figures["rnd_lsb_agreement"]) == pytest.approx(0.75, abs=1e-6)
 

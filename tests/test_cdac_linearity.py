@@ -190,6 +190,15 @@ def test_negative_half_fails(tmp_path):
     assert result.returncode != 0
 
 
+def test_half_lsb_pair_with_nothing_attached_reads_zero_and_is_accepted(tmp_path):
+    array = linearity.ideal_array(UNIT)
+    array.half_positive = 0.0
+    array.half_negative = 0.0
+    result = run_script(tmp_path, bench_log(array))
+    assert result.returncode == 0, result.stderr
+    assert "c_dummy_ff" in result.stdout
+
+
 def test_empty_log_fails(tmp_path):
     result = run_script(tmp_path, "")
     assert result.returncode != 0

@@ -1,0 +1,98 @@
+# ngspice runs of command benches
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+# An error line of ngspice, and not a measure whose name begins with "error"
+ERROR_LINE = re.compile(r"^error(?!\w*\s*=)", re.I)
+TIMEOUT = 3600
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def inline(path, swaps=None, used=None, seen=()):
+    """The deck with every .include written out, included files swapped by name, and $ROOT filled in."""
+    swaps = swaps or {}
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    try:
+        lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    except OSError as error:
+        raise BenchError(f"can't read {path}: {error.strerror}")
+    text = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            text.append(line)
+            continue
+        name = match[1]
+        if name in swaps:
+            name = swaps[name]
+            if used is not None:
+                used.append(name)
+        target = (path.parent / name).resolve()
+        text += [f"* from {target.relative_to(ROOT)}"] + inline(target, swaps, used, seen + (path,))
+    return text
+
+
+def write_deck(source, folder, name, swaps=None, parameters=None, kit_cells=False):
+    """A bench deck in the run folder with the sign-off's header and netlist, and parameters set anew."""
+    used = []
+    lines = inline(source, swaps, used)
+    if swaps and sorted(used) != sorted(swaps.values()):
+        raise BenchError(f"{source.name} must include each of {', '.join(swaps)} once")
+
+    # Replace each named parameter where the deck defines it
+    for parameter, value in (parameters or {}).items():
+        pattern = re.compile(rf"^(\.param\b.*\b{parameter}\s*=\s*)(\S+)(.*)$", re.I)
+        hits = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(hits) != 1:
+            raise BenchError(f"{source.name} defines parameter {parameter} {len(hits)} times, not once")
+        lines[hits[0]] = pattern.sub(lambda match: f"{match[1]}{value}{match[3]}", lines[hits[0]])
+
+    header = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    if kit_cells:
+        kit = Path(environment("PDK_ROOT")) / KIT_CELLS
+        if not kit.is_file():
+            raise BenchError(f"kit cells {kit} are missing")
+        header.append(f".include {kit}")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([lines[0], *header, *lines[1:], ""]))
+    return deck
+
+
+def simulate(deck, label):
+    """Run ngspice on a deck; its output, which any error line voids."""
+    log = deck.with_suffix(".log")
+    print(f"{label}: running ngspice on {deck.name} ...", flush=True)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name} ran longer than {TIMEOUT} s")
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    errors = [line for line in output.splitlines() if ERROR_LINE.match(line)]
+    if done.returncode != 0 or errors:
+        tail = "\n".join(errors[:5] or output.strip().splitlines()[-10:])
+        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}), log in {log}\n{tail}")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+    print(f"{label}: {deck.name} done in {seconds:.1f} s of CPU", flush=True)
+    return output

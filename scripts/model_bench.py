@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Block runs at the sign-off's corner and seed, then the real-number model for the random bit and a sine."""
+
+import os
+import sys
+from pathlib import Path
+
+import adc_measure as measure
+import bit_measure
+import model_blocks as blocks
+from bench_run import BenchError, environment
+
+# Random bit: DC inputs across one LSB from mid-scale
+INPUTS = 64
+BITS_PER_INPUT = 10000
+# Coherent 1 Vpp sine about VREF/2
+SINE_COUNT = 1024
+SINE_CYCLES = 83
+SINE_AMPLITUDE_V = 0.5
+SINE_SKIP = 2
+
+
+def seed():
+    value = os.environ.get("SIGNOFF_SEED", "0") or "0"
+    try:
+        return int(value)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SEED = {value} is not a whole number")
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        vref = measure.corner_volts("SIGNOFF_VREF")
+        lsb = vref / 1024
+        parameters, printed = blocks.block_figures(folder, "model")
+        arguments = blocks.corner_arguments(parameters) + ["+noise_on=1", f"+seed={seed()}"]
+
+        # Random bit at each input
+        record = blocks.run_model(arguments + ["+mode=entropy", f"+count={INPUTS}", f"+bits={BITS_PER_INPUT}",
+                                               f"+low={vref / 2:.9e}", f"+step={lsb / INPUTS:.9e}"],
+                                  folder, "entropy", "model")
+        records = bit_measure.read_bit_record(record.read_text(), count=INPUTS, bits=BITS_PER_INPUT)
+        random = bit_measure.bit_figures(records)
+
+        # Sine with every noise on
+        record = blocks.run_model(arguments + ["+mode=sine", f"+count={SINE_COUNT}", f"+cycles={SINE_CYCLES}",
+                                               f"+amplitude={SINE_AMPLITUDE_V}", f"+middle={vref / 2:.9e}",
+                                               f"+skip={SINE_SKIP}"],
+                                  folder, "sine", "model")
+        _, codes = blocks.read_codes(record)
+        if codes.size != SINE_COUNT:
+            raise BenchError(f"the sine record holds {codes.size} codes, not {SINE_COUNT}")
+        sndr = measure.coherent_sndr(codes, SINE_CYCLES)
+    except (BenchError, measure.MeasureError, bit_measure.MeasureError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print the model's figures, then the block figures that set it
+    for name, value in random.items():
+        print(f"{name} = {value:.6g}")
+    print(f"sndr_db = {sndr:.6g}")
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in parameters.items():
+        print(f"model_{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,190 @@
+# Block runs that set the real-number model
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import adc_measure as measure
+import cdac_linearity
+from bench_run import ROOT, BenchError, environment, simulate, write_deck
+
+MODEL = ROOT / "build/model/sar_adc_model"
+MODEL_SOURCES = [ROOT / "model/sar_adc_model.sv", ROOT / "model/sar_adc_model_tb.sv", ROOT / "rtl/sar_ctrl.sv"]
+TIMEOUT = 600
+# Input steps of the track bench, from the level held before its first one
+TRACK_LEVELS = [0.0, 1.2, 0.0, 0.67, 0.81, 0.1, 1.1]
+# The trip point on the top plate lay 1.2 mV from the one with ideal 500 ohm inputs at tt, and the search
+# halves 4 mV on each side ten times, down to 10 uV
+TRIP_RANGE_V = 0.004
+TRIP_TRIALS = 10
+
+
+def need(figures, names, block):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"the {block} run printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def capacitances(output):
+    """Every half, the half-LSB pair, the dummy and the parasitics, with the parasitics' slope over the level."""
+    try:
+        figures, units = cdac_linearity.read_log(output)
+        array = cdac_linearity.array_of(figures, units)
+    except cdac_linearity.MeasureError as error:
+        raise BenchError(f"cdac: {error}")
+    low, high = need(figures, ["top_low_ff", "top_high_ff"], "cdac")
+    values = {f"c_p{index}_ff": value for index, value in enumerate(array.positive)}
+    values.update({f"c_n{index}_ff": value for index, value in enumerate(array.negative)})
+    values.update({
+        "c_hp_ff": array.half_positive,
+        "c_hn_ff": array.half_negative,
+        "c_dummy_ff": array.dummy,
+        "c_parasitic_ff": array.parasitic,
+        # The bench reads the whole top plate at 0.1 and 1.1 V
+        "c_parasitic_slope_ff_per_v": (high - low) / 1.0,
+    })
+    return values
+
+
+def noise(output):
+    """Input-referred noise, and the trip point with ideal inputs that centres the search on the top plate."""
+    trip, noise = need(measure.read_figures(output), ["trip_mv", "noise_mv"], "cmp_noise")
+    if noise <= 0:
+        raise BenchError(f"cmp_noise: noise of {noise} mV is not positive")
+    return {"noise_v": noise * 1e-3}, trip * 1e-3
+
+
+def trip_point(output, lsb, capacitances, vref):
+    """Offset against VCM on the top plate, VCM itself, VCM's shift at the next decision after each outcome,
+    and the parasitics that the MSB steps see."""
+    names = ["trip_side_0_lsb", "trip_side_1_lsb", "msb_step_0_v", "msb_step_1_v", "shift_top_0_lsb",
+             "shift_top_1_lsb", "shift_vcm_0_lsb", "shift_vcm_1_lsb", "vcm_v"]
+    low, high, up, down, top_0, top_1, vcm_0, vcm_1, vcm = need(measure.read_figures(output), names, "cmp_trip")
+    if not low < high <= low + 0.05:
+        raise BenchError(f"cmp_trip: the trip point lies between {low} and {high} LSB")
+    if not up > 0 > down:
+        raise BenchError(f"cmp_trip: the MSB steps moved the top plate by {up} and {down} V")
+
+    # Whole top-plate capacitance from the two steps, less the array
+    total = (capacitances["c_n8_ff"] / up - capacitances["c_p8_ff"] / down) * vref / 2
+    array = sum(value for name, value in capacitances.items()
+                if name not in ("c_parasitic_ff", "c_parasitic_slope_ff_per_v"))
+
+    return {
+        "c_parasitic_ff": total - array,
+        "offset_v": (low + high) / 2 * lsb,
+        "vcm_v": vcm,
+        "kick_top_0_v": top_0 * lsb,
+        "kick_top_1_v": top_1 * lsb,
+        "kick_vcm_0_v": vcm_0 * lsb,
+        "kick_vcm_1_v": vcm_1 * lsb,
+    }
+
+
+def tracking(output, lsb):
+    """Pedestal as a line over the input, and the part of the previous sample that one track phase leaves.
+
+    Each held level less its input is fitted, in volts, as a + b VIN + m (held before - VIN).
+    """
+    figures = measure.read_figures(output)
+    held = np.array(need(figures, [f"held{index}" for index in range(1, len(TRACK_LEVELS))], "track"))
+    inputs = np.array(TRACK_LEVELS[1:])
+    before = np.concatenate([[TRACK_LEVELS[0]], held[:-1]])
+    design = np.column_stack([np.ones_like(inputs), inputs, before - inputs])
+    (offset, slope, memory), *_ = np.linalg.lstsq(design, held - inputs, rcond=None)
+    if not 0 <= memory < 0.1:
+        raise BenchError(f"track: a track phase leaves {memory:.3g} of the previous sample")
+    residual = np.max(np.abs(design @ [offset, slope, memory] - (held - inputs))) / lsb
+    return {"pedestal_v": offset, "pedestal_slope": slope, "track_memory": memory}, residual
+
+
+def block_figures(folder, label):
+    """Run the block benches at the sign-off's corner and seed; the model's parameters, and figures to print."""
+    vref = measure.corner_volts("SIGNOFF_VREF")
+    lsb = vref / 1024
+    benches = ROOT / "benches"
+    parameters = {}
+
+    output = simulate(write_deck(benches / "cdac.sp", folder, "cdac"), label)
+    array = capacitances(output)
+    parameters.update(array)
+
+    output = simulate(write_deck(benches / "cmp_noise.sp", folder, "cmp_noise"), label)
+    values, trip = noise(output)
+    parameters.update(values)
+
+    # Search the trip point on the top plate within 4 mV of the one with ideal inputs
+    search = {"trip_centre": f"{trip:.6e}", "trip_range": TRIP_RANGE_V, "trials": TRIP_TRIALS}
+    output = simulate(write_deck(benches / "cmp_trip.sp", folder, "cmp_trip", parameters=search), label)
+    parameters.update(trip_point(output, lsb, array, vref))
+
+    output = simulate(write_deck(benches / "track.sp", folder, "track", parameters={"droop_hold": "300e-9"}), label)
+    values, residual = tracking(output, lsb)
+    parameters.update(values)
+
+    printed = {
+        "noise_lsb": parameters["noise_v"] / lsb,
+        "offset_mv": parameters["offset_v"] * 1e3,
+        "offset_ideal_inputs_mv": trip * 1e3,
+        "vcm_error_lsb": (parameters["vcm_v"] - vref / 2) / lsb,
+        "decision_shift_lsb": ((parameters["kick_top_1_v"] - parameters["kick_vcm_1_v"])
+                               - (parameters["kick_top_0_v"] - parameters["kick_vcm_0_v"])) / lsb,
+        "pedestal_lsb": parameters["pedestal_v"] / lsb,
+        "pedestal_slope_lsb_per_v": parameters["pedestal_slope"] / lsb,
+        "track_memory": parameters["track_memory"],
+        "track_fit_residual_lsb": residual,
+        "c_parasitic_ff": parameters["c_parasitic_ff"],
+        "c_parasitic_small_signal_ff": array["c_parasitic_ff"],
+    }
+    return parameters, printed
+
+
+def corner_arguments(parameters):
+    """Plusargs of the model: block figures, supplies, temperature and seed."""
+    arguments = [f"+{name}={value:.9e}" for name, value in parameters.items()]
+    arguments += [
+        f"+vdd={measure.corner_volts('SIGNOFF_VDD'):.6f}",
+        f"+vref={measure.corner_volts('SIGNOFF_VREF'):.6f}",
+        f"+temperature_c={float(environment('SIGNOFF_TEMP')):.3f}",
+    ]
+    return arguments
+
+
+def run_model(arguments, folder, name, label):
+    """Run the built model with plusargs; the path of the record it wrote."""
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL.relative_to(ROOT)} is missing: build it with make model")
+    stale = [source.name for source in MODEL_SOURCES if source.stat().st_mtime > MODEL.stat().st_mtime]
+    if stale:
+        raise BenchError(f"{MODEL.relative_to(ROOT)} is older than {' and '.join(stale)}: rebuild it with make model")
+    record = folder / f"{name}.txt"
+    log = folder / f"{name}.log"
+    print(f"{label}: running the model ({name}) ...", flush=True)
+    try:
+        done = subprocess.run([str(MODEL), f"+record={record}", *arguments], cwd=folder, capture_output=True,
+                              text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the model ran longer than {TIMEOUT} s")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "done" not in done.stdout:
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-10:])
+        raise BenchError(f"the model failed (exit {done.returncode}), log in {log}\n{tail}")
+    return record
+
+
+def read_codes(path):
+    """Codes of a model record, in conversion order, with the level each one sampled."""
+    levels, codes = [], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0] != "code":
+            continue
+        if len(words) != 5 or int(words[1]) != len(codes):
+            raise BenchError(f"garbled model record line: {line[:80]}")
+        levels.append(float(words[2]))
+        codes.append(int(words[3]))
+    if not codes:
+        raise BenchError(f"no code in the model record {path}")
+    return np.array(levels), np.array(codes)
