@@ -46,7 +46,8 @@ def inline(path, swaps=None, used=None, seen=()):
             if used is not None:
                 used.append(name)
         target = (path.parent / name).resolve()
-        text += [f"* from {target.relative_to(ROOT)}"] + inline(target, swaps, used, seen + (path,))
+        shown = target.relative_to(ROOT) if target.is_relative_to(ROOT) else target
+        text += [f"* from {shown}"] + inline(target, swaps, used, seen + (path,))
     return text
 
 
@@ -86,9 +87,12 @@ def simulate(deck, label):
                               timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck.name} ran longer than {TIMEOUT} s")
+    except OSError as error:
+        raise BenchError(f"can't run ngspice: {error.strerror}")
     output = done.stdout + done.stderr
     log.write_text(output)
-    errors = [line for line in output.splitlines() if ERROR_LINE.match(line)]
+    # Read each stream on its own, because stdout can end without a line break
+    errors = [line for text in (done.stdout, done.stderr) for line in text.splitlines() if ERROR_LINE.match(line)]
     if done.returncode != 0 or errors:
         tail = "\n".join(errors[:5] or output.strip().splitlines()[-10:])
         raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}), log in {log}\n{tail}")
