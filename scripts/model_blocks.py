@@ -177,14 +177,22 @@ def run_model(arguments, folder, name, label):
 def read_codes(path):
     """Codes of a model record, in conversion order, with the level each one sampled."""
     levels, codes = [], []
-    for line in Path(path).read_text().splitlines():
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"can't read the model record {path}: {error.strerror}")
+    for line in lines:
         words = line.split()
         if not words or words[0] != "code":
             continue
-        if len(words) != 5 or int(words[1]) != len(codes):
+        try:
+            index, level, code = int(words[1]), float(words[2]), int(words[3])
+        except (IndexError, ValueError):
+            raise BenchError(f"garbled model record line: {line[:80]}") from None
+        if len(words) != 5 or index != len(codes) or not np.isfinite(level):
             raise BenchError(f"garbled model record line: {line[:80]}")
-        levels.append(float(words[2]))
-        codes.append(int(words[3]))
+        levels.append(level)
+        codes.append(code)
     if not codes:
         raise BenchError(f"no code in the model record {path}")
     return np.array(levels), np.array(codes)

@@ -1,0 +1,363 @@
+# Tests of the block runs that set the model
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import model_bench  # noqa: E402
+import model_blocks as blocks  # noqa: E402
+from bench_run import BenchError  # noqa: E402
+
+VREF = 1.2
+LSB = VREF / 1024
+UNIT = 2.645
+
+
+def figures_text(figures):
+    return "\n".join(["Doing analysis at TEMP = 27.000000"] + [f"{name} = {value:.15e}" for name, value in figures.items()])
+
+
+def array_capacitances():
+    """Halves of the ideal array, with the negative MSB half 40 fF larger so that a swap of the halves shows."""
+    values = {}
+    for bit in range(9):
+        values[f"c_p{bit}_ff"] = UNIT * 2 ** (bit + 1)
+        values[f"c_n{bit}_ff"] = UNIT * 2 ** (bit + 1)
+    values["c_n8_ff"] += 40.0
+    values.update({"c_hp_ff": UNIT, "c_hn_ff": UNIT})
+    return values
+
+
+# Missing figures
+
+def test_need_gives_values_in_order():
+    assert blocks.need({"b": 2.0, "a": 1.0}, ["a", "b"], "track") == [1.0, 2.0]
+
+
+def test_need_names_every_missing_figure():
+    with pytest.raises(BenchError, match="the track run printed no held2, held5"):
+        blocks.need({"held1": 1.0}, ["held1", "held2", "held5"], "track")
+
+
+# C-DAC capacitances
+
+def cdac_log(top_low=5720.0, top_high=5705.0, parasitic=300.0, drop=None, dummy_listing=True):
+    figures = array_capacitances()
+    figures["top_total_ff"] = sum(figures.values()) + 2 * UNIT + parasitic
+    figures.update({"top_low_ff": top_low, "top_high_ff": top_high})
+    lines = [f"{name} = {value:.9g}" for name, value in figures.items() if name != drop]
+    if dummy_listing:
+        for index in range(2):
+            lines += [" Capacitor: Fixed capacitor", f"     device      c.xdac.xcd[{index}].c1",
+                      "      model                     C", f"capacitance             {UNIT * 1e-15:.6e}", ""]
+    return "\n".join(lines)
+
+
+def test_capacitances_of_every_half_and_the_parasitics():
+    values = blocks.capacitances(cdac_log())
+    assert values["c_p8_ff"] == pytest.approx(512 * UNIT, rel=1e-9)
+    assert values["c_n8_ff"] == pytest.approx(512 * UNIT + 40.0, rel=1e-9)
+    assert values["c_n0_ff"] == pytest.approx(2 * UNIT, rel=1e-9)
+    assert values["c_hp_ff"] == pytest.approx(UNIT, rel=1e-9)
+    assert values["c_dummy_ff"] == pytest.approx(2 * UNIT, rel=1e-6)
+    assert values["c_parasitic_ff"] == pytest.approx(300.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high, slope", [(5720.0, 5705.0, -15.0), (5700.0, 5712.0, 12.0)])
+def test_parasitic_slope_is_the_top_plate_change_over_one_volt(low, high, slope):
+    values = blocks.capacitances(cdac_log(top_low=low, top_high=high))
+    assert values["c_parasitic_slope_ff_per_v"] == pytest.approx(slope, abs=1e-6)
+
+
+@pytest.mark.parametrize("drop", ["top_high_ff", "top_low_ff"])
+def test_cdac_run_without_the_level_ends_fails(drop):
+    with pytest.raises(BenchError, match=drop):
+        blocks.capacitances(cdac_log(drop=drop))
+
+
+@pytest.mark.parametrize("text", [cdac_log(drop="c_p3_ff"), cdac_log(dummy_listing=False), ""])
+def test_cdac_run_without_its_array_fails(text):
+    with pytest.raises(BenchError, match="cdac"):
+        blocks.capacitances(text)
+
+
+# Comparator noise
+
+@pytest.mark.parametrize("trip_mv", [1.2, -0.8])
+def test_noise_and_trip_point_in_volts(trip_mv):
+    values, trip = blocks.noise(figures_text({"trip_mv": trip_mv, "noise_mv": 0.35, "noise_lsb": 0.3}))
+    assert values == {"noise_v": pytest.approx(0.35e-3, rel=1e-9)}
+    assert trip == pytest.approx(trip_mv * 1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("noise_mv", [0.0, -0.35])
+def test_noise_that_is_not_positive_fails(noise_mv):
+    with pytest.raises(BenchError, match="not positive"):
+        blocks.noise(figures_text({"trip_mv": 1.2, "noise_mv": noise_mv}))
+
+
+def test_noise_run_without_its_trip_point_fails():
+    with pytest.raises(BenchError, match="trip_mv"):
+        blocks.noise(figures_text({"noise_mv": 0.35}))
+
+
+# Comparator trip point on the top plate
+
+TOTAL_FF = 2048 * UNIT + 40.0 + 310.0
+
+
+def trip_figures(up=None, down=None, low=-1.30, high=-1.29):
+    capacitances = array_capacitances()
+    return {
+        "trip_side_0_lsb": low,
+        "trip_side_1_lsb": high,
+        "msb_step_0_v": capacitances["c_n8_ff"] * VREF / TOTAL_FF if up is None else up,
+        "msb_step_1_v": -capacitances["c_p8_ff"] * VREF / TOTAL_FF if down is None else down,
+        "shift_top_0_lsb": 0.21,
+        "shift_top_1_lsb": -0.17,
+        "shift_vcm_0_lsb": 0.05,
+        "shift_vcm_1_lsb": -0.03,
+        "vcm_v": 0.5994,
+    }
+
+
+def trip_capacitances():
+    values = array_capacitances()
+    values.update({"c_dummy_ff": 2 * UNIT, "c_parasitic_ff": 299.0, "c_parasitic_slope_ff_per_v": -15.0})
+    return values
+
+
+def test_trip_point_offset_kicks_and_vcm():
+    values = blocks.trip_point(figures_text(trip_figures()), LSB, trip_capacitances(), VREF)
+    assert values["offset_v"] == pytest.approx(-1.295 * LSB, rel=1e-9)
+    assert values["vcm_v"] == pytest.approx(0.5994, rel=1e-12)
+    assert values["kick_top_0_v"] == pytest.approx(0.21 * LSB, rel=1e-9)
+    assert values["kick_top_1_v"] == pytest.approx(-0.17 * LSB, rel=1e-9)
+    assert values["kick_vcm_0_v"] == pytest.approx(0.05 * LSB, rel=1e-9)
+    assert values["kick_vcm_1_v"] == pytest.approx(-0.03 * LSB, rel=1e-9)
+
+
+def test_parasitic_is_the_whole_top_plate_less_the_array():
+    # The array holds 2048 units and 40 fF more, so 310 fF is left for the parasitics
+    values = blocks.trip_point(figures_text(trip_figures()), LSB, trip_capacitances(), VREF)
+    assert values["c_parasitic_ff"] == pytest.approx(310.0, abs=1e-6)
+
+
+def test_parasitic_from_unequal_steps_is_their_mean():
+    # A 1 % larger step on the high side reads 1 % less total there, so the mean lies 0.5 % low
+    capacitances = array_capacitances()
+    up = capacitances["c_n8_ff"] * VREF / TOTAL_FF
+    down = -1.01 * capacitances["c_p8_ff"] * VREF / TOTAL_FF
+    values = blocks.trip_point(figures_text(trip_figures(up=up, down=down)), LSB, trip_capacitances(), VREF)
+    expected = TOTAL_FF * (1 + 1 / 1.01) / 2 - (TOTAL_FF - 310.0)
+    assert values["c_parasitic_ff"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [(-0.1, 0.1), (0.1, 0.1), (-0.1, -0.1), (0.0, -0.1)])
+def test_swapped_or_same_sign_msb_steps_fail(up, down):
+    with pytest.raises(BenchError, match="MSB steps"):
+        blocks.trip_point(figures_text(trip_figures(up=up, down=down)), LSB, trip_capacitances(), VREF)
+
+
+@pytest.mark.parametrize("low, high", [(-1.29, -1.30), (-1.3, -1.3), (-1.3, -1.2)])
+def test_trip_sides_out_of_order_or_apart_fail(low, high):
+    with pytest.raises(BenchError, match="trip point lies"):
+        blocks.trip_point(figures_text(trip_figures(low=low, high=high)), LSB, trip_capacitances(), VREF)
+
+
+def test_trip_run_without_a_step_fails():
+    figures = trip_figures()
+    del figures["msb_step_1_v"]
+    with pytest.raises(BenchError, match="msb_step_1_v"):
+        blocks.trip_point(figures_text(figures), LSB, trip_capacitances(), VREF)
+
+
+# Tracking
+
+def track_output(offset, slope, memory):
+    """Held levels of the track bench for a pedestal line and a memory of the previous sample."""
+    held, before = {}, blocks.TRACK_LEVELS[0]
+    for index, level in enumerate(blocks.TRACK_LEVELS[1:], start=1):
+        before = level + offset + slope * level + memory * (before - level)
+        held[f"held{index}"] = before
+        held[f"error{index}"] = abs(before - level) / LSB
+    return figures_text(held)
+
+
+@pytest.mark.parametrize("offset, slope, memory", [(-2e-3, 1.5e-3, 0.02), (2e-3, -1.5e-3, 0.0), (1e-4, 3e-4, 0.09)])
+def test_tracking_returns_the_pedestal_line_and_memory(offset, slope, memory):
+    values, residual = blocks.tracking(track_output(offset, slope, memory), LSB)
+    assert values["pedestal_v"] == pytest.approx(offset, abs=1e-9)
+    assert values["pedestal_slope"] == pytest.approx(slope, abs=1e-9)
+    assert values["track_memory"] == pytest.approx(memory, abs=1e-9)
+    assert residual < 1e-6
+
+
+def test_tracking_residual_is_the_worst_miss_of_the_line():
+    # A quarter-LSB bump on one held level alone moves the fit, so the residual lies between 0 and 0.25 LSB
+    lines = track_output(-2e-3, 1.5e-3, 0.02).splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("held3 "))
+    lines[index] = f"held3 = {float(lines[index].split()[-1]) + 0.25 * LSB:.15e}"
+    _, residual = blocks.tracking("\n".join(lines), LSB)
+    assert 0.05 < residual < 0.25
+
+
+@pytest.mark.parametrize("memory", [-0.01, 0.11, 0.2])
+def test_memory_outside_its_range_fails(memory):
+    with pytest.raises(BenchError, match="previous sample"):
+        blocks.tracking(track_output(-2e-3, 1.5e-3, memory), LSB)
+
+
+def test_track_run_without_a_held_level_fails():
+    text = "\n".join(line for line in track_output(-2e-3, 1.5e-3, 0.02).splitlines() if not line.startswith("held4"))
+    with pytest.raises(BenchError, match="held4"):
+        blocks.tracking(text, LSB)
+
+
+# Model records
+
+def write_record(tmp_path, lines):
+    path = tmp_path / "record.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_record_gives_levels_and_codes_in_order(tmp_path):
+    path = write_record(tmp_path, ["bits 0 6.0e-01 0110 1010", "code 0 1.000000000e-01 85 1",
+                                   "code 1 1.100000000e+00 938 0", "", "code 2 5.971000000e-01 509 1"])
+    levels, codes = blocks.read_codes(path)
+    assert levels.tolist() == [0.1, 1.1, 0.5971]
+    assert codes.tolist() == [85, 938, 509]
+
+
+@pytest.mark.parametrize("lines", [
+    ["code 0 1.0e-01 85 1", "code 2 1.1e+00 938 0"],
+    ["code 1 1.0e-01 85 1", "code 0 1.1e+00 938 0"],
+    ["code 0 1.0e-01 85 1", "code 1 1.1e+00 938"],
+    ["code 0 1.0e-01 85 1", "code one 1.1e+00 938 0"],
+    ["code 0 1.0e-01 85 1", "code 1 1.1e+00 9x8 0"],
+    ["code 0 1.0e-01 85 1", "code 1 nan 938 0"],
+    ["bits 0 6.0e-01 0110 1010"],
+    [],
+])
+def test_garbled_or_empty_record_fails(tmp_path, lines):
+    with pytest.raises(BenchError):
+        blocks.read_codes(write_record(tmp_path, lines))
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(BenchError, match="record"):
+        blocks.read_codes(tmp_path / "none.txt")
+
+
+# Model runs
+
+@pytest.fixture
+def model(tmp_path, monkeypatch):
+    """A model build in a project tree in tmp_path, with its sources older than the binary."""
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    sources = [tmp_path / "model" / "sar_adc_model.sv", tmp_path / "rtl" / "sar_ctrl.sv"]
+    for source in sources:
+        source.parent.mkdir(exist_ok=True)
+        source.write_text("// source\n")
+        os.utime(source, (1e9, 1e9))
+    binary = tmp_path / "build" / "model" / "sar_adc_model"
+    binary.parent.mkdir(parents=True)
+    monkeypatch.setattr(blocks, "MODEL", binary)
+    monkeypatch.setattr(blocks, "MODEL_SOURCES", sources)
+    return binary
+
+
+def fake_model(binary, body):
+    binary.write_text(f"#!/bin/sh\n{body}\n")
+    binary.chmod(0o755)
+    os.utime(binary, (2e9, 2e9))
+
+
+def test_missing_model_names_make_model(model, tmp_path):
+    with pytest.raises(BenchError, match="missing: build it with make model"):
+        blocks.run_model([], tmp_path, "sine", "test")
+
+
+def test_stale_model_names_make_model(model, tmp_path):
+    fake_model(model, "echo done")
+    os.utime(blocks.MODEL_SOURCES[1], (3e9, 3e9))
+    with pytest.raises(BenchError, match="older than sar_ctrl.sv: rebuild it with make model"):
+        blocks.run_model([], tmp_path, "sine", "test")
+
+
+def test_model_run_gives_its_record(model, tmp_path):
+    # The fake model writes its arguments as the record
+    fake_model(model, 'file="${1#+record=}"\nshift\necho "$@" > "$file"\necho "1 conversions, done"')
+    record = blocks.run_model(["+mode=sine", "+count=3"], tmp_path, "sine", "test")
+    assert record == tmp_path / "sine.txt"
+    assert record.read_text() == "+mode=sine +count=3\n"
+    assert "done" in (tmp_path / "sine.log").read_text()
+
+
+@pytest.mark.parametrize("body", ["echo done\nexit 1", "echo 'sar_adc_model_tb: conversion 0'"])
+def test_failed_model_run_fails(model, tmp_path, body):
+    fake_model(model, body)
+    with pytest.raises(BenchError, match="the model failed"):
+        blocks.run_model([], tmp_path, "sine", "test")
+
+
+# Seed
+
+@pytest.mark.parametrize("value, seed", [(None, 0), ("", 0), ("7", 7), ("12345", 12345)])
+def test_seed_from_the_environment(monkeypatch, value, seed):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", value)
+    assert model_bench.seed() == seed
+
+
+@pytest.mark.parametrize("value", ["seven", "1.5", "0x10"])
+def test_garbled_seed_fails(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_SEED", value)
+    with pytest.raises(BenchError, match="SIGNOFF_SEED"):
+        model_bench.seed()
+
+
+# Block runs through a fake ngspice
+
+def test_block_figures_from_canned_runs(tmp_path, monkeypatch):
+    canned = tmp_path / "canned"
+    canned.mkdir()
+    (canned / "cdac.txt").write_text(cdac_log())
+    (canned / "cmp_noise.txt").write_text(figures_text({"trip_mv": 1.2, "noise_mv": 0.35}))
+    (canned / "cmp_trip.txt").write_text(figures_text(trip_figures()))
+    (canned / "track.txt").write_text(track_output(-2e-3, 1.5e-3, 0.02))
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    (binary / "ngspice").write_text(f"#!/bin/sh\ncat '{canned}'/\"${{2%.sp}}.txt\"\n")
+    (binary / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    for name, value in [("SIGNOFF_VREF", "1.2"), ("SIGNOFF_HEADER", "/runs/header.spice"),
+                        ("SIGNOFF_NETLIST", "/runs/netlist.spice")]:
+        monkeypatch.setenv(name, value)
+    folder = tmp_path / "run"
+    folder.mkdir()
+
+    parameters, printed = blocks.block_figures(folder, "test")
+
+    # Search and hold set anew in the decks
+    assert ".param trip_centre=1.200000e-03 trip_range=0.004 trials=10" in (folder / "cmp_trip.sp").read_text()
+    assert ".param droop_hold=300e-9" in (folder / "track.sp").read_text().splitlines()
+
+    assert parameters["noise_v"] == pytest.approx(0.35e-3, rel=1e-9)
+    assert parameters["c_parasitic_ff"] == pytest.approx(310.0, abs=1e-3)
+    assert parameters["c_parasitic_slope_ff_per_v"] == pytest.approx(-15.0, abs=1e-6)
+    assert parameters["track_memory"] == pytest.approx(0.02, abs=1e-9)
+    assert printed["noise_lsb"] == pytest.approx(0.35e-3 / LSB, rel=1e-9)
+    assert printed["offset_mv"] == pytest.approx(-1.295 * LSB * 1e3, rel=1e-9)
+    assert printed["offset_ideal_inputs_mv"] == pytest.approx(1.2, rel=1e-9)
+    assert printed["vcm_error_lsb"] == pytest.approx((0.5994 - 0.6) / LSB, rel=1e-9)
+    assert printed["decision_shift_lsb"] == pytest.approx((-0.17 + 0.03) - (0.21 - 0.05), rel=1e-9)
+    assert printed["pedestal_lsb"] == pytest.approx(-2e-3 / LSB, rel=1e-6)
+    assert printed["c_parasitic_small_signal_ff"] == pytest.approx(300.0, abs=1e-3)
