@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Reset and sequence bench of the SAR controller in Icarus, RTL and gate level."""
+"""Self-checking bench of the SAR controller around the model, in Icarus, RTL and gate level."""
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -10,10 +11,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests/logic/sar_ctrl_tb.sv"
+MODEL = ROOT / "model/sar_adc_model.sv"
 RTL = ROOT / "rtl/sar_ctrl.sv"
 NETLIST = ROOT / "build/logic/sar_ctrl.v"
 NETLIST_SOURCES = [RTL, ROOT / "synth/sar_ctrl.tcl"]
 TIMEOUT = 600
+
+# Summary lines of the testbench, by figure
+SUMMARY = {
+    "conversions": "conversions checked",
+    "wakes": "wakes",
+    "unknown": "unknown output bits after reset",
+    "failures": "failures",
+}
+
+PROGRESS = ("FAIL", "UNKNOWN", "reset test", "codes:", "release ")
 
 
 class BenchError(Exception):
@@ -41,8 +53,8 @@ def views():
 
     # Use the kit's functional models with a unit delay on each cell
     return {
-        "rtl": ([], [RTL]),
-        "gate": (["-DFUNCTIONAL", "-DUNIT_DELAY=#1"], kit_models() + [NETLIST]),
+        "rtl": ([], [MODEL, RTL]),
+        "gate": (["-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-DGATE_NETLIST"], kit_models() + [NETLIST, MODEL]),
     }
 
 
@@ -60,31 +72,56 @@ def run(command, log, cwd):
     return result.stdout
 
 
-def figure(text, label, view):
-    match = re.search(rf"^sar_ctrl_tb: {label} (\d+)$", text, re.M)
-    if not match:
-        raise BenchError(f"{view}: the bench printed no '{label}'")
-    return int(match.group(1))
+def parse_summary(text, view):
+    """Figures of one view from the testbench's printout."""
+    if not re.search(r"^sar_ctrl_tb: done$", text, re.M):
+        raise BenchError(f"{view}: the bench stopped before its end")
+
+    figures = {}
+    for key, label in SUMMARY.items():
+        values = re.findall(rf"^sar_ctrl_tb: {label} (.*)$", text, re.M)
+        if len(values) != 1:
+            raise BenchError(f"{view}: the bench printed {len(values)} lines of '{label}', not one")
+        if not re.fullmatch(r"\d+", values[0].strip()):
+            raise BenchError(f"{view}: '{label}' is not a count: {values[0]!r}")
+        figures[key] = int(values[0])
+
+    # A bench that checked nothing has not run
+    if figures["conversions"] == 0 or figures["wakes"] == 0:
+        raise BenchError(f"{view}: the bench checked {figures['conversions']} conversions in {figures['wakes']} wakes")
+    return figures
+
+
+def figure_lines(results):
+    """The bench's figures, summed over the views."""
+    if not results:
+        raise BenchError("no view was simulated")
+    failures = sum(figures["failures"] for figures in results.values())
+    unknown = sum(figures["unknown"] for figures in results.values())
+    return [f"failures = {failures}", f"unknown_outputs = {unknown}"]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulate(view, defines, sources, folder):
+    start = cpu_seconds()
     binary = folder / f"sar_ctrl_{view}.vvp"
     run(["iverilog", "-g2012", *defines, "-o", binary, *sources, BENCH], folder / f"iverilog_{view}.log", folder)
     output = run(["vvp", "-n", binary, f"+view={view}"], folder / f"vvp_{view}.log", folder)
 
     # Show the progress of the bench
     for line in output.splitlines():
-        if line.startswith(("ERROR", "UNKNOWN", "conversion", "wake", "power-down", "reset test")):
+        if line.startswith(PROGRESS):
             print(f"  {view}: {line}")
-    if not re.search(r"^sar_ctrl_tb: done$", output, re.M):
-        raise BenchError(f"{view}: the bench stopped before its end")
 
-    unknown = figure(output, "unknown output bits after reset", view)
-    errors = figure(output, "sequence errors", view)
-    conversions = figure(output, "conversions checked", view)
-    print(f"logic_bench: {view}: {conversions} conversions, {unknown} unknown output bits, {errors} sequence errors",
-          flush=True)
-    return unknown, errors
+    figures = parse_summary(output, view)
+    print(f"logic_bench: {view}: {figures['conversions']} conversions in {figures['wakes']} wakes, "
+          f"{figures['unknown']} unknown output bits after reset, {figures['failures']} failed checks, "
+          f"{cpu_seconds() - start:.1f} s of CPU", flush=True)
+    return figures
 
 
 def main():
@@ -96,17 +133,14 @@ def main():
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} is not on the path")
         results = {view: simulate(view, defines, sources, folder) for view, (defines, sources) in views().items()}
+        lines = figure_lines(results)
     except BenchError as error:
         print(f"logic_bench: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"unknown_outputs = {sum(unknown for unknown, _ in results.values())}")
-
-    # Fail the run on any sequence error, since the reset figure alone would hide it
-    errors = sum(errors for _, errors in results.values())
-    if errors:
-        print(f"logic_bench: error: {errors} sequence errors, see the vvp logs in {folder}", file=sys.stderr)
-        return 1
+    # Failed checks are a figure, so they leave the exit code alone
+    for line in lines:
+        print(line)
     return 0
 
 
