@@ -32,7 +32,7 @@ cut, and their failing cases are simulations of it.
      - One wait clock after the synchroniser, so the MSB decision comes at least 250 ns after release. VCM tau at
        most 30 ns at ss_cold. VCM and top plate clamped to VSS in power-down. Levels within 3 LSB of transitions.
      - wake_first_code at 8 levels and every corner, PD released 1 ns before an edge; *wake_vcm* at the same
-       points.
+       points; logic_bench checks the 250 ns and the first code at six release phases.
    * - R3
      - Drivers returned to the reset pattern after the switch had closed, leaving up to 8 LSB at VIN 1.1 V. PD in
        mid-frame could push the top plate to -0.6 V or +1.8 V.
@@ -45,7 +45,8 @@ cut, and their failing cases are simulations of it.
      - The output register had no reset, so DOUT and RND were unknown after reset.
      - Serious
      - PD resets every flip-flop, DOUT, RND and VALID included.
-     - logic_reset (Icarus, RTL and gate level).
+     - logic_reset (Icarus, RTL and gate level); logic_bench raises PD in every state and checks the reset
+       pattern and DOUT, RND and VALID at 0.
    * - R5
      - The comparator's SR latch had no state in power-down and could sit at mid-rail, drawing 60 to 100 uA.
      - Serious

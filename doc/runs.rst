@@ -405,12 +405,65 @@ at ss_cold and 1.1 V the top plate is still 38 mV above VSS at the end of the ru
 power-down current at ff_hot, clock stopped and the controller on transistors, is 0.78 uA from VDD and VREF
 together.
 
-Controller reset (R4)
----------------------
+Controller bench (R2, R4)
+-------------------------
 
-``signoff sim signoff/sar_adc.toml logic_bench`` runs the Icarus testbench on the RTL and on the gate netlist. Both
-report 0 unknown output bits after reset, and the testbench's sequence checks pass over 13 conversions and four
-wakes at different release phases.
+``signoff sim signoff/sar_adc.toml logic_bench`` runs ``scripts/logic_bench.py``. It simulates
+tests/logic/sar_ctrl_tb.sv in Icarus twice, once around the RTL and once around the gate netlist
+build/logic/sar_ctrl.v with the kit's functional cell models and 1 ns on every cell. In both views the testbench
+drives the real-number model with no plusargs, so the switch, the array and the comparator are ideal and
+noise-free, and the controller inside the model must give exactly the code of an ideal converter. The testbench
+reads the macro's ports and, inside the model, the controller's outputs and its state register. Every failed check
+is printed and counted, and the script prints the sum over both views as ``failures`` (row logic_bench) and the
+unknown output bits after reset as ``unknown_outputs`` (row logic_reset). It exits with an error only when a view
+cannot be compiled or stops before its end, or when the netlist is older than the RTL.
+
+=============  ===================================================================================================
+Part           What is checked
+=============  ===================================================================================================
+Reset          PD high while CLK, the comparator output and VIN take unknown or random values for 40 steps. The
+               unknown bits among the controller's 34 output bits are counted.
+Codes          138 levels converted back to back after one release: both ends and 2 LSB beyond them, 0.01 LSB on
+               either side of 25 transitions (every multiple of 64 LSB, and 2 to 32 LSB from either end), on
+               either side of the middle of 7 codes, codes with one bit set or clear, and 40 fixed-seed levels.
+               DOUT must equal floor(VIN/LSB) clamped to 0 to 1023, and RND must be 1 exactly when VIN lies above
+               the middle of its code.
+Sequence       Every output at each falling edge against a reference sequencer, and the state register at each
+               rising edge. The comparator fires on every rising edge from the tracking state on. No output moves
+               more than 5 ns after a falling edge, DOUT and RND move only with the rise of VALID, VALID is high
+               for one clock, TRK for one clock, the code appears 11 clocks after the sampling instant, and samples
+               are 12 clocks apart.
+Power-down     PD raised in each of the 14 states (IDLE, WAIT and the 12 conversion states), 2 ns after the rising
+               edge, 2 ns after the falling edge and 2 ns before the next rising edge. A conversion state is taken
+               in the second conversion after release, so DOUT and RND hold a code. The drivers must be back at the
+               reset pattern and DOUT, RND and VALID at 0 within 5 ns, and stay there for two clocks.
+Release        Six phases: 1 ns before and after a rising edge, 1 ns before and after a falling edge, and a quarter
+               and three quarters of a period. Each release checks that the first MSB decision comes at least
+               250 ns after release and that the first code is right.
+=============  ===================================================================================================
+
+Figures of the run on this tree (Icarus simulation of the model with the RTL or the gate netlist):
+
+============================================  ====================  ====================  =====
+Figure                                        RTL                   Gate netlist          Limit
+============================================  ====================  ====================  =====
+Conversions checked                           175                   175
+Releases                                      43                    43
+Earliest first MSB decision after release     334.3 ns              334.3 ns              250 ns
+Unknown output bits after reset               0                     0                     0
+Failed checks                                 0                     0                     0
+============================================  ====================  ====================  =====
+
+The earliest MSB decision comes with PD released 1 ns before a rising edge, the latest (415.7 ns) with PD
+released 1 ns after one. The bench took 3.6 s of CPU (user and system time of ``/usr/bin/time`` around
+``signoff sim``) and 2.9 s of wall time, of which compiling and simulating took 0.5 s for the RTL and 0.8 s for the
+gate netlist (the script's own figures).
+
+The planted fault tests/faults/rnd_from_lsb.patch loads RND from ctlhp, which still holds the inverted LSB
+decision, in place of the random comparison. With it applied, ``make logic`` and the same command gave
+``failures = 100`` (50 of the 175 codes in each view had the wrong RND) and ``unknown_outputs = 0``, so
+logic_bench missed and logic_reset was met. The fault was applied by hand in a clone, and its [[fault]] entry has
+not yet been run by ``signoff run``.
 
 Controller layout flow
 ----------------------

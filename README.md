@@ -108,5 +108,5 @@ make check
 | signoff/ | Sign-off configuration, the locked limits and the open list |
 | layout/ | Magic Tcl script of the comparator |
 | synth/ | Synthesis script, and the flip-flop map of the event-driven netlist |
-| tests/ | pytest, tests/cases/ with the project's own inputs, tests/logic/ with the Icarus testbench, tests/faults/ with the planted faults |
+| tests/ | pytest, tests/cases/ with the project's own inputs, tests/logic/ with the controller's testbench around the model, tests/faults/ with the planted faults |
 | doc/ | Design review, design failures and run records |
