@@ -34,7 +34,7 @@ destroy all
 let volts_per_step = 10e-15/7.7e-12
 let scale = 1.33/volts_per_step
 
-* Halve the range at each trial, reading the first decision 6 ns after its edge
+* Halve the range at each trial, reading the first decision 3 ns after its edge
 * The decision takes under 1 ns at microvolts.
 let first_low = (vcm_start + trip_centre - trip_range - top_start)*scale
 let first_high = (vcm_start + trip_centre + trip_range - top_start)*scale
@@ -45,8 +45,8 @@ let step = 0
 while step < trials
   let height = (low + high)/2
   alter @vtrial[pulse] = [ 0 $&height 1n 1n 1n 1 2 ]
-  tran 0.02n 12n 0 0.05n
-  meas tran decision find v(out) at=11.5n > /dev/null
+  tran 0.02n 9n 0 0.05n
+  meas tran decision find v(out) at=8.5n > /dev/null
   if abs(decision - half) < half/2
     let failed = 1
   end
@@ -67,8 +67,8 @@ end
 * The low side decides 0 and steps the N half up, the high side decides 1 and steps the P half down,
 * as a conversion does. The top plate's move over the step gives the whole capacitance that it sees,
 * which a small-signal analysis reads about 10 fF low, because the switch in hold loads a moving top
-* plate more. The top plate's move before the step is the charge that the decision left on it, and
-* VCM's move to the next decision holds the decision's kick and the step's coupling.
+* plate more. The moves of both inputs before the step are what the decision left on them, and VCM's
+* move over the step, against the top plate's, is the step's coupling into VCM at the next decision.
 let sides = vector(2)
 let sides[0] = low
 let sides[1] = high
@@ -87,11 +87,13 @@ while index < 2
   meas tran top_before find v(top) at=46n > /dev/null
   meas tran top_second find v(top) at=88.2n > /dev/null
   meas tran vcm_first find v(vcm) at=4.9n > /dev/null
+  meas tran vcm_before find v(vcm) at=46n > /dev/null
   meas tran vcm_second find v(vcm) at=88.2n > /dev/null
-  meas tran decision find v(out) at=11.5n > /dev/null
+  meas tran decision find v(out) at=8.5n > /dev/null
   let msb_step = top_second - top_before
   let shift_top = (top_before - top_first)/lsb
-  let shift_vcm = (vcm_second - vcm_first)/lsb
+  let shift_vcm = (vcm_before - vcm_first)/lsb
+  let coupling = (vcm_second - vcm_before)/msb_step
   let trip_residue = (top_first - vcm_first)/lsb
   let outcome = decision gt half
   if outcome ne index
@@ -102,6 +104,7 @@ while index < 2
   echo "msb_step_{$&index}_v = $&msb_step"
   echo "shift_top_{$&index}_lsb = $&shift_top"
   echo "shift_vcm_{$&index}_lsb = $&shift_vcm"
+  echo "vcm_coupling_{$&index} = $&coupling"
   destroy all
   let index = index + 1
 end

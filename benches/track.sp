@@ -13,11 +13,11 @@ rref vref_ext vref 10
 cref vref 0 100n
 
 * Input steps at each rising trk edge: 0, 1.2, 0, 0.67, 0.81, 0.1, 1.1 V
-* The first two samples are held for droop_hold. The model bench shortens that hold to save time,
-* which leaves its droop figures meaningless.
-.param droop_hold=1100e-9
+* The first two samples are held for droop_hold and the others for frame. The model bench shortens
+* both to save time, which leaves its droop figures meaningless.
+.param droop_hold=1100e-9 frame=300e-9
 .param step1=400e-9 step2={step1+droop_hold} step3={step2+droop_hold}
-.param step4={step3+300e-9} step5={step4+300e-9} step6={step5+300e-9} stop={step6+300e-9}
+.param step4={step3+frame} step5={step4+frame} step6={step5+frame} stop={step6+frame}
 vin_src vin_ext 0 pwl(0 0 {step1} 0 {step1+1n} 1.2 {step2} 1.2 {step2+1n} 0
 + {step3} 0 {step3+1n} 0.67 {step4} 0.67 {step4+1n} 0.81 {step5} 0.81 {step5+1n} 0.1
 + {step6} 0.1 {step6+1n} 1.1)

@@ -32,6 +32,7 @@ module sar_adc_model (
   real noise = 0.0;
   real kick_top[2] = '{0.0, 0.0};
   real kick_vcm[2] = '{0.0, 0.0};
+  real vcm_coupling = 0.0;
   real pedestal = 0.0;
   real pedestal_slope = 0.0;
   real track_memory = 0.0;
@@ -61,6 +62,7 @@ module sar_adc_model (
     if ($value$plusargs("kick_top_1_v=%f", value)) kick_top[1] = value;
     if ($value$plusargs("kick_vcm_0_v=%f", value)) kick_vcm[0] = value;
     if ($value$plusargs("kick_vcm_1_v=%f", value)) kick_vcm[1] = value;
+    if ($value$plusargs("vcm_coupling=%f", value)) vcm_coupling = value;
     if ($value$plusargs("pedestal_v=%f", value)) pedestal = value;
     if ($value$plusargs("pedestal_slope=%f", value)) pedestal_slope = value;
     if ($value$plusargs("track_memory=%f", value)) track_memory = value;
@@ -140,6 +142,7 @@ module sar_adc_model (
   real held_charge = 0.0;
   real top_kick = 0.0;
   real vcm_kick = 0.0;
+  real last_top = 0.0;
   logic supply_warned = 1'b0;
 
   always @(negedge trk or posedge pd)
@@ -154,6 +157,7 @@ module sar_adc_model (
         held += gaussian() * $sqrt(BOLTZMANN * temperature / (array_capacitance() * 1e-15));
       held_charge = bottom_charge(ctlp, ctln, ctlhp, ctlhn);
       top_kick = 0.0;
+      last_top = held;
     end
 
   // Top plate after the bottom plates have moved
@@ -174,19 +178,25 @@ module sar_adc_model (
   // Comparator
   // The trip point is VCM plus the offset. Each decision leaves charge on the
   // floating top plate for the rest of the conversion, and a kick on VCM that
-  // its divider has mostly recovered by the next decision.
+  // its divider has mostly recovered by the next decision. Part of each DAC
+  // step reaches VCM through the comparator's input pair as well.
   wire comparator_clock = clk & cmp_en;
-  real difference;
+  real top, difference;
 
   always @(posedge comparator_clock or posedge pd)
     if (pd) begin
       cmp <= 1'b0;
       vcm_kick = 0.0;
     end else begin
-      difference = top_plate() + top_kick - (common_mode() + vcm_kick) - offset;
+      top = top_plate();
+      if (!trk) vcm_kick += vcm_coupling * (top - last_top);
+      difference = top + top_kick - (common_mode() + vcm_kick) - offset;
       if (noise_on) difference += gaussian() * noise;
       cmp <= difference > 0.0;
-      if (!trk) top_kick += kick_top[difference > 0.0];
+      if (!trk) begin
+        top_kick += kick_top[difference > 0.0];
+        last_top = top;
+      end
       vcm_kick = kick_vcm[difference > 0.0];
     end
 

@@ -36,9 +36,11 @@ def main():
         parameters, printed = blocks.block_figures(folder, "model")
         arguments = blocks.corner_arguments(parameters) + ["+noise_on=1", f"+seed={seed()}"]
 
-        # Random bit at each input
+        # Random bit at each input over one code width, which the top plate's parasitics make narrower than
+        # VREF/1024, so that the inputs meet every residue of the code once
+        code_width = lsb * blocks.array_fraction(parameters)
         record = blocks.run_model(arguments + ["+mode=entropy", f"+count={INPUTS}", f"+bits={BITS_PER_INPUT}",
-                                               f"+low={vref / 2:.9e}", f"+step={lsb / INPUTS:.9e}"],
+                                               f"+low={vref / 2:.9e}", f"+step={code_width / INPUTS:.9e}"],
                                   folder, "entropy", "model")
         records = bit_measure.read_bit_record(record.read_text(), count=INPUTS, bits=BITS_PER_INPUT)
         random = bit_measure.bit_figures(records)
@@ -60,10 +62,13 @@ def main():
     for name, value in random.items():
         print(f"{name} = {value:.6g}")
     print(f"sndr_db = {sndr:.6g}")
+    print(f"code_width_lsb = {code_width / lsb:.6g}")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     for name, value in parameters.items():
         print(f"model_{name} = {value:.9g}")
+    print(f"vref_v = {vref:.6g}")
+    print(f"temperature_c = {float(environment('SIGNOFF_TEMP')):.6g}")
     return 0
 
 

@@ -14,10 +14,13 @@ MODEL_SOURCES = [ROOT / "model/sar_adc_model.sv", ROOT / "model/sar_adc_model_tb
 TIMEOUT = 600
 # Input steps of the track bench, from the level held before its first one
 TRACK_LEVELS = [0.0, 1.2, 0.0, 0.67, 0.81, 0.1, 1.1]
+# Each sample of the track bench held for 120 ns, long enough to read it 94 ns after the switch opens,
+# from 200 ns, after the first track phase
+TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
 # The trip point on the top plate lay 1.2 mV from the one with ideal 500 ohm inputs at tt, and the search
-# halves 4 mV on each side ten times, down to 10 uV
+# halves 4 mV on each side nine times, down to 21 uV
 TRIP_RANGE_V = 0.004
-TRIP_TRIALS = 10
+TRIP_TRIALS = 9
 
 
 def need(figures, names, block):
@@ -57,11 +60,13 @@ def noise(output):
 
 
 def trip_point(output, lsb, capacitances, vref):
-    """Offset against VCM on the top plate, VCM itself, VCM's shift at the next decision after each outcome,
-    and the parasitics that the MSB steps see."""
+    """Offset against VCM on the top plate, VCM itself, the shift that each outcome leaves on both inputs,
+    the part of a top-plate step that reaches VCM by the next decision, and the parasitics that the MSB
+    steps see."""
     names = ["trip_side_0_lsb", "trip_side_1_lsb", "msb_step_0_v", "msb_step_1_v", "shift_top_0_lsb",
-             "shift_top_1_lsb", "shift_vcm_0_lsb", "shift_vcm_1_lsb", "vcm_v"]
-    low, high, up, down, top_0, top_1, vcm_0, vcm_1, vcm = need(measure.read_figures(output), names, "cmp_trip")
+             "shift_top_1_lsb", "shift_vcm_0_lsb", "shift_vcm_1_lsb", "vcm_coupling_0", "vcm_coupling_1", "vcm_v"]
+    figures = need(measure.read_figures(output), names, "cmp_trip")
+    low, high, up, down, top_0, top_1, vcm_0, vcm_1, coupling_0, coupling_1, vcm = figures
     if not low < high <= low + 0.05:
         raise BenchError(f"cmp_trip: the trip point lies between {low} and {high} LSB")
     if not up > 0 > down:
@@ -80,6 +85,7 @@ def trip_point(output, lsb, capacitances, vref):
         "kick_top_1_v": top_1 * lsb,
         "kick_vcm_0_v": vcm_0 * lsb,
         "kick_vcm_1_v": vcm_1 * lsb,
+        "vcm_coupling": (coupling_0 + coupling_1) / 2,
     }
 
 
@@ -120,7 +126,7 @@ def block_figures(folder, label):
     output = simulate(write_deck(benches / "cmp_trip.sp", folder, "cmp_trip", parameters=search), label)
     parameters.update(trip_point(output, lsb, array, vref))
 
-    output = simulate(write_deck(benches / "track.sp", folder, "track", parameters={"droop_hold": "300e-9"}), label)
+    output = simulate(write_deck(benches / "track.sp", folder, "track", parameters=TRACK_TIMES), label)
     values, residual = tracking(output, lsb)
     parameters.update(values)
 
@@ -129,6 +135,7 @@ def block_figures(folder, label):
         "offset_mv": parameters["offset_v"] * 1e3,
         "offset_ideal_inputs_mv": trip * 1e3,
         "vcm_error_lsb": (parameters["vcm_v"] - vref / 2) / lsb,
+        "vcm_coupling": parameters["vcm_coupling"],
         "decision_shift_lsb": ((parameters["kick_top_1_v"] - parameters["kick_vcm_1_v"])
                                - (parameters["kick_top_0_v"] - parameters["kick_vcm_0_v"])) / lsb,
         "pedestal_lsb": parameters["pedestal_v"] / lsb,
@@ -139,6 +146,13 @@ def block_figures(folder, label):
         "c_parasitic_small_signal_ff": array["c_parasitic_ff"],
     }
     return parameters, printed
+
+
+def array_fraction(parameters):
+    """The array's share of the whole top plate, which is the width of a code in ideal LSB."""
+    array = sum(value for name, value in parameters.items()
+                if name.startswith("c_") and name not in ("c_parasitic_ff", "c_parasitic_slope_ff_per_v"))
+    return array / (array + parameters["c_parasitic_ff"])
 
 
 def corner_arguments(parameters):

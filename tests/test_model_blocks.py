@@ -121,6 +121,8 @@ def trip_figures(up=None, down=None, low=-1.30, high=-1.29):
         "shift_top_1_lsb": -0.17,
         "shift_vcm_0_lsb": 0.05,
         "shift_vcm_1_lsb": -0.03,
+        "vcm_coupling_0": 2.0e-5,
+        "vcm_coupling_1": 4.0e-5,
         "vcm_v": 0.5994,
     }
 
@@ -139,6 +141,7 @@ def test_trip_point_offset_kicks_and_vcm():
     assert values["kick_top_1_v"] == pytest.approx(-0.17 * LSB, rel=1e-9)
     assert values["kick_vcm_0_v"] == pytest.approx(0.05 * LSB, rel=1e-9)
     assert values["kick_vcm_1_v"] == pytest.approx(-0.03 * LSB, rel=1e-9)
+    assert values["vcm_coupling"] == pytest.approx(3.0e-5, rel=1e-9)
 
 
 def test_parasitic_is_the_whole_top_plate_less_the_array():
@@ -347,8 +350,8 @@ def test_block_figures_from_canned_runs(tmp_path, monkeypatch):
     parameters, printed = blocks.block_figures(folder, "test")
 
     # Search and hold set anew in the decks
-    assert ".param trip_centre=1.200000e-03 trip_range=0.004 trials=10" in (folder / "cmp_trip.sp").read_text()
-    assert ".param droop_hold=300e-9" in (folder / "track.sp").read_text().splitlines()
+    assert ".param trip_centre=1.200000e-03 trip_range=0.004 trials=9" in (folder / "cmp_trip.sp").read_text()
+    assert ".param droop_hold=120e-9 frame=120e-9" in (folder / "track.sp").read_text().splitlines()
 
     assert parameters["noise_v"] == pytest.approx(0.35e-3, rel=1e-9)
     assert parameters["c_parasitic_ff"] == pytest.approx(310.0, abs=1e-3)
