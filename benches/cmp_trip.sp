@@ -1,7 +1,7 @@
 Comparator trip point on the top plate and VCM
 
 * The comparator fires first at 5 ns. The search runs over trip_range on each side of trip_centre,
-* against VCM; the model bench centres it on the trip point that cmp_noise finds with its ideal inputs.
+* against VCM.
 .param top_start=0.6 late_enable=0 clock_delay=5n
 .param trip_centre=0 trip_range=0.08 trials=14
 
@@ -33,11 +33,13 @@ destroy all
 * Step heights that span the range, from the top plate's capacitance of about 7.7 pF with a third more
 let volts_per_step = 10e-15/7.7e-12
 let scale = 1.33/volts_per_step
-
-* Halve the range at each trial, reading the first decision 3 ns after its edge
-* The decision takes under 1 ns at microvolts.
 let first_low = (vcm_start + trip_centre - trip_range - top_start)*scale
 let first_high = (vcm_start + trip_centre + trip_range - top_start)*scale
+
+* Halve the range at each trial, reading the first decision 6 ns after its edge
+* A decision within microvolts of the trip point can still be moving then, and it is taken by the side
+* that it leans to. Only a run that stopped short marks the search failed, since a failed measure keeps
+* its old value.
 let low = first_low
 let high = first_high
 let failed = 0
@@ -45,9 +47,10 @@ let step = 0
 while step < trials
   let height = (low + high)/2
   alter @vtrial[pulse] = [ 0 $&height 1n 1n 1n 1 2 ]
-  tran 0.02n 9n 0 0.05n
-  meas tran decision find v(out) at=8.5n > /dev/null
-  if abs(decision - half) < half/2
+  tran 0.02n 12n 0 0.05n
+  let decision = -1
+  meas tran decision find v(out) at=11.5n > /dev/null
+  if decision < -0.5
     let failed = 1
   end
   if decision > half
@@ -89,7 +92,7 @@ while index < 2
   meas tran vcm_first find v(vcm) at=4.9n > /dev/null
   meas tran vcm_before find v(vcm) at=46n > /dev/null
   meas tran vcm_second find v(vcm) at=88.2n > /dev/null
-  meas tran decision find v(out) at=8.5n > /dev/null
+  meas tran decision find v(out) at=11.5n > /dev/null
   let msb_step = top_second - top_before
   let shift_top = (top_before - top_first)/lsb
   let shift_vcm = (vcm_before - vcm_first)/lsb

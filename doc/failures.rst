@@ -250,3 +250,39 @@ Mismatch draws moved by a parameter expression
 Long figure names printed without a separator
    ngspice printed a measure named pedestal_slope_lsb_per_v as ``pedestal_slope_lsb_per_v=  -0.58``, with no space
    before the equals sign, because the name fills its 20-character field. It is now pedestal_lsb_per_v.
+
+Model
+-----
+
+Model codes 2 LSB below the transistors
+   The first model, with VCM at VREF/2 and the offset from cmp_noise's trip search, converted the eight transfer
+   levels at tt 0 to 3 LSB below the transistors. Two causes were found. VCM sits 2.7 LSB below VREF/2 at tt, because
+   the divider's cut-off switch adds to its upper resistor, and the trip search with ideal 500 ohm inputs put the
+   offset at -1.39 mV where the comparator on the real top plate and VCM node trips at -0.19 mV, because the kick
+   of its input pair lands on two very different nodes there. The model now takes VCM and the offset from a trip
+   search on the real top plate (benches/cmp_trip.sp), and the codes agree within 1 LSB.
+
+Top-plate parasitics read 10 to 16 fF low by the small-signal bench
+   With VCM and the offset right, the model's MSB step was still 0.2 % larger than in the whole macro, which moved
+   the code at 1.1 V by 2 LSB. The cdac bench reads the parasitics by a 1 MHz small-signal analysis. The same MSB
+   step in a transient of the array, drivers, VCM node and comparator gave 247.6 LSB without the switch and 246.5 LSB
+   with it in hold, against 246.4 LSB in the whole macro: the switch in hold loads a moving top plate more than its
+   small-signal capacitance says. The trip run now steps each MSB half with the switch in hold, and the model takes
+   its parasitics from those two steps.
+
+Trip search off its range with mismatch
+   The first trip search on the top plate was centred on cmp_noise's trip point, 4 mV on each side, and failed in
+   every mismatch sample. Each deck draws its own mismatch, so the comparator of cmp_noise and the one of the trip
+   run are different samples (9 mV apart in the first). The search now covers 80 mV on each side of VCM.
+
+Bias of the random bit from averaging over an ideal LSB
+   The 64 entropy inputs first spanned VREF/1024. A code is 3 to 5 % narrower, because the parasitics attenuate every
+   DAC step, so the inputs covered part of a code twice. The inputs now span one code width, from the model's own
+   capacitances. A bias of about -0.02 remains at every corner: each comparator decision leaves about -0.02 LSB on
+   the top plate once the switch is in hold, and the random decision sees the charge that the LSB decision left.
+
+Entropy above the plan's figure
+   The plan gives 0.70 for 0.3 LSB of noise, which holds if only the random decision is noisy. In the model every
+   decision sees the comparator noise, so near the edges of a code the LSB decision itself is random and the random
+   bit follows it. The averaged entropy is 0.98 at tt, and the entropy left to someone who knows DOUT[0] is 0.64.
+   The datasheet gives both.

@@ -17,10 +17,11 @@ TRACK_LEVELS = [0.0, 1.2, 0.0, 0.67, 0.81, 0.1, 1.1]
 # Each sample of the track bench held for 120 ns, long enough to read it 94 ns after the switch opens,
 # from 200 ns, after the first track phase
 TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
-# The trip point on the top plate lay 1.2 mV from the one with ideal 500 ohm inputs at tt, and the search
-# halves 4 mV on each side nine times, down to 21 uV
-TRIP_RANGE_V = 0.004
-TRIP_TRIALS = 9
+# Search the trip point on the top plate over three sigma of offset with mismatch, halving 80 mV on each
+# side 12 times, down to 52 uV (0.04 LSB). It can't be centred on the trip point that cmp_noise finds, because each
+# deck draws its own mismatch: in one sample the two lay 9 mV apart.
+TRIP_RANGE_V = 0.08
+TRIP_TRIALS = 12
 
 
 def need(figures, names, block):
@@ -121,8 +122,7 @@ def block_figures(folder, label):
     values, trip = noise(output)
     parameters.update(values)
 
-    # Search the trip point on the top plate within 4 mV of the one with ideal inputs
-    search = {"trip_centre": f"{trip:.6e}", "trip_range": TRIP_RANGE_V, "trials": TRIP_TRIALS}
+    search = {"trip_centre": 0, "trip_range": TRIP_RANGE_V, "trials": TRIP_TRIALS}
     output = simulate(write_deck(benches / "cmp_trip.sp", folder, "cmp_trip", parameters=search), label)
     parameters.update(trip_point(output, lsb, array, vref))
 
