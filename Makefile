@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout model demo check test signoff clean
+.PHONY: all netlists layout model demo check test signoff plots clean
 
 all: netlists logic layout model
 
@@ -29,6 +29,10 @@ signoff: all
 		tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
 			|| { echo "sign-off of $$config did not pass"; exit 1; }; \
 	done
+
+# Draw the datasheet's plots into doc/ from the last sign-off run, which this does not start
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/sar_adc --out doc
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 

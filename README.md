@@ -94,6 +94,9 @@ make check
 
 `signoff sim signoff/sar_adc.toml BENCH --corner tt` runs a single bench while you work on a block.
 `make flow` runs the controller through the stock OpenROAD flow into build/flow (about 3.5 minutes of CPU).
+`make plots` draws the datasheet's plots into doc/ from the sign-off run in build/signoff/sar_adc, so run it after
+`make check`. It needs Matplotlib, which CI does not install, and fails when the run lacks a file or figure that a plot
+needs. Each plot names the bench, the corners and the netlist it comes from.
 
 ## Repository
 
@@ -104,7 +107,7 @@ make check
 | rtl/ | Controller |
 | flow/ | OpenROAD flow configuration, constraints and timing script of the controller |
 | benches/ | ngspice decks |
-| scripts/ | Measurements, the logic netlist writer, the logic bench and the flow bench |
+| scripts/ | Measurements, the logic netlist writer, the logic bench, the flow bench and the datasheet plots |
 | signoff/ | Sign-off configuration, the locked limits and the open list |
 | layout/ | Magic Tcl script of the comparator |
 | synth/ | Synthesis script, and the flip-flop map of the event-driven netlist |
