@@ -58,13 +58,14 @@ let kt = 0
 * Find the trip point
 * A drawn comparator has a few mV of offset from its wiring, and 0.1 mV from a
 * wrong trip point would time a decision far faster than the one that the last
-* decisions of a conversion make. Halve +-20 mV 14 times, down to 2.4 uV, and
-* read each decision from the latch outputs at 35 ns.
-let low = -0.02
-let high = 0.02
+* decisions of a conversion make. Halve +-80 mV, three sigma of offset with
+* mismatch, 16 times, down to 2.4 uV, and read each decision from the latch
+* outputs at 35 ns.
+let low = -0.08
+let high = 0.08
 let failed = 0
 let step = 0
-while step < 14
+while step < 16
   let trial = 0.6 + (low + high)/2
   alter vinp dc = $&trial
   tran 0.01n 36n 0 0.05n
@@ -84,7 +85,7 @@ while step < 14
 end
 let trip = (low + high)/2
 let trip_mv = trip*1e3
-if (failed > 0) | (abs(trip_mv) > 19.9)
+if (failed > 0) | (abs(trip_mv) > 79.9)
   echo "the trip-point search failed or ran out of its range at $&trip_mv mV"
   quit
 end
