@@ -68,7 +68,8 @@ def trip_point(output, lsb, capacitances, vref):
              "shift_top_1_lsb", "shift_vcm_0_lsb", "shift_vcm_1_lsb", "vcm_coupling_0", "vcm_coupling_1", "vcm_v"]
     figures = need(measure.read_figures(output), names, "cmp_trip")
     low, high, up, down, top_0, top_1, vcm_0, vcm_1, coupling_0, coupling_1, vcm = figures
-    if not low < high <= low + 0.05:
+    # The last two trials lie about 0.05 LSB apart
+    if not low < high <= low + 0.1:
         raise BenchError(f"cmp_trip: the trip point lies between {low} and {high} LSB")
     if not up > 0 > down:
         raise BenchError(f"cmp_trip: the MSB steps moved the top plate by {up} and {down} V")

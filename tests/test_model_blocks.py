@@ -166,7 +166,7 @@ def test_swapped_or_same_sign_msb_steps_fail(up, down):
         blocks.trip_point(figures_text(trip_figures(up=up, down=down)), LSB, trip_capacitances(), VREF)
 
 
-@pytest.mark.parametrize("low, high", [(-1.29, -1.30), (-1.3, -1.3), (-1.3, -1.2)])
+@pytest.mark.parametrize("low, high", [(-1.29, -1.30), (-1.3, -1.3), (-1.3, -1.15)])
 def test_trip_sides_out_of_order_or_apart_fail(low, high):
     with pytest.raises(BenchError, match="trip point lies"):
         blocks.trip_point(figures_text(trip_figures(low=low, high=high)), LSB, trip_capacitances(), VREF)
