@@ -278,8 +278,14 @@ Trip search off its range with mismatch
 Bias of the random bit from averaging over an ideal LSB
    The 64 entropy inputs first spanned VREF/1024. A code is 3 to 5 % narrower, because the parasitics attenuate every
    DAC step, so the inputs covered part of a code twice. The inputs now span one code width, from the model's own
-   capacitances. A bias of about -0.02 remains at every corner: each comparator decision leaves about -0.02 LSB on
-   the top plate once the switch is in hold, and the random decision sees the charge that the LSB decision left.
+   capacitances.
+
+Trial step read as the charge of a decision
+   The trip run first gave the model about -0.02 LSB of top-plate charge for each decision, the same with either
+   outcome, and the model's random bit a bias of -0.02 at every corner. The trip run sets the top plate by a step
+   through 10 fF 4 ns before the decision, and the switch in hold settles after that step over the next tens of
+   nanoseconds. The kickback bench, with the switch in hold and no such step, finds 0.0002 LSB. The model now takes
+   only the part of each input's move that differs with the outcome.
 
 Entropy above the plan's figure
    The plan gives 0.70 for 0.3 LSB of noise, which holds if only the random decision is noisy. In the model every

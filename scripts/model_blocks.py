@@ -79,14 +79,20 @@ def trip_point(output, lsb, capacitances, vref):
     array = sum(value for name, value in capacitances.items()
                 if name not in ("c_parasitic_ff", "c_parasitic_slope_ff_per_v"))
 
+    # Keep only the part of each input's move that differs with the outcome
+    # Both runs start from the trial step through 10 fF, and the switch in hold settles after it, which
+    # moves the top plate by about 0.02 LSB in the 41 ns before the MSB step with either outcome. The
+    # kickback bench, with no trial step, finds a common shift of 0.0002 LSB.
+    top_common = (top_0 + top_1) / 2
+    vcm_common = (vcm_0 + vcm_1) / 2
     return {
         "c_parasitic_ff": total - array,
         "offset_v": (low + high) / 2 * lsb,
         "vcm_v": vcm,
-        "kick_top_0_v": top_0 * lsb,
-        "kick_top_1_v": top_1 * lsb,
-        "kick_vcm_0_v": vcm_0 * lsb,
-        "kick_vcm_1_v": vcm_1 * lsb,
+        "kick_top_0_v": (top_0 - top_common) * lsb,
+        "kick_top_1_v": (top_1 - top_common) * lsb,
+        "kick_vcm_0_v": (vcm_0 - vcm_common) * lsb,
+        "kick_vcm_1_v": (vcm_1 - vcm_common) * lsb,
         "vcm_coupling": (coupling_0 + coupling_1) / 2,
     }
 

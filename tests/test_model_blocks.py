@@ -137,10 +137,11 @@ def test_trip_point_offset_kicks_and_vcm():
     values = blocks.trip_point(figures_text(trip_figures()), LSB, trip_capacitances(), VREF)
     assert values["offset_v"] == pytest.approx(-1.295 * LSB, rel=1e-9)
     assert values["vcm_v"] == pytest.approx(0.5994, rel=1e-12)
-    assert values["kick_top_0_v"] == pytest.approx(0.21 * LSB, rel=1e-9)
-    assert values["kick_top_1_v"] == pytest.approx(-0.17 * LSB, rel=1e-9)
-    assert values["kick_vcm_0_v"] == pytest.approx(0.05 * LSB, rel=1e-9)
-    assert values["kick_vcm_1_v"] == pytest.approx(-0.03 * LSB, rel=1e-9)
+    # Only the part that differs with the outcome: 0.21 and -0.17 about 0.02, 0.05 and -0.03 about 0.01
+    assert values["kick_top_0_v"] == pytest.approx(0.19 * LSB, rel=1e-9)
+    assert values["kick_top_1_v"] == pytest.approx(-0.19 * LSB, rel=1e-9)
+    assert values["kick_vcm_0_v"] == pytest.approx(0.04 * LSB, rel=1e-9)
+    assert values["kick_vcm_1_v"] == pytest.approx(-0.04 * LSB, rel=1e-9)
     assert values["vcm_coupling"] == pytest.approx(3.0e-5, rel=1e-9)
 
 
