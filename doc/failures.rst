@@ -273,7 +273,8 @@ Top-plate parasitics read 10 to 16 fF low by the small-signal bench
 Trip search off its range with mismatch
    The first trip search on the top plate was centred on cmp_noise's trip point, 4 mV on each side, and failed in
    every mismatch sample. Each deck draws its own mismatch, so the comparator of cmp_noise and the one of the trip
-   run are different samples (9 mV apart in the first). The search now covers 80 mV on each side of VCM.
+   run are different samples (9 mV apart in the first). The search then covered 80 mV on each side of VCM, and in
+   one sample of the sign-off at ss_cold the trip point lay beyond that. It now covers 150 mV.
 
 Bias of the random bit from averaging over an ideal LSB
    The 64 entropy inputs first spanned VREF/1024. A code is 3 to 5 % narrower, because the parasitics attenuate every

@@ -17,11 +17,11 @@ TRACK_LEVELS = [0.0, 1.2, 0.0, 0.67, 0.81, 0.1, 1.1]
 # Each sample of the track bench held for 120 ns, long enough to read it 94 ns after the switch opens,
 # from 200 ns, after the first track phase
 TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
-# Search the trip point on the top plate over three sigma of offset with mismatch, halving 80 mV on each
-# side 12 times, down to 52 uV (0.04 LSB). It can't be centred on the trip point that cmp_noise finds, because each
-# deck draws its own mismatch: in one sample the two lay 9 mV apart.
-TRIP_RANGE_V = 0.08
-TRIP_TRIALS = 12
+# Search the trip point on the top plate over 150 mV on each side, halving it 13 times, down to 49 uV
+# (0.04 LSB). One mismatch sample of the sign-off at ss_cold tripped beyond 80 mV, and cmp_noise can't centre
+# the search, because each deck draws its own mismatch: in one sample the two lay 9 mV apart.
+TRIP_RANGE_V = 0.15
+TRIP_TRIALS = 13
 
 
 def need(figures, names, block):

@@ -351,7 +351,7 @@ def test_block_figures_from_canned_runs(tmp_path, monkeypatch):
     parameters, printed = blocks.block_figures(folder, "test")
 
     # Search and hold set anew in the decks
-    assert ".param trip_centre=0 trip_range=0.08 trials=12" in (folder / "cmp_trip.sp").read_text()
+    assert ".param trip_centre=0 trip_range=0.15 trials=13" in (folder / "cmp_trip.sp").read_text()
     assert ".param droop_hold=120e-9 frame=120e-9" in (folder / "track.sp").read_text().splitlines()
 
     assert parameters["noise_v"] == pytest.approx(0.35e-3, rel=1e-9)
