@@ -293,3 +293,17 @@ Entropy above the plan's figure
    decision sees the comparator noise, so near the edges of a code the LSB decision itself is random and the random
    bit follows it. The averaged entropy is 0.98 at tt, and the entropy left to someone who knows DOUT[0] is 0.64.
    The datasheet gives both.
+
+Comparator noise over mismatch at ss_cold
+   The model's SNDR fell to 53.5 dB in one of ten mismatch samples at ss_cold, where cmp_noise estimated 0.58 LSB of
+   comparator noise against 0.30 LSB without mismatch. Over ten samples at ss_cold the estimate falls as the trip
+   point rises, from 0.58 LSB at -39 mV to 0.17 LSB at +51 mV, and the integration window shortens from 2.0 to 1.5 ns
+   with it. A negative offset puts the input on the top plate's side below VCM, where the lvt pair at -40 C is near
+   threshold: with the other input raised to keep the common mode at 0.6 V, the same sample gives 0.33 LSB. A longer
+   latch delay, a stronger tail switch and a pair twice as wide did not narrow the spread on the schematic (run
+   records). The row stays open.
+
+Sine clipped by the offset
+   In one mismatch sample at ss_cold the comparator tripped 97 mV below VCM, the whole input range moved with it, and
+   the model's sine about VREF/2 clipped at code 1023 (40.3 dB). The offset is untrimmed and does not gate, so the
+   sine is now centred on the input of the middle code, as a test of SNDR would do, and the sample gives 58.9 dB.

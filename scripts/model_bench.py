@@ -45,9 +45,12 @@ def main():
         records = bit_measure.read_bit_record(record.read_text(), count=INPUTS, bits=BITS_PER_INPUT)
         random = bit_measure.bit_figures(records)
 
-        # Sine with every noise on
+        # Sine with every noise on, centred on the input of the middle code
+        # The comparator's offset is untrimmed and moves the whole input range, so the sine follows it as a
+        # test of SNDR would: in one sample at ss_cold it lay 97 mV low, and a sine about VREF/2 clipped.
+        middle = parameters["vcm_v"] + parameters["offset_v"]
         record = blocks.run_model(arguments + ["+mode=sine", f"+count={SINE_COUNT}", f"+cycles={SINE_CYCLES}",
-                                               f"+amplitude={SINE_AMPLITUDE_V}", f"+middle={vref / 2:.9e}",
+                                               f"+amplitude={SINE_AMPLITUDE_V}", f"+middle={middle:.9e}",
                                                f"+skip={SINE_SKIP}"],
                                   folder, "sine", "model")
         _, codes = blocks.read_codes(record)
@@ -62,6 +65,7 @@ def main():
     for name, value in random.items():
         print(f"{name} = {value:.6g}")
     print(f"sndr_db = {sndr:.6g}")
+    print(f"sine_middle_v = {middle:.6g}")
     print(f"code_width_lsb = {code_width / lsb:.6g}")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
