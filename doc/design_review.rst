@@ -57,8 +57,8 @@ cut, and their failing cases are simulations of it.
      - Serious
      - CPU time measured on one whole-macro conversion, each bench's time recorded, wake runs stop after the
        second code, faults aimed at short rows.
-     - The CI run, with each bench's CPU time in the run records. It takes 16 minutes on 8 cores and 82 minutes
-       of CPU, inside the 90 minutes that the part before the model may take.
+     - The CI run, with each bench's CPU time in the run records. With the model, the flow and every fault it takes
+       19 minutes on 8 cores and 97 minutes of CPU, inside 30 and 150, and each model run 38 to 52 s.
    * - M1
      - Driver and switch resistances missed their own time constants.
      - Minor
@@ -116,7 +116,7 @@ cut, and their failing cases are simulations of it.
      - The conversion benches run the controller's gate netlist in d_cosim (Verilator), with kit buffers on
        transistors at every analog input and the product's load on the comparator output. The power and pd_current
        benches keep the controller on transistors, at reltol 2e-4 since the step control was measured again.
-     - The sign-off run, with each bench's CPU time in the run records (82 minutes of CPU, 16 on 8 cores).
+     - The sign-off run, with each bench's CPU time in the run records (97 minutes of CPU, 19 on 8 cores).
    * - F2
      - In the sine run one random-decision residue lay 0.30 to 0.44 LSB outside the window of one trip point, and
        with the event-driven controller at loose step control the decisions wandered by up to 1.75 LSB.
@@ -142,8 +142,9 @@ cut, and their failing cases are simulations of it.
        (0.41 LSB) left 53.9 dB, so the unit is now 1.2 x 1.2 um, with the switch and drivers widened 1.38 times.
        The worst sample is 0.344 LSB, which leaves about 54.5 dB at every corner with the comparator at 0.36 LSB.
      - *dac_missing_code* at every corner and *dac_missing_code_mismatch* over ten samples at tt, on
-       ``signoff sim signoff/sar_adc.toml cdac``; the SNDR budget in the run records; sndr, once the model reads the
-       bench's capacitor values.
+       ``signoff sim signoff/sar_adc.toml cdac``; sndr, whose model reads the bench's capacitor values, over ten
+       samples at every corner. It misses in one sample at ss_cold (53.6 dB), from comparator noise and not from the
+       array, and stays open (run records, SNDR with mismatch).
    * - F5
      - The event-driven controller has one delay at every corner, and a 1 ns output delay in place of 0.1 ns moved a
        code at 0.1 V by 1 LSB.
@@ -161,8 +162,8 @@ cut, and their failing cases are simulations of it.
        0.353 (ff_hot) and 0.230 to 0.286 LSB at the crossings, with 22.0 mV of offset one sigma at tt. ss_cold is
        0.002 LSB above the band's floor of 0.30.
      - comparator_noise on the extracted comparator at every corner, in signoff/sar_comparator.toml and in every
-       run of sar_adc.toml; the crossings in the run records (Comparator, drawn); entropy_stretch once the model
-       exists.
+       run of sar_adc.toml; the crossings in the run records (Comparator, drawn); entropy_stretch (0.976 to 0.992).
+       With mismatch the estimate at ss_cold spans 0.17 to 0.58 LSB (run records, SNDR with mismatch).
    * - F8
      - The tracking figure mixes settling with the sampling pedestal. At ss, 85 C, 1.62 V with passives low it read
        0.643 LSB, most of it a straight-line slope of the pedestal over VIN, which is a gain error.

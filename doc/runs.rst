@@ -10,21 +10,23 @@ times where a table says so, on the 8-core machine of this project.
 Sign-off run
 ------------
 
-``.ci/run`` on a clean clone of commit 107c7db, with an empty HOME and CI=true. It installed its packages, built
-every netlist, the layout, the logic and the event-driven controller from source, passed 90 pytest tests, and ran
-``signoff run`` on both configurations:
+``.ci/run`` on a clean clone of commit c329c50, with an empty HOME, CI=true and no other environment than PATH,
+PDK_ROOT, PYTHON_EXE and FLOW_HOME. It installed its packages, built every netlist, the layout, the logic, the
+event-driven controller and the model from source, passed 340 pytest tests, and ran ``signoff run`` on both
+configurations:
 
-* signoff/sar_adc.toml ended SIGNOFF OPEN, with 24 of 31 spec items passed in 894 s of wall time and its planted
-  circuit fault caught. The seven items that failed are on the open list because their parts are not built
-  (model_agreement, entropy, sndr, logic_bench and the three flow rows).
+* signoff/sar_adc.toml ended SIGNOFF OPEN, with 31 of 32 spec items passed in 1002 s of wall time and its three
+  planted faults caught (comparator_noise, rnd_bias and logic_bench). The one item that failed, sndr, is on the
+  open list: one mismatch sample at ss_cold gives 53.6 dB (see SNDR with mismatch).
 * signoff/sar_comparator.toml ended SIGNOFF PASS: DRC, LVS, extraction, comparator_noise at every corner, and its
   planted layout fault caught by LVS.
 
-The whole CI run took 16 minutes 3 seconds of wall time and 82.4 minutes of CPU (user and system time of
+The whole CI run took 19 minutes 13 seconds of wall time and 97.2 minutes of CPU (user and system time of
 ``/usr/bin/time`` around ``.ci/run``). The CPU times of the benches are in CPU time below. The report holds every
-run's deck and log under build/signoff/sar_adc/spec. The commits after 107c7db change only the documents and the
-open list. The run before it, on 22e599d, had the time grid in the conversion benches and reltol 1e-4 for the
-transistor controller; where its figures differ they are named below.
+run's deck and log under build/signoff/sar_adc/spec. The transistor figures below that are unchanged from the run of
+107c7db are those of this run too. An earlier CI run on 3b3611c is named where it matters: its model runs first
+showed the SNDR miss and a trip search that ran out of its range. The one before it stopped at the build, because
+the environment named no kit variant, which the run script now sets.
 
 Wake-up (R2)
 ------------
@@ -249,6 +251,22 @@ tt       71 958 247 783 380 650 512 517         0.29   1.039  0.020      1.173  
 ss_cold  77 956 251 782 382 650 514 519         0.98   1.030  0.012      1.176      -0.159       181
 ff_hot   66 962 243 785 378 651 511 516         0.60   1.050  0.026      1.168      -0.037       163
 =======  =====================================  =====  =====  =========  =========  ===========  ========
+
+The transfer bench is now a command bench (``scripts/transfer_bench.py``): after the transistor run it runs the
+model's block benches at the same corner and converts the same levels in the model with its noise off (row
+model_agreement). The sign-off run of c329c50 gave the same transistor codes, and the model's:
+
+=======  =====================================  ===================  =================
+Corner   Model codes in that order              Largest difference   CPU (s), all runs
+=======  =====================================  ===================  =================
+tt       72 958 247 783 380 650 512 517         1 LSB at 0.1 V       160
+ss_cold  77 955 251 782 383 650 514 519         1 LSB at 1.1, 0.45   170
+ff_hot   66 962 243 785 378 650 511 516         1 LSB at 0.75 V      149
+=======  =====================================  ===================  =================
+
+The first model gave codes up to 3 LSB under the transistors at tt. The design failures (Model) give the causes:
+VCM 2.7 LSB below VREF/2, the comparator's offset on the real top plate against the one with ideal inputs, and the
+switch's load on a moving top plate.
 
 Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal, because the top-plate parasitics
 (about 259 fF) attenuate every step. The trip spread is in LSB over the 88 decisions of the run, and a negative
@@ -562,6 +580,10 @@ The schematic has no wiring at all now, so its first-stage nodes carry about 10 
 and its noise reads 12 to 32 % higher. At ff_hot the schematic alone reads 0.465 LSB, over the row's 0.45. The
 extracted figures are the ones the row judges.
 
+The kickback bench's fixture (benches/top_plate.spice, shared with the model's trip run) now also holds the switch
+in hold on the top plate. In the sign-off run of c329c50 it gave 6.0e-4, 4.4e-4 and 1.3e-3 LSB of kickback and
+decision shifts of 9.9e-5, 1.8e-4 and 4.9e-5 LSB at tt, ss_cold and ff_hot, within 0.2e-4 LSB of the figures above.
+
 Offset over ten mismatch samples at tt (``--samples 10 -j 2``):
 
 ===========  ===================  ==========================  ===============  =======
@@ -629,41 +651,124 @@ The tracking error at ss, 85 C, 1.62 V with passives low misses 0.5 LSB. At 0 V 
 high, because the charge dummy takes back more than the switch leaves there. Three attempts to mend it are in the
 design failures, and the case is on the open list. With the 1 x 1 um array of the first cut it read 0.643 LSB.
 
+Real-number model
+-----------------
+
+model/sar_adc_model.sv has the macro's ports with VIN, VREF, VDD and VSS as reals, and instantiates the
+controller's RTL unchanged. Its top plate holds the sampled charge, with the switch's pedestal as a line over VIN,
+the part of the previous sample that one track phase leaves, and kT/C noise of the whole top plate. Each DAC step
+moves it by charge conservation over the capacitance of every half, the half-LSB pair, the dummy and the
+parasitics, whose capacitance grows linearly with the level. The comparator decides on the top plate against VCM
+plus its offset, with Gaussian noise at every decision. Each decision leaves a shift that depends on its outcome on
+both inputs, and part of each DAC step reaches VCM through the input pair by the next decision. Every draw comes
+from one seeded generator, so Icarus and Verilator give the same bits. ``make model`` builds it with its testbench
+into one Verilator binary, and the block runs set it through plusargs.
+
+The model bench (``scripts/model_bench.py``) and the transfer bench run four block decks at the sign-off's corner
+and seed before the model: cdac (capacitances, with the sample's MIM mismatch), cmp_noise (noise from .noise),
+cmp_trip and track (pedestal line and track memory fitted over six steps, with the holds shortened to 120 ns). The
+trip run (``benches/cmp_trip.sp``) puts the comparator on the real array, drivers, VCM node and switch in hold, and
+searches the trip point of the first decision over 80 mV on each side of VCM in twelve trials. It reads VCM, the
+offset against VCM, each input's move after a decision of either outcome, and the top plate's move over an MSB step
+of each half, which gives the whole top-plate capacitance. The model then converts 64 DC inputs across one code
+width from VREF/2, 10^4 times each, for the random bit, and a coherent 1 Vpp sine of 1024 conversions (83 cycles)
+for SNDR. The transfer bench converts the eight levels of the transistor run with the model's noise off.
+
+The sign-off run of c329c50 gave, without mismatch (the model bench, rows entropy, rnd_bias and sndr), and over the
+ten mismatch samples of each corner:
+
+=========================================  =========  =========  =========
+Figure                                     tt         ss_cold    ff_hot
+=========================================  =========  =========  =========
+Averaged entropy of RND                    0.979      0.976      0.992
+Entropy given DOUT[0]                      0.651      0.647      0.722
+Bias of RND                                -0.0006    -0.0005    +0.0023
+SNDR without mismatch (dB)                 57.4       57.5       56.6
+SNDR over ten samples (dB)                 55.3-57.6  53.6-58.9  54.6-57.2
+Averaged entropy over ten samples          0.93-0.99  0.83-1.00  0.98-1.00
+Comparator noise over ten samples (LSB)    0.23-0.35  0.17-0.58  0.31-0.40
+Offset on the top plate over ten (mV)      -36 to 31  -97 to 36  -30 to 32
+VCM against VREF/2 (LSB)                   -2.71      -2.66      -2.93
+Top-plate parasitics, steps (fF)           285.6      285.5      284.8
+Top-plate parasitics, small signal (fF)    275.4      275.7      274.5
+Codes per ideal LSB from the model         1.038      1.030      1.050
+=========================================  =========  =========  =========
+
+Each model run, block runs included, took 38 to 52 s of CPU (33 runs, 24.2 minutes). The block runs take about
+nine tenths of it: cdac 1 to 2 s, cmp_noise 7 to 15 s, cmp_trip 17 to 27 s and track 7 to 12 s; the model itself
+converts 640,000 times in 4.6 to 7.9 s. ``model/error_budget.py`` reads the same runs; its table is in the datasheet.
+
+SNDR with mismatch (F4)
+-----------------------
+
+The model misses the sndr row in one of the thirty mismatch samples: ss_cold sample 4 gives 53.6 dB, because
+cmp_noise estimates 0.58 LSB of comparator noise in that sample's draw. The estimate at ss_cold follows the trip
+point that the same draw finds (``signoff sim -j 8 signoff/sar_adc.toml cmp_noise --corner ss_cold --samples 10``,
+extracted comparator, 1 minute 44 seconds of CPU):
+
+===========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Trip (mV)    -39.2  -19.9  -19.2  -9.0   2.8    6.9    13.9   26.6   46.7   50.6
+Noise (LSB)  0.584  0.366  0.352  0.318  0.279  0.286  0.247  0.226  0.179  0.174
+===========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+At a negative trip point the input on the top plate's side sits below VCM, where the lvt pair at -40 C is near
+threshold. In sample 4 with the other input raised by 19.6 mV, so that the common mode at the trip point is 0.6 V,
+the estimate is 0.33 LSB (run by hand from that sample's deck with the sign-off's .spiceinit). In the macro the top
+plate meets the trip point at VCM plus the offset, so the same happens there.
+
+Three changes were tried on the comparator schematic (``signoff sim ... cmp_noise --schematic``, ten samples at
+ss_cold, and tt and ff_hot without mismatch). The schematic comparator, without the layout's parasitics, gives
+0.39 LSB at tt and 0.46 LSB at ff_hot, and 0.25 to 0.80 LSB over the ten samples at ss_cold.
+
+=======================================  =====================  ==========  ==========  ==================================
+Change                                   ss_cold, ten samples   tt          ff_hot      Result
+=======================================  =====================  ==========  ==========  ==================================
+Schematic as drawn                       0.25 to 0.80 LSB       0.390 LSB   0.465 LSB
+Latch delay MDLN/MDLP L 0.7 to 1.0 um    0.21 to 0.63 LSB       0.371 LSB   0.452 LSB   spread kept, the window shortens
+Tail switch 2 um at L 0.15 um            0.19 to 0.68 LSB       0.349 LSB   0.433 LSB   spread kept
+Input pair 16 um in eight fingers        seven searches failed  0.273 LSB   0.371 LSB   trip searches out of range
+=======================================  =====================  ==========  ==========  ==================================
+
+None narrows the spread, which follows the pair's common mode at the trip point rather than the latch timing or the
+pair current. The row stays open with its best figure, 53.6 dB, and the next step is a first stage whose gain at the
+latch's firing does not fall with the common mode. A higher VCM would also help, but it moves the input range and
+the plan's VCM of VREF/2.
+
 CPU time (R6, F1)
 -----------------
 
-Each run's time in the sign-off run of 107c7db above, from the time stamps of its run folder (deck written to last
-log line). Every run is one ngspice thread, and up to eight ran side by side on the eight hardware threads, so each
-run here took its time in CPU as well. The sign-off's spec check took 894 s of wall time. The last column is the run
-of 22e599d, with the time grid in the conversion benches and the transistor controller at reltol 1e-4.
+Each run's time in the sign-off run of c329c50 above, from the time stamps of its run folder (first file written
+to last). Every run is one ngspice thread (or one Verilator, Icarus or OpenROAD process), and up to eight ran side
+by side on the eight hardware threads, so each run here took its time in CPU as well. The sign-off's spec check took
+1002 s of wall time and its faults 84 s. The last column is the run of 107c7db, before the model, the flow and the
+logic bench around the model.
 
 ============  =====  ===========  =============  ==========  =========================  ===========
-Bench         Runs   Simulated    CPU a run (s)  CPU in all  Controller                 22e599d
+Bench         Runs   Simulated    CPU a run (s)  CPU in all  Controller                 107c7db
 ============  =====  ===========  =============  ==========  =========================  ===========
-power         3      2 x 4.45 us  612 to 642     31.2 min    transistors, then d_cosim  41.6 min
-wake          24     2.62 us      43 to 56       19.9 min    d_cosim                    30.8 min
-transfer      3      8.45 us      163 to 181     8.7 min     d_cosim                    16.1 min
-cmp_offset    10                  28 to 43       6.1 min     none                       7.2 min
-kickback      3                   103 to 113     5.3 min     none                       6.8 min
-sine_tt       1      16.4 us      314            5.2 min     d_cosim                    8.5 min
-pd_abort      6      1.2 us       13 to 22       1.9 min     d_cosim                    4.2 min
-track         3      3.8 us       19 to 25       1.1 min     none                       1.0 min
-cmp_noise     3                   10 to 13       0.6 min     none                       0.6 min
-cdac          13                  1 to 2         0.3 min     none                       0.4 min
-pd_current    1      1.2 us       15             0.3 min     transistors                0.2 min
+power         3      2 x 4.45 us  512 to 550     26.4 min    transistors, then d_cosim  31.2 min
+model         33                  38 to 52       24.2 min    RTL in the model
+wake          24     2.62 us      33 to 43       14.9 min    d_cosim                    19.9 min
+transfer      3      8.45 us      149 to 170     8.0 min     d_cosim, then the model    8.7 min
+cmp_offset    10                  25 to 34       4.9 min     none                       6.1 min
+kickback      3                   84 to 96       4.5 min     none                       5.3 min
+sine_tt       1      16.4 us      210            3.5 min     d_cosim                    5.2 min
+logic_flow    1                   186            3.1 min     OpenROAD
+pd_abort      6      1.2 us       11 to 14       1.2 min     d_cosim                    1.9 min
+track         3      3.8 us       15 to 20       0.9 min     none                       1.1 min
+cmp_noise     3                   8 to 9         0.4 min     none                       0.6 min
+cdac          13                  1 to 2         0.3 min     none                       0.3 min
+pd_current    1      1.2 us       11             0.2 min     transistors                0.3 min
 logic_bench   1                   1              0.0 min     Icarus                     0.0 min
 ============  =====  ===========  =============  ==========  =========================  ===========
 
-The runs add up to 80.6 minutes, and the whole CI run to 82.4 minutes of CPU (the build, pytest and the comparator's
-own sign-off take the rest). The power bench splits into 9 to 9.6 minutes on transistors and 1.1 to 1.3 minutes in
-d_cosim at each corner (its own figures). The demo bench has no row, so the sign-off does not run it; ``make demo``
-took 1 minute 30 seconds on a built tree, the table included.
-
-cmp_offset and kickback, whose decks and netlists did not change, came out 15 and 22 % faster than in the run of
-22e599d, so part of the gain is a lighter load on the machine: the same deck run eight times side by side took 1.2 times its
-CPU alone, and runs of one deck in different batches of this record differ by up to 1.5 times (Step control). The
-rest is the step control: without the grid a conversion run takes about a quarter less CPU, and the transistor
-controller at reltol 2e-4 another quarter less.
+The runs add up to 92.4 minutes, and the whole CI run to 97.2 minutes of CPU and 19 minutes 13 seconds on 8 cores
+(the build, pytest, the three faults, which rerun comparator_noise, rnd_bias and logic_bench at every corner, and
+the comparator's own sign-off take the rest). The benches that did not change ran 10 to 30 % faster than in the
+run of 107c7db, from a lighter load on the machine: runs of one deck in different batches differ by up to 1.5
+times (Step control). The CI run of 3b3611c, with the same benches but for the model's trip search, took 129.7
+minutes of CPU and 24 minutes 47 seconds, within both budgets too. The demo bench has no row, so the sign-off does
+not run it; ``make demo`` took 1 minute 30 seconds on a built tree, the table included (run of 107c7db).
 
 The first cut took 289 minutes of CPU and 65 minutes on 8 cores. With the controller in d_cosim a microsecond of
 conversion costs about 16 to 21 s of CPU at the chosen step control, against about 125 s with the controller on

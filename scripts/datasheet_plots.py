@@ -24,8 +24,10 @@ LIMITS = ROOT / "signoff/sar_adc.limits.toml"
 BITS = 10
 TRANSFER_FIGURES = ["inl_lsb", "gain", "vin_min_v", "vin_max_v"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-# The comparator is the one drawn cell, so a run on the configured netlist simulated its extraction
-NETLISTS = {"schematic": "schematic", "configured": "comparator extracted", "layout": "comparator extracted"}
+# The comparator is the one drawn cell and every bench simulates its extraction, so a run that signoff marks
+# as schematic had the other leaves as schematics
+NETLISTS = {"schematic": "leaves as schematics, comparator extracted", "configured": "comparator extracted",
+            "layout": "comparator extracted"}
 # About 640 x 400 pixels, each file under 100 kB
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100

@@ -278,9 +278,9 @@ def test_comparator_noise_at_each_corner(tmp_path):
 
 
 def test_netlist_words_name_a_schematic_run():
-    assert plots.netlist_words({"tt": (0.3, "LSB", "schematic")}) == "schematic"
+    assert plots.netlist_words({"tt": (0.3, "LSB", "schematic")}) == "leaves as schematics, comparator extracted"
     assert plots.netlist_words({"tt": (0.3, "LSB", "schematic"), "ff_hot": (0.3, "LSB", "layout")}) == \
-        "comparator extracted and schematic"
+        "comparator extracted and leaves as schematics, comparator extracted"
     with pytest.raises(plots.PlotError, match="unknown netlist"):
         plots.netlist_words({"tt": (0.3, "LSB", "")})
 

@@ -11,7 +11,10 @@ sky130_fd_sc_hd, and the top level is a hand-written SPICE subcircuit. The compa
 is also drawn in Magic, and every bench simulates its extracted netlist. The conversion benches run the controller's
 gate netlist in ngspice's event-driven d_cosim (Verilator), with kit cells on transistors at every analog input it
 drives. The power and power-down benches run it as kit cells on transistors, and the power bench converts the same
-samples both ways to tie the two together.
+samples both ways to tie the two together. A real-number SystemVerilog model around the controller's RTL, set at
+each corner and mismatch sample by runs of the array, the comparator on the real top plate and the switch, gives
+the random bit's entropy over 640,000 conversions and the SNDR over mismatch, and agrees with the transistors
+within 1 LSB. The controller also goes through the stock OpenROAD flow on sky130hd.
 
 ## Block diagram
 
@@ -41,40 +44,40 @@ samples both ways to tie the two together.
 
 ## Results
 
-Figures from the sign-off run of 107c7db recorded in doc/runs.rst. The leaves are schematics and the comparator is its extracted
-layout in every run. "d_cosim" marks the whole-macro runs with the controller's gate netlist in ngspice's
-event-driven simulation, and "transistors" those with the controller as kit cells on transistors. Every row that is
-not met or not built yet is on the list in `signoff/pending`.
+The datasheet (doc/datasheet.rst) is the user guide: operation, ports, timing, every result with its source, the
+input range, the random bit, the error budget and plots. Its figures come from the sign-off run of c329c50 recorded
+in doc/runs.rst. The leaves are schematics and the comparator is its extracted layout in every run. "transistors"
+marks the whole macro on transistors with the controller's gate netlist in ngspice's d_cosim (the power rows run
+the controller's kit cells on transistors), "model" the real-number model set by block runs at the same corner and
+mismatch sample. Every row that is not met is on the list in `signoff/pending`.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Kind |
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| First code after wake against the second, worst of 8 levels | 2 LSB | 0 | 0 | 0 | whole macro, d_cosim |
-| End-point INL at the 8 levels | 2 LSB | 0.29 | 0.98 | 0.60 | whole macro, d_cosim |
-| Trip-point spread over every decision of the 8 levels | 0.1 LSB | -0.13 | -0.16 | -0.04 | whole macro, d_cosim |
-| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.020 to 1.173 V | 0.012 to 1.176 V | 0.026 to 1.168 V | whole macro, d_cosim |
-| Codes per ideal LSB (top-plate parasitics) | | 1.039 | 1.030 | 1.050 | whole macro, d_cosim |
-| SNDR, sixteen conversions of a 1 Vpp sine | 54 dB | 64.8 | | | whole macro, d_cosim |
-| Trip-point spread over every decision of the sixteen | 0.1 LSB | -0.13 | | | whole macro, d_cosim |
-| Total supply power at 1 MS/s | 150 uW | 51.2 | 45.3 | 67.8 | whole macro, transistors |
-| Codes of four sine conversions, transistors against d_cosim | 1 LSB | 0 | 0 | 0 | whole macro, both |
-| Power-down current, clock stopped | 10 uA | | | 0.78 uA | whole macro, transistors |
+| First code after wake against the second, worst of 8 levels | 2 LSB | 0 | 0 | 0 | transistors |
+| End-point INL at the 8 levels | 2 LSB | 0.29 | 0.98 | 0.60 | transistors |
+| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.020 to 1.173 V | 0.012 to 1.176 V | 0.026 to 1.168 V | transistors |
+| SNDR, sixteen conversions of a 1 Vpp sine, no noise | 54 dB | 64.8 | | | transistors |
+| Total supply power at 1 MS/s | 150 uW | 51.2 | 45.3 | 67.8 | transistors |
+| Power-down current, clock stopped | 10 uA | | | 0.78 | transistors |
 | Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.305 | 0.302 | 0.353 | comparator, extracted |
-| Signal-dependent kickback on the top plate | 0.25 LSB | 0.0006 | 0.0004 | 0.0014 | comparator on the array, extracted |
+| Signal-dependent kickback on the top plate | 0.25 LSB | 0.0006 | 0.0004 | 0.0013 | comparator on the array, extracted |
 | Comparator offset, one sigma of 10 samples | reported | 22.0 mV | | | comparator, extracted |
-| Smallest DNL of the array, worst of 10 mismatch samples | above -1 LSB | -0.60 | | | array, schematic |
-| Tracking error after one track phase | 0.5 LSB | 0.27 | 0.46 | 0.46 | switch, array and drivers, schematic |
-| Hold droop over 0.92 us | 0.1 LSB | | | 0.009 | switch, array and drivers, schematic |
+| Tracking error after one track phase | 0.5 LSB | 0.27 | 0.46 | 0.46 | switch, array and drivers |
+| Model against transistors, codes at the 8 levels | 1 LSB | 1 | 1 | 1 | model |
+| Averaged entropy of RND, 64 inputs over one code | 0.5 (0.7 stretch) | 0.979 | 0.976 | 0.992 | model |
+| Entropy of RND given DOUT[0] | | 0.651 | 0.647 | 0.722 | model |
+| Bias of RND over one code | +-0.05 | -0.0006 | -0.0005 | +0.0023 | model |
+| SNDR of a 1 Vpp sine, worst of 10 mismatch samples | 54 dB | 55.3 | **53.6** | 54.6 | model |
+| Controller bench failures and unknown outputs after reset | 0 | 0 and 0 | | | Icarus, RTL and gate netlist |
+| Flow violations, setup and hold slack at slow and fast, 5 % derate | 0, 0 ns, 0 ns | 0, 17.68 ns, 0.156 ns | | | OpenROAD |
 
-The power at ss_cold and ff_hot is printed by the same bench, and the row holds it at tt only. The real-number
-model, the entropy of the random bit and the model's SNDR over corners and mismatch are not built yet.
-
-The input range is narrower than 0 to VREF because the switch, the wiring and the comparator add about 259 fF to
-the top plate, which attenuates every DAC step by 3 to 5 %. The comparator offset moves the range further, by
-22 mV one sigma.
+The SNDR with mismatch misses 54 dB in one sample of ten at ss_cold: the comparator offset of that sample puts
+its top-plate input below VCM, where the lvt input pair is near threshold at -40 C and its noise doubles. It is
+the one open row, with three recorded attempts on the comparator (run records, SNDR with mismatch).
 
 ## Running it
 
-You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Verilator, Magic, OpenROAD with the
+You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Verilator with g++, Magic, OpenROAD with the
 OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy and pytest, and `signoff`,
 the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
@@ -86,7 +89,7 @@ supply power (about 1.5 minutes of simulation after the build):
 make demo
 ```
 
-This runs the tests and the whole sign-off of both configurations, as CI does (about 16 minutes on 8 cores and 82 minutes of CPU):
+This runs the tests and the whole sign-off of both configurations, as CI does (about 19 minutes on 8 cores and 97 minutes of CPU):
 
 ```
 make check
@@ -112,4 +115,5 @@ needs. Each plot names the bench, the corners and the netlist it comes from.
 | layout/ | Magic Tcl script of the comparator |
 | synth/ | Synthesis script, and the flip-flop map of the event-driven netlist |
 | tests/ | pytest, tests/cases/ with the project's own inputs, tests/logic/ with the controller's testbench around the model, tests/faults/ with the planted faults |
-| doc/ | Design review, design failures and run records |
+| model/ | Real-number model of the macro, its testbench and the error budget |
+| doc/ | Datasheet and its plots, design review, design failures and run records |
