@@ -288,11 +288,11 @@ Trial step read as the charge of a decision
    nanoseconds. The kickback bench, with the switch in hold and no such step, finds 0.0002 LSB. The model now takes
    only the part of each input's move that differs with the outcome.
 
-Entropy above the plan's figure
-   The plan gives 0.70 for 0.3 LSB of noise, which holds if only the random decision is noisy. In the model every
-   decision sees the comparator noise, so near the edges of a code the LSB decision itself is random and the random
-   bit follows it. The averaged entropy is 0.98 at tt, and the entropy left to someone who knows DOUT[0] is 0.64.
-   The datasheet gives both.
+Entropy above the budget's figure
+   The entropy budget (SAR ADC with masking bit: architecture, Budgets) gives 0.70 for 0.3 LSB of noise, which holds
+   if only the random decision is noisy. In the model every decision sees the comparator noise, so near the edges of
+   a code the LSB decision itself is random and the random bit follows it. The averaged entropy is 0.98 at tt, and
+   the entropy left to someone who knows DOUT[0] is 0.65. The datasheet gives both.
 
 Comparator noise over mismatch at ss_cold
    The model's SNDR fell to 53.5 dB in one of ten mismatch samples at ss_cold, where cmp_noise estimated 0.58 LSB of
