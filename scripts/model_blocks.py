@@ -22,6 +22,7 @@ TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
 # the search, because each deck draws its own mismatch: in one sample the two lay 9 mV apart.
 TRIP_RANGE_V = 0.15
 TRIP_TRIALS = 13
+PARASITICS = ("c_parasitic_ff", "c_parasitic_slope_ff_per_v")
 
 
 def need(figures, names, block):
@@ -29,6 +30,11 @@ def need(figures, names, block):
     if missing:
         raise BenchError(f"the {block} run printed no {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+def array_capacitance(values):
+    """Sum of the array's capacitors in fF: every c_ figure but the parasitics and their slope."""
+    return sum(value for name, value in values.items() if name.startswith("c_") and name not in PARASITICS)
 
 
 def capacitances(output):
@@ -53,7 +59,7 @@ def capacitances(output):
 
 
 def noise(output):
-    """Input-referred noise, and the trip point with ideal inputs that centres the search on the top plate."""
+    """Input-referred noise, and the trip point with ideal inputs, which is printed beside the one on the top plate."""
     trip, noise = need(measure.read_figures(output), ["trip_mv", "noise_mv"], "cmp_noise")
     if noise <= 0:
         raise BenchError(f"cmp_noise: noise of {noise} mV is not positive")
@@ -76,8 +82,7 @@ def trip_point(output, lsb, capacitances, vref):
 
     # Whole top-plate capacitance from the two steps, less the array
     total = (capacitances["c_n8_ff"] / up - capacitances["c_p8_ff"] / down) * vref / 2
-    array = sum(value for name, value in capacitances.items()
-                if name not in ("c_parasitic_ff", "c_parasitic_slope_ff_per_v"))
+    array = array_capacitance(capacitances)
 
     # Keep only the part of each input's move that differs with the outcome
     # Both runs start from the trial step through 10 fF, and the switch in hold settles after it, which
@@ -157,8 +162,7 @@ def block_figures(folder, label):
 
 def array_fraction(parameters):
     """The array's share of the whole top plate, which is the width of a code in ideal LSB."""
-    array = sum(value for name, value in parameters.items()
-                if name.startswith("c_") and name not in ("c_parasitic_ff", "c_parasitic_slope_ff_per_v"))
+    array = array_capacitance(parameters)
     return array / (array + parameters["c_parasitic_ff"])
 
 
