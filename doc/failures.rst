@@ -254,6 +254,9 @@ Long figure names printed without a separator
 Model
 -----
 
+The figures in this section come from ``signoff sim signoff/sar_adc.toml model`` or ``transfer`` runs in working
+copies, with the comparator extracted and the other leaves as schematics, except where a CI run is named.
+
 Model codes 2 LSB below the transistors
    The first model, with VCM at VREF/2 and the offset from cmp_noise's trip search, converted the eight transfer
    levels at tt 0 to 3 LSB below the transistors. Two causes were found. VCM sits 2.7 LSB below VREF/2 at tt, because
@@ -274,7 +277,7 @@ Trip search off its range with mismatch
    The first trip search on the top plate was centred on cmp_noise's trip point, 4 mV on each side, and failed in
    every mismatch sample. Each deck draws its own mismatch, so the comparator of cmp_noise and the one of the trip
    run are different samples (9 mV apart in the first). The search then covered 80 mV on each side of VCM, and in
-   one sample of the sign-off at ss_cold the trip point lay beyond that. It now covers 150 mV.
+   one sample of the CI run of 3b3611c at ss_cold the trip point lay beyond that. It now covers 150 mV.
 
 Bias of the random bit from averaging over an ideal LSB
    The 64 entropy inputs first spanned VREF/1024. A code is 3 to 5 % narrower, because the parasitics attenuate every
@@ -295,15 +298,16 @@ Entropy above the budget's figure
    the entropy left to someone who knows DOUT[0] is 0.65. The datasheet gives both.
 
 Comparator noise over mismatch at ss_cold
-   The model's SNDR fell to 53.5 dB in one of ten mismatch samples at ss_cold, where cmp_noise estimated 0.58 LSB of
-   comparator noise against 0.30 LSB without mismatch. Over ten samples at ss_cold the estimate falls as the trip
-   point rises, from 0.58 LSB at -39 mV to 0.17 LSB at +51 mV, and the integration window shortens from 2.0 to 1.5 ns
-   with it. A negative offset puts the input on the top plate's side below VCM, where the lvt pair at -40 C is near
+   In the CI run of 3b3611c the model's SNDR fell to 53.5 dB in one of ten mismatch samples at ss_cold, where
+   cmp_noise estimated 0.58 LSB of comparator noise against 0.30 LSB without mismatch. Over ten samples at ss_cold
+   the estimate falls as the trip point rises, from 0.58 LSB at -39 mV to 0.17 LSB at +51 mV, and the integration
+   window lengthens from 1.5 to 2.0 ns with it. A negative offset puts the input on the top plate's side below VCM, where the lvt pair at -40 C is near
    threshold: with the other input raised to keep the common mode at 0.6 V, the same sample gives 0.33 LSB. A longer
    latch delay, a stronger tail switch and a pair twice as wide did not narrow the spread on the schematic (run
    records). The row stays open.
 
 Sine clipped by the offset
-   In one mismatch sample at ss_cold the comparator tripped 97 mV below VCM, the whole input range moved with it, and
-   the model's sine about VREF/2 clipped at code 1023 (40.3 dB). The offset is untrimmed and does not gate, so the
-   sine is now centred on the input of the middle code, as a test of SNDR would do, and the sample gives 58.9 dB.
+   In one mismatch sample at ss_cold (CI run of 77da4c9) the comparator tripped 97 mV below VCM, the whole input
+   range moved with it, and the model's sine about VREF/2 clipped at code 1023 (40.3 dB). The offset is untrimmed
+   and does not gate, so the sine is now centred on the input of the middle code, as a test of SNDR would do, and
+   the sample gives 58.9 dB (CI run of c329c50).

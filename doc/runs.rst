@@ -24,9 +24,11 @@ configurations:
 The whole CI run took 19 minutes 13 seconds of wall time and 97.2 minutes of CPU (user and system time of
 ``/usr/bin/time`` around ``.ci/run``). The CPU times of the benches are in CPU time below. The report holds every
 run's deck and log under build/signoff/sar_adc/spec. The transistor figures below that are unchanged from the run of
-107c7db are those of this run too. An earlier CI run on 3b3611c is named where it matters: its model runs first
-showed the SNDR miss and a trip search that ran out of its range. The one before it stopped at the build, because
-the environment named no kit variant, which the run script now sets.
+107c7db are those of this run too. Two earlier CI runs are named where they matter. The run of 3b3611c ended
+SIGNOFF FAIL, because the trip search of one mismatch sample at ss_cold ran out of its range, and it first showed
+the SNDR miss (53.5 dB). The run of 77da4c9, with the search widened, ended SIGNOFF OPEN and showed that sample's
+sine clipping at 40.3 dB, before the sine was centred on the middle code. A run before both stopped at the build,
+because the environment named no kit variant, which the run script now sets.
 
 Wake-up (R2)
 ------------
@@ -762,12 +764,13 @@ pd_current    1      1.2 us       11             0.2 min     transistors        
 logic_bench   1                   1              0.0 min     Icarus                     0.0 min
 ============  =====  ===========  =============  ==========  =========================  ===========
 
-The runs add up to 92.4 minutes, and the whole CI run to 97.2 minutes of CPU and 19 minutes 13 seconds on 8 cores
-(the build, pytest, the three faults, which rerun comparator_noise, rnd_bias and logic_bench at every corner, and
+The runs add up to 92.4 minutes, and the whole CI run to 97.2 minutes of CPU and 19 minutes 13 seconds on 8 cores,
+against a budget of 150 minutes of CPU and 30 minutes on 8 cores, with at most 60 s for each model run (the build, pytest, the three faults, which rerun comparator_noise, rnd_bias and logic_bench at every corner, and
 the comparator's own sign-off take the rest). The benches that did not change ran 10 to 30 % faster than in the
 run of 107c7db, from a lighter load on the machine: runs of one deck in different batches differ by up to 1.5
-times (Step control). The CI run of 3b3611c, with the same benches but for the model's trip search, took 129.7
-minutes of CPU and 24 minutes 47 seconds, within both budgets too. The demo bench has no row, so the sign-off does
+times (Step control). The CI runs of 3b3611c and 77da4c9, with the same benches but for the model's trip search
+and sine, took 93.8 and 129.7 minutes of CPU and 18 minutes 52 seconds and 24 minutes 47 seconds, within both
+budgets too. The demo bench has no row, so the sign-off does
 not run it; ``make demo`` took 1 minute 30 seconds on a built tree, the table included (run of 107c7db).
 
 The first cut took 289 minutes of CPU and 65 minutes on 8 cores. With the controller in d_cosim a microsecond of
