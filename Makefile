@@ -5,7 +5,17 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout model demo check test signoff plots clean
+# Name the kit variant when the environment does not, because the kit's xschem set-up reads PDK
+ifeq ($(strip $(PDK)),)
+PDK := sky130A
+endif
+export PDK
+KIT := $(PDK_ROOT)/$(PDK)
+
+# Remove the target of every recipe that fails
+.DELETE_ON_ERROR:
+
+.PHONY: all netlists layout model demo check test signoff plots clean kit
 
 all: netlists logic layout model
 
@@ -34,24 +44,38 @@ signoff: all
 plots:
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/sar_adc --out doc
 
+# Check the kit folder
+kit:
+	@test -d '$(KIT)' || { echo "no kit folder $(KIT): set PDK_ROOT to the folder of the kits" \
+		"and PDK to the kit variant (default sky130A)"; exit 1; }
+
 netlists: $(CELLS:%=build/xschem/%.spice)
 
 # Netlist a leaf schematic
-# xschem can exit 0 without writing a netlist, so the output is checked for its subcircuit.
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+# xschem can exit 0 without writing a netlist, and exits 0 after putting a comment that ends in IS MISSING in place
+# of a symbol that it cannot find, so the output is checked for both. The rule follows the Makefile as well,
+# because these checks decide whether an existing netlist is good.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile | kit
 	@mkdir -p build/xschem $(HOME)/.xschem
-	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
+	(cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch) \
+		|| { status=$$?; rm -f $@; \
+		echo "xschem exited with status $$status on $*.sch (PDK=$(PDK), PDK_ROOT=$(PDK_ROOT))"; exit 1; }
+	@! grep 'IS MISSING' $@ || { echo "$@ names symbols that xschem could not find"; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # Draw the comparator in Magic and write its GDS
-# Magic exits 0 after a Tcl error in batch mode, so the output is checked.
+# Magic exits 0 after a Tcl error in batch mode and keeps a GDS written before it, so the log and the output
+# are checked.
 layout: build/layout/sar_comparator.gds
 
-build/layout/sar_comparator.gds: layout/sar_comparator.tcl
+build/layout/sar_comparator.gds: layout/sar_comparator.tcl | kit
 	@mkdir -p build/layout
 	@rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sar_comparator.tcl > magic.log 2>&1
-	@test -s $@ || { cat build/layout/magic.log; echo "no GDS written"; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc \
+		../../layout/sar_comparator.tcl > magic.log 2>&1
+	@! grep -q '^Error' build/layout/magic.log \
+		|| { cat build/layout/magic.log; echo "Magic stopped on an error"; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "no GDS written"; rm -f $@; exit 1; }
 
 # Build the real-number model with its testbench as one Verilator binary
 # The block benches set it at run time through plusargs, so one build serves every corner and sample.

@@ -79,8 +79,9 @@ the one open row, with three recorded attempts on the comparator (run records, S
 
 You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Verilator with g++, Magic, OpenROAD with the
 OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy and pytest, and `signoff`,
-the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
-`signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. `$PDK` names the kit variant, and `make`
+takes sky130A when it is unset. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the open list in `signoff/pending`.
 
 From a fresh clone, this converts four DC levels at the typical corner and prints the codes, the random bits and the
 supply power (about 1.5 minutes of simulation after the build):
