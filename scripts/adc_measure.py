@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,10 @@ SINE_CONVERSIONS = 16
 SINE_CYCLES = 3
 # Ten bit decisions and the random one
 DECISIONS = BITS + 1
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sar_adc.limits.toml"
+# Accept 1.02 to 1.06 codes per ideal LSB between the demo's end points. The top-plate parasitics shrink every DAC
+# step, so the transfer and array runs give 1.027 to 1.050 over the corners, and rounding the end codes adds 0.003.
+DEMO_GAIN = (1.02, 1.06)
 
 
 class MeasureError(Exception):
@@ -55,8 +60,9 @@ def codes_of(values):
     return codes.astype(int)
 
 
-def end_point_inl(levels, codes, vref):
-    """End-point INL of codes taken at DC levels, with the gain and the input range it implies."""
+def end_point_line(levels, codes):
+    """Levels and codes in rising order, the slope of the line through the end points in codes a volt, and each
+    code less the line."""
     levels = np.asarray(levels, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if levels.shape != codes.shape or levels.size < 3:
@@ -65,6 +71,13 @@ def end_point_inl(levels, codes, vref):
     levels, codes = levels[order], codes[order]
     if np.any(np.diff(levels) <= 0):
         raise MeasureError("two conversions at the same level")
+    slope = (codes[-1] - codes[0]) / (levels[-1] - levels[0])
+    return levels, codes, slope, codes - (codes[0] + slope * (levels - levels[0]))
+
+
+def end_point_inl(levels, codes, vref):
+    """End-point INL of codes taken at DC levels, with the gain and the input range it implies."""
+    levels, codes, slope, inl = end_point_line(levels, codes)
     if np.any(np.diff(codes) < 0):
         raise MeasureError(f"transfer is not monotonic: codes {codes.astype(int).tolist()} at levels {levels.tolist()}")
     lsb = vref / 2**BITS
@@ -72,11 +85,6 @@ def end_point_inl(levels, codes, vref):
     span = codes[-1] - codes[0]
     if span < ideal_span / 2:
         raise MeasureError(f"codes span {span:.0f} LSB, under half the ideal {ideal_span:.0f}")
-
-    # Fit the line through the two end points
-    slope = span / (levels[-1] - levels[0])
-    line = codes[0] + slope * (levels - levels[0])
-    inl = codes - line
 
     return {
         "inl_lsb": float(np.max(np.abs(inl))),
@@ -179,8 +187,40 @@ def sine(figures):
     }
 
 
-def demo(figures, vdd, vref):
-    """Table of the demonstration run, with the power that it drew."""
+def function_limit(path=LIMITS):
+    """Largest end-point INL that the function row of the locked limits allows, in LSB."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"can't read the limits in {path}: {error}") from None
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == "function"]
+    if len(found) != 1:
+        raise MeasureError(f"{path} has {len(found)} function rows, not one")
+    row = found[0]
+    limit = row.get("max")
+    if row.get("figure") != "transfer.inl_lsb" or row.get("unit") != "LSB" or isinstance(limit, bool) \
+            or not isinstance(limit, (int, float)) or not 0 < limit < 2**BITS:
+        raise MeasureError(f"the function row of {path} is no end-point INL limit in LSB")
+    return float(limit)
+
+
+def transfer_faults(levels, codes, vref, inl_limit):
+    """Every way in which codes at DC levels miss the end-point INL limit or the design's gain window."""
+    levels, codes, slope, inl = end_point_line(levels, codes)
+    faults = []
+    gain = slope * vref / 2**BITS
+    if not DEMO_GAIN[0] <= gain <= DEMO_GAIN[1]:
+        faults.append(f"the end-point line has {gain:.3f} codes per ideal LSB, "
+                      f"outside {DEMO_GAIN[0]} to {DEMO_GAIN[1]}")
+    for level, code, error in zip(levels, codes, inl):
+        if abs(error) > inl_limit:
+            faults.append(f"code {code:.0f} at {level:.4f} V lies {error:+.2f} LSB from the end-point line, "
+                          f"beyond the {inl_limit:g} LSB of the function row")
+    return faults
+
+
+def demo(figures, vdd, vref, inl_limit):
+    """Table of the demonstration run, with the power that it drew, and the faults of its transfer."""
     count = sum(1 for name in figures if re.fullmatch(r"code_\d+", name))
     if count == 0:
         raise MeasureError("the run printed no code")
@@ -192,13 +232,19 @@ def demo(figures, vdd, vref):
     lines = ["Input (V)   Code   Ideal code   RND"]
     for level, code, bit in zip(levels, codes, bits):
         lines.append(f"{level:9.4f}   {code:4d}   {int(level // lsb):10d}   {int(bit):3d}")
+
+    # Check the codes against the end-point line
+    faults = transfer_faults(levels, codes, vref, inl_limit)
+    _, _, slope, inl = end_point_line(levels, codes)
     lines += [
         "",
+        f"The end-point line has {slope * lsb:.3f} codes per ideal LSB ({DEMO_GAIN[0]} to {DEMO_GAIN[1]} expected),",
+        f"and the farthest code lies {np.max(np.abs(inl)):.2f} LSB from it ({inl_limit:g} LSB allowed).",
         f"Supply power from VDD and VREF: {power:.1f} uW at 1 MS/s. The controller runs here as its gate netlist",
         "in d_cosim, so its own switching is left out; the power bench measures it on kit-cell transistors.",
         "The transient has no device noise, so RND repeats at a fixed input. Its entropy comes from the model.",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines), faults
 
 
 def corner_volts(name):
@@ -233,8 +279,11 @@ def main(argv=None):
         elif arguments.bench == "sine":
             results = sine(figures)
         elif arguments.bench == "demo":
-            print(demo(figures, corner_volts("SIGNOFF_VDD"), corner_volts("SIGNOFF_VREF")))
-            return 0
+            table, faults = demo(figures, corner_volts("SIGNOFF_VDD"), corner_volts("SIGNOFF_VREF"), function_limit())
+            print(table)
+            for fault in faults:
+                print(f"error: {fault}", file=sys.stderr)
+            return 1 if faults else 0
         else:
             results = {"power_uw": supply_power(figures, corner_volts("SIGNOFF_VDD"), corner_volts("SIGNOFF_VREF"))}
     except (OSError, MeasureError) as error:

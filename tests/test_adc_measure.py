@@ -350,6 +350,11 @@ def test_transfer_reads_the_trip_spread(tmp_path):
 
 # Demonstration table
 
+DEMO_LEVELS = [0.15, 0.45, 0.75, 1.05]
+# Codes on a line of 1.039 codes per ideal LSB through 512 at 0.5971 V, as the transfer gives at tt
+DEMO_CODES = [115, 381, 647, 913]
+
+
 def demo_lines(levels, codes, bits):
     lines = [f"{name} = {value}" for name, value in POWER_FIGURES.items()]
     for index, (level, code, bit) in enumerate(zip(levels, codes, bits)):
@@ -357,17 +362,116 @@ def demo_lines(levels, codes, bits):
     return "\n".join(lines)
 
 
+def run_demo(tmp_path, codes, levels=DEMO_LEVELS):
+    log = tmp_path / "run.log"
+    log.write_text(demo_lines(levels, codes, [1, 0, 1, 0]))
+    print(f"demo of codes {codes}")
+    return subprocess.run([sys.executable, str(SCRIPT), "demo", str(log)], capture_output=True, text=True,
+                          env={"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.2", "PATH": "/usr/bin:/bin"})
+
+
+def table_rows(text):
+    return [line.split() for line in text.splitlines()[1:5]]
+
+
 def test_demo_table_lists_each_conversion():
-    text = measure.demo(measure.read_figures(demo_lines([0.15, 1.05], [128, 896], [1, 0])), 1.8, 1.2)
-    rows = [line.split() for line in text.splitlines()[1:3]]
-    assert rows == [["0.1500", "128", "128", "1"], ["1.0500", "896", "896", "0"]]
+    text, faults = measure.demo(measure.read_figures(demo_lines(DEMO_LEVELS, DEMO_CODES, [1, 0, 1, 0])), 1.8, 1.2, 2)
+    assert table_rows(text) == [["0.1500", "115", "128", "1"], ["0.4500", "381", "384", "0"],
+                                ["0.7500", "647", "640", "1"], ["1.0500", "913", "896", "0"]]
+    assert "1.039 codes per ideal LSB" in text
     assert "43.5 uW" in text
     assert "no device noise" in text
+    assert faults == []
 
 
 def test_demo_without_codes_fails():
     with pytest.raises(measure.MeasureError, match="no code"):
-        measure.demo(measure.read_figures(demo_lines([], [], [])), 1.8, 1.2)
+        measure.demo(measure.read_figures(demo_lines([], [], [])), 1.8, 1.2, 2)
+
+
+def test_demo_of_good_codes_passes(tmp_path):
+    done = run_demo(tmp_path, DEMO_CODES)
+    assert done.returncode == 0, done.stderr
+    assert table_rows(done.stdout)[2] == ["0.7500", "647", "640", "1"]
+    assert "error" not in done.stderr
+
+
+def test_demo_of_equal_codes_fails_with_its_levels_and_codes(tmp_path):
+    done = run_demo(tmp_path, [330, 330, 330, 330])
+    assert done.returncode == 1
+    assert [row[:2] for row in table_rows(done.stdout)] == [["0.1500", "330"], ["0.4500", "330"],
+                                                           ["0.7500", "330"], ["1.0500", "330"]]
+    assert "error: the end-point line has 0.000 codes per ideal LSB" in done.stderr
+
+
+@pytest.mark.parametrize("shift", [3, -3])
+def test_demo_of_one_code_three_lsb_off_the_line_fails(tmp_path, shift):
+    codes = list(DEMO_CODES)
+    codes[1] += shift
+    done = run_demo(tmp_path, codes)
+    assert done.returncode == 1
+    assert table_rows(done.stdout)[1][:2] == ["0.4500", str(381 + shift)]
+    assert f"error: code {381 + shift} at 0.4500 V lies {shift:+.2f} LSB from the end-point line" in done.stderr
+    assert done.stderr.count("error:") == 1
+
+
+def test_two_lsb_off_the_line_is_within_the_row():
+    codes = list(DEMO_CODES)
+    codes[2] -= 2
+    assert measure.transfer_faults(DEMO_LEVELS, codes, VREF, 2) == []
+    assert len(measure.transfer_faults(DEMO_LEVELS, codes, VREF, 1.5)) == 1
+
+
+def test_faults_do_not_depend_on_the_order_of_conversions():
+    codes = [115, 384, 644, 913]
+    forward = measure.transfer_faults(DEMO_LEVELS, codes, VREF, 2)
+    backward = measure.transfer_faults(DEMO_LEVELS[::-1], codes[::-1], VREF, 2)
+    assert forward == backward
+    assert [fault.split()[1] for fault in forward] == ["384", "644"]
+
+
+@pytest.mark.parametrize("gain, passes", [(1.0, False), (1.015, False), (1.025, True), (1.039, True),
+                                          (1.055, True), (1.065, False), (2.078, False), (0.5, False)])
+def test_demo_gain_window(gain, passes):
+    codes = [min(max(math.floor(512 + gain * (level - 0.5971) / LSB), 0), 1023) for level in DEMO_LEVELS]
+    faults = measure.transfer_faults(DEMO_LEVELS, codes, VREF, 2)
+    assert (faults == []) == passes, faults
+
+
+# Limit of the function row
+
+def test_function_limit_is_read_from_the_locked_limits():
+    assert measure.function_limit() == 2.0
+
+
+def function_row(**fields):
+    row = {"name": '"function"', "figure": '"transfer.inl_lsb"', "unit": '"LSB"', "max": "2"}
+    row.update(fields)
+    return "[[spec]]\n" + "".join(f"{name} = {value}\n" for name, value in row.items() if value is not None)
+
+
+def test_function_limit_follows_the_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(function_row(max="1.5"))
+    assert measure.function_limit(path) == 1.5
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "can't read"),
+    ("[[spec]\nname = function\n", "can't read"),
+    ('[[spec]]\nname = "power"\nmax = 150\n', "0 function rows"),
+    (function_row() + function_row(), "2 function rows"),
+    (function_row(max=None), "no end-point INL limit"),
+    (function_row(max='"2"'), "no end-point INL limit"),
+    (function_row(unit='"mV"'), "no end-point INL limit"),
+    (function_row(figure='"transfer.gain"'), "no end-point INL limit"),
+])
+def test_function_limit_fails_on_a_missing_or_garbled_file(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.function_limit(path)
 
 
 def test_decisions_without_rnd_still_check_the_code():

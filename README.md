@@ -90,6 +90,9 @@ supply power (about 1.5 minutes of simulation after the build):
 make demo
 ```
 
+The demo fails when a code lies further from the line through the end codes than the specification's end-point INL
+of 2 LSB allows, or when that line has fewer than 1.02 or more than 1.06 codes per ideal LSB.
+
 This runs the tests and the whole sign-off of both configurations, as CI does (about 19 minutes on 8 cores and 97 minutes of CPU):
 
 ```
