@@ -1,6 +1,8 @@
 # Tests of the datasheet plots' readers
 
 import math
+import os
+import shutil
 import struct
 import subprocess
 import sys
@@ -350,7 +352,6 @@ def test_missing_run_fails(tmp_path):
 
 
 def test_every_plot_is_written_small(tmp_path):
-    pytest.importorskip("matplotlib")
     run = write_run(tmp_path / "run")
     out = tmp_path / "doc"
     out.mkdir()
@@ -360,3 +361,22 @@ def test_every_plot_is_written_small(tmp_path):
         assert f"wrote {out / name}" in done.stdout
         assert png_size(out / name) == (640, 400)
         assert (out / name).stat().st_size < 100_000
+
+
+def test_make_plots_draws_from_the_run_folder(tmp_path):
+    tree = tmp_path / "tree"
+    tree.mkdir()
+    for name in ["Makefile", "logic.mk"]:
+        shutil.copy(ROOT / name, tree / name)
+    for name in ["scripts", "signoff"]:
+        shutil.copytree(ROOT / name, tree / name, ignore=shutil.ignore_patterns("__pycache__"))
+    write_run(tree / "build" / "signoff" / "sar_adc")
+    (tree / "doc").mkdir()
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    print("make plots on a fake sign-off run")
+    done = subprocess.run(["make", "--no-print-directory", "plots", f"PYTHON={sys.executable}"], cwd=tree,
+                          env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert sorted(path.name for path in (tree / "doc").iterdir()) == ["comparator_noise.png", "entropy_inputs.png",
+                                                                      "sndr_spectrum.png", "transfer_inl.png"]

@@ -78,7 +78,7 @@ the one open row, with three recorded attempts on the comparator (run records, S
 ## Running it
 
 You need ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Verilator with g++, Magic, OpenROAD with the
-OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy and pytest, and `signoff`,
+OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy, Matplotlib and pytest, and `signoff`,
 the project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. `$PDK` names the kit variant, and `make`
 takes sky130A when it is unset. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the open list in `signoff/pending`.
@@ -102,8 +102,8 @@ make check
 `signoff sim signoff/sar_adc.toml BENCH --corner tt` runs a single bench while you work on a block.
 `make flow` runs the controller through the stock OpenROAD flow into build/flow (about 3.5 minutes of CPU).
 `make plots` draws the datasheet's plots into doc/ from the sign-off run in build/signoff/sar_adc, so run it after
-`make check`. It needs Matplotlib, which CI does not install, and fails when the run lacks a file or figure that a plot
-needs. Each plot names the bench, the corners and the netlist it comes from.
+`make check`. It fails when the run lacks a file or figure that a plot needs. Each plot names the bench, the corners
+and the netlist it comes from.
 
 ## Repository
 
