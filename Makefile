@@ -15,7 +15,7 @@ KIT := $(PDK_ROOT)/$(PDK)
 # Remove the target of every recipe that fails
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout model demo check test signoff plots clean kit
+.PHONY: all netlists layout model demo check test signoff plots offset-budget clean kit
 
 all: netlists logic layout model
 
@@ -48,6 +48,18 @@ plots:
 kit:
 	@test -d '$(KIT)' || { echo "no kit folder $(KIT): set PDK_ROOT to the folder of the kits" \
 		"and PDK to the kit variant (default sky130A)"; exit 1; }
+
+# Budget the comparator's offset and noise by device at one corner, outside the sign-off
+# The samples run costs about 2.5 minutes of CPU and the budget about 8. BUDGET_FLAGS=--schematic
+# budgets the schematic in place of the extracted layout.
+BUDGET_CORNER ?= tt
+BUDGET_FLAGS ?=
+BUDGET_OUT ?= build/work/budget_$(BUDGET_CORNER)$(if $(BUDGET_FLAGS),_schematic)
+
+offset-budget: all
+	signoff sim signoff/sar_adc.toml cmp_noise --corner $(BUDGET_CORNER) --samples 10 -j 2 --out $(BUDGET_OUT) $(BUDGET_FLAGS)
+	$(PYTHON) scripts/offset_budget.py $(BUDGET_OUT)/spec/cmp_noise/$(BUDGET_CORNER) --work $(BUDGET_OUT)/budget \
+		--names build/xschem/sar_comparator.spice --mirror inp=inn --mirror set_b=reset_b -j 2
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 

@@ -105,6 +105,12 @@ make check
 `make check`. It fails when the run lacks a file or figure that a plot needs. Each plot names the bench, the corners
 and the netlist it comes from.
 
+`make offset-budget BUDGET_CORNER=ss_cold` budgets the comparator's offset and input-referred noise by device at one
+corner. It runs cmp_noise with ten mismatch samples, steps the threshold of every device of the extracted comparator
+around the nominal trip point, weighs each slope with the kit's threshold mismatch, and compares the sum with the
+samples' sigma. The tables go to build/work/budget_ss_cold/budget/budget.md (about 11 minutes of CPU on two cores).
+Add `BUDGET_FLAGS=--schematic` to budget the schematic instead. The sign-off does not run it.
+
 ## Repository
 
 | Folder | Contents |
