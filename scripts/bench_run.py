@@ -12,6 +12,8 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 # An error line of ngspice, and not a measure whose name begins with "error"
 ERROR_LINE = re.compile(r"^error(?!\w*\s*=)", re.I)
 TIMEOUT = 3600
+MISMATCH_SWITCH = re.compile(r"^(\s*\.param\s+MC_MM_SWITCH\s*=\s*)(\S+?)(\s*)$", re.I)
+NOMINAL_HEADER = "header_nominal.spice"
 
 
 class BenchError(Exception):
@@ -51,8 +53,45 @@ def inline(path, swaps=None, used=None, seen=()):
     return text
 
 
-def write_deck(source, folder, name, swaps=None, parameters=None, kit_cells=False):
-    """A bench deck in the run folder with the sign-off's header and netlist, and parameters set anew."""
+def read_header():
+    """Lines of the sign-off's header, and the index of the one line that sets MC_MM_SWITCH."""
+    path = Path(environment("SIGNOFF_HEADER"))
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"can't read the header {path}: {error.strerror}")
+    hits = [index for index, line in enumerate(lines) if MISMATCH_SWITCH.match(line)]
+    mentions = [line for line in lines if "mc_mm_switch" in line.lower() and not line.lstrip().startswith("*")]
+    if len(hits) != 1 or len(mentions) != 1:
+        raise BenchError(f"the header {path} has {len(hits)} lines '.param MC_MM_SWITCH=...' and "
+                         f"{len(mentions)} that name it, not one")
+    return lines, hits[0]
+
+
+def has_mismatch():
+    """Whether the sign-off's header draws mismatch, as in a sample run."""
+    lines, index = read_header()
+    value = MISMATCH_SWITCH.match(lines[index])[2]
+    try:
+        return float(value) != 0
+    except ValueError:
+        raise BenchError(f"the header sets MC_MM_SWITCH to {value}, not a number") from None
+
+
+def nominal_header(folder):
+    """A copy of the sign-off's header in the run folder with the mismatch switch off."""
+    lines, index = read_header()
+    lines[index] = MISMATCH_SWITCH.sub(lambda match: f"{match[1]}0{match[3]}", lines[index])
+    path = folder / NOMINAL_HEADER
+    path.write_text("\n".join(lines + [""]))
+    return path
+
+
+def write_deck(source, folder, name, swaps=None, parameters=None, kit_cells=False, nominal=False):
+    """A bench deck in the run folder with the sign-off's header and netlist, and parameters set anew.
+
+    A nominal deck includes a copy of the header with mismatch off, so that it draws none in a sample run.
+    """
     used = []
     lines = inline(source, swaps, used)
     if swaps and sorted(used) != sorted(swaps.values()):
@@ -66,7 +105,8 @@ def write_deck(source, folder, name, swaps=None, parameters=None, kit_cells=Fals
             raise BenchError(f"{source.name} defines parameter {parameter} {len(hits)} times, not once")
         lines[hits[0]] = pattern.sub(lambda match: f"{match[1]}{value}{match[3]}", lines[hits[0]])
 
-    header = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    header_path = nominal_header(folder) if nominal else environment("SIGNOFF_HEADER")
+    header = [f".include {header_path}", f".include {environment('SIGNOFF_NETLIST')}"]
     if kit_cells:
         kit = Path(environment("PDK_ROOT")) / KIT_CELLS
         if not kit.is_file():

@@ -100,6 +100,84 @@ def test_parameter_defined_other_than_once_fails(tmp_path, signoff, text, count)
         bench_run.write_deck(source, tmp_path, "run", parameters={"trials": 10})
 
 
+# Header without mismatch
+
+SAMPLE_HEADER = Path(__file__).resolve().parent / "cases" / "signoff_header_sample.spice"
+
+
+def header(tmp_path, monkeypatch, text=None):
+    """The sign-off header of a sample run, or another text, as $SIGNOFF_HEADER."""
+    path = tmp_path / "header.spice"
+    path.write_text(SAMPLE_HEADER.read_text() if text is None else text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", NETLIST)
+    return path
+
+
+def test_nominal_header_is_the_header_with_mismatch_off(tmp_path, monkeypatch):
+    source = header(tmp_path, monkeypatch)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    path = bench_run.nominal_header(folder)
+    assert path == folder / "header_nominal.spice"
+    expected = source.read_text().splitlines()
+    expected[1] = ".param MC_MM_SWITCH=0"
+    assert path.read_text().splitlines() == expected
+    assert source.read_text() == SAMPLE_HEADER.read_text()
+
+
+def test_nominal_header_of_a_nominal_header_is_its_copy(tmp_path, monkeypatch):
+    text = SAMPLE_HEADER.read_text().replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")
+    header(tmp_path, monkeypatch, text)
+    assert bench_run.nominal_header(tmp_path).read_text() == text
+
+
+@pytest.mark.parametrize("switch, drawn", [("1", True), ("0", False), ("1.0", True), (" 0 ", False)])
+def test_mismatch_follows_the_switch(tmp_path, monkeypatch, switch, drawn):
+    header(tmp_path, monkeypatch, SAMPLE_HEADER.read_text().replace("MC_MM_SWITCH=1", f"MC_MM_SWITCH={switch}"))
+    assert bench_run.has_mismatch() is drawn
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".param MC_MM_SWITCH=1\n", ""),
+    lambda text: text.replace(".param MC_MM_SWITCH=1\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n"),
+    lambda text: text.replace(".param MC_MM_SWITCH=1\n", ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0\n"),
+    lambda text: text + ".param mismatch_factor={MC_MM_SWITCH*2}\n",
+])
+def test_header_without_one_mismatch_line_fails(tmp_path, monkeypatch, change):
+    header(tmp_path, monkeypatch, change(SAMPLE_HEADER.read_text()))
+    with pytest.raises(BenchError, match="MC_MM_SWITCH"):
+        bench_run.nominal_header(tmp_path)
+    with pytest.raises(BenchError, match="MC_MM_SWITCH"):
+        bench_run.has_mismatch()
+
+
+def test_garbled_mismatch_switch_fails(tmp_path, monkeypatch):
+    header(tmp_path, monkeypatch, SAMPLE_HEADER.read_text().replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=on"))
+    with pytest.raises(BenchError, match="not a number"):
+        bench_run.has_mismatch()
+
+
+def test_missing_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    with pytest.raises(BenchError, match="none.spice"):
+        bench_run.has_mismatch()
+
+
+def test_nominal_deck_includes_the_copy(tmp_path, monkeypatch):
+    source_header = header(tmp_path, monkeypatch)
+    source = tmp_path / "bench.sp"
+    source.write_text("Bench title\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    bench_run.write_deck(source, folder, "sample")
+    bench_run.write_deck(source, folder, "nominal", nominal=True)
+    assert deck_lines(folder, "sample")[1] == f".include {source_header}"
+    assert deck_lines(folder, "nominal")[1:3] == [f".include {folder / 'header_nominal.spice'}",
+                                                  f".include {NETLIST}"]
+    assert ".param MC_MM_SWITCH=0" in (folder / "header_nominal.spice").read_text().splitlines()
+
+
 # Included files
 
 def test_nested_include_is_inlined_with_root_filled_in(project, signoff, tmp_path):
