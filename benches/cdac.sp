@@ -70,6 +70,12 @@ ctop_wire top 0 30f
 .control
 let scale = 1e15/(2*pi*fprobe)
 
+* Read VCM, which the divider's switch pulls below VREF/2
+op
+let vcm_v = v(vcm)
+echo "vcm_v = $&vcm_v"
+destroy all
+
 * Measure every half with the top plate at VCM
 ac lin 1 $&fprobe $&fprobe
 let c_p8_ff = imag(i(vbotp8))*scale

@@ -10,6 +10,10 @@ ren en_source en 100
 vpd pd_source 0 pwl(0 0 1n {vdd} 3n {vdd} 4n 0)
 rpd pd_source pd 100
 
+* Trip search over trip_range on each side of trip_centre, in trials halvings
+* A search alone (search_only=1) stops after the trip point.
+.param trip_centre=0 trip_range=0.08 trials=16 search_only=0
+
 * Inputs through the source impedance
 * The two 500 ohm sources add about 3% to the noise figure.
 vinn inn_source 0 0.6
@@ -44,6 +48,10 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 .csparam vdd={vdd}
 .csparam vref={vref}
+.csparam trip_centre={trip_centre}
+.csparam trip_range={trip_range}
+.csparam trials={trials}
+.csparam search_only={search_only}
 .control
 save v(xdut.clk_gated) v(xdut.latch_p) v(xdut.latch_n) v(xdut.first_p) v(xdut.first_n)
 let half = vdd/2
@@ -58,14 +66,14 @@ let kt = 0
 * Find the trip point
 * A drawn comparator has a few mV of offset from its wiring, and 0.1 mV from a
 * wrong trip point would time a decision far faster than the one that the last
-* decisions of a conversion make. Halve +-80 mV, three sigma of offset with
-* mismatch, 16 times, down to 2.4 uV, and read each decision from the latch
-* outputs at 35 ns.
-let low = -0.08
-let high = 0.08
+* decisions of a conversion make. By default halve +-80 mV, three sigma of
+* offset with mismatch, 16 times, down to 2.4 uV, and read each decision from
+* the latch outputs at 35 ns.
+let low = trip_centre - trip_range
+let high = trip_centre + trip_range
 let failed = 0
 let step = 0
-while step < 16
+while step < trials
   let trial = 0.6 + (low + high)/2
   alter vinp dc = $&trial
   tran 0.01n 36n 0 0.05n
@@ -85,11 +93,15 @@ while step < 16
 end
 let trip = (low + high)/2
 let trip_mv = trip*1e3
-if (failed > 0) | (abs(trip_mv) > 79.9)
+let edge_distance = trip_range - abs(trip - trip_centre)
+if (failed > 0) | (edge_distance < 1e-4)
   echo "the trip-point search failed or ran out of its range at $&trip_mv mV"
   quit
 end
 echo "trip_mv = $&trip_mv"
+if search_only > 0
+  quit
+end
 
 * Find the integration window
 * The window runs from the gated clock at half VDD to the moment the latch

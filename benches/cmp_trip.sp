@@ -39,7 +39,9 @@ let first_high = (vcm_start + trip_centre + trip_range - top_start)*scale
 * Halve the range at each trial, reading the first decision 6 ns after its edge
 * A decision within microvolts of the trip point can still be moving then, and it is taken by the side
 * that it leans to. Only a run that stopped short marks the search failed, since a failed measure keeps
-* its old value.
+* its old value. Every run steps at most 0.1 ns. At ss_cold without mismatch the trip point, the MSB
+* steps and the kicks agree with steps of 0.025 ns within one trial (0.035 LSB), to six digits and to
+* 0.0002 LSB, at 60 % of the CPU time of 0.05 ns steps.
 let low = first_low
 let high = first_high
 let failed = 0
@@ -47,7 +49,7 @@ let step = 0
 while step < trials
   let height = (low + high)/2
   alter @vtrial[pulse] = [ 0 $&height 1n 1n 1n 1 2 ]
-  tran 0.02n 12n 0 0.05n
+  tran 0.02n 12n 0 0.1n
   let decision = -1
   meas tran decision find v(out) at=11.5n > /dev/null
   if decision < -0.5
@@ -85,7 +87,7 @@ while index < 2
     alter @vctl_n8[pulse] = [ 0 0 1 1n 1n 1 2 ]
     alter @vctl_p8[pulse] = [ $&vdd 0 47n 1n 1n 1 2 ]
   end
-  tran 0.02n 90n 0 0.05n
+  tran 0.02n 90n 0 0.1n
   meas tran top_first find v(top) at=4.9n > /dev/null
   meas tran top_before find v(top) at=46n > /dev/null
   meas tran top_second find v(top) at=88.2n > /dev/null
