@@ -1,5 +1,6 @@
 # Block runs that set the real-number model
 
+import resource
 import subprocess
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import numpy as np
 
 import adc_measure as measure
 import cdac_linearity
-from bench_run import ROOT, BenchError, environment, simulate, write_deck
+from bench_run import ROOT, BenchError, environment, has_mismatch, simulate, write_deck
 
 MODEL = ROOT / "build/model/sar_adc_model"
 MODEL_SOURCES = [ROOT / "model/sar_adc_model.sv", ROOT / "model/sar_adc_model_tb.sv", ROOT / "rtl/sar_ctrl.sv"]
@@ -17,11 +18,14 @@ TRACK_LEVELS = [0.0, 1.2, 0.0, 0.67, 0.81, 0.1, 1.1]
 # Each sample of the track bench held for 120 ns, long enough to read it 94 ns after the switch opens,
 # from 200 ns, after the first track phase
 TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
-# Search the trip point on the top plate over 150 mV on each side, halving it 13 times, down to 49 uV
-# (0.04 LSB). One mismatch sample of the sign-off at ss_cold tripped beyond 80 mV, and cmp_noise can't centre
-# the search, because each deck draws its own mismatch: in one sample the two lay 9 mV apart.
-TRIP_RANGE_V = 0.15
-TRIP_TRIALS = 13
+# Search the nominal comparator's trip point with ideal inputs over 10 mV on each side, down to 39 uV
+# like the search on the top plate, and stop before the .noise. Without mismatch it trips at -1.4 mV at tt
+# and -2.5 mV at ss_cold, and the sample's own search covers 80 mV.
+NOMINAL_SEARCH = {"trip_centre": 0, "trip_range": 0.01, "trials": 9, "search_only": 1}
+# Search the trip point on the top plate over 5 mV on each side of the nominal trip point with ideal
+# inputs, down to 39 uV (0.033 LSB). The two lie 1.2 mV apart at tt and 0.6 mV at ss_cold.
+TRIP_RANGE_V = 0.005
+TRIP_TRIALS = 8
 PARASITICS = ("c_parasitic_ff", "c_parasitic_slope_ff_per_v")
 
 
@@ -58,22 +62,46 @@ def capacitances(output):
     return values
 
 
+def common_mode(output, vref):
+    """VCM as the divider of the cdac run gives it."""
+    (vcm,) = need(measure.read_figures(output), ["vcm_v"], "cdac")
+    if abs(vcm - vref / 2) > vref / 20:
+        raise BenchError(f"cdac: VCM of {vcm} V lies more than 5 % of VREF from VREF/2")
+    return vcm
+
+
 def noise(output):
-    """Input-referred noise, and the trip point with ideal inputs, which is printed beside the one on the top plate."""
+    """Input-referred noise, and the trip point with ideal inputs, both of the run's own draw."""
     trip, noise = need(measure.read_figures(output), ["trip_mv", "noise_mv"], "cmp_noise")
     if noise <= 0:
         raise BenchError(f"cmp_noise: noise of {noise} mV is not positive")
     return {"noise_v": noise * 1e-3}, trip * 1e-3
 
 
+def trip_search(output):
+    """Trip point with ideal inputs of a cmp_noise run that stopped after its search."""
+    (trip,) = need(measure.read_figures(output), ["trip_mv"], "cmp_noise_nominal")
+    return trip * 1e-3
+
+
+def sample_offset(trip, top_nominal, ideal_nominal):
+    """Offset on the top plate of a sample, and the shift that the top plate and VCM node give the trip point.
+
+    The sample's trip point with ideal inputs takes the shift measured without mismatch, the top plate's
+    trip point less the trip point with ideal inputs.
+    """
+    shift = top_nominal - ideal_nominal
+    return trip + shift, shift
+
+
 def trip_point(output, lsb, capacitances, vref):
-    """Offset against VCM on the top plate, VCM itself, the shift that each outcome leaves on both inputs,
-    the part of a top-plate step that reaches VCM by the next decision, and the parasitics that the MSB
-    steps see."""
+    """Trip point against VCM on the top plate, the shift that each outcome leaves on both inputs, the part
+    of a top-plate step that reaches VCM by the next decision, and the parasitics that the MSB steps see,
+    less the array of the same draw."""
     names = ["trip_side_0_lsb", "trip_side_1_lsb", "msb_step_0_v", "msb_step_1_v", "shift_top_0_lsb",
-             "shift_top_1_lsb", "shift_vcm_0_lsb", "shift_vcm_1_lsb", "vcm_coupling_0", "vcm_coupling_1", "vcm_v"]
+             "shift_top_1_lsb", "shift_vcm_0_lsb", "shift_vcm_1_lsb", "vcm_coupling_0", "vcm_coupling_1"]
     figures = need(measure.read_figures(output), names, "cmp_trip")
-    low, high, up, down, top_0, top_1, vcm_0, vcm_1, coupling_0, coupling_1, vcm = figures
+    low, high, up, down, top_0, top_1, vcm_0, vcm_1, coupling_0, coupling_1 = figures
     # The last two trials lie about 0.05 LSB apart
     if not low < high <= low + 0.1:
         raise BenchError(f"cmp_trip: the trip point lies between {low} and {high} LSB")
@@ -92,8 +120,7 @@ def trip_point(output, lsb, capacitances, vref):
     vcm_common = (vcm_0 + vcm_1) / 2
     return {
         "c_parasitic_ff": total - array,
-        "offset_v": (low + high) / 2 * lsb,
-        "vcm_v": vcm,
+        "trip_v": (low + high) / 2 * lsb,
         "kick_top_0_v": (top_0 - top_common) * lsb,
         "kick_top_1_v": (top_1 - top_common) * lsb,
         "kick_vcm_0_v": (vcm_0 - vcm_common) * lsb,
@@ -120,24 +147,50 @@ def tracking(output, lsb):
 
 
 def block_figures(folder, label):
-    """Run the block benches at the sign-off's corner and seed; the model's parameters, and figures to print."""
+    """Run the block benches at the sign-off's corner and seed; the model's parameters, and figures to print.
+
+    Each block of a sample is one draw: the array's capacitors and VCM come from the sample's cdac run, the
+    comparator's offset with ideal inputs and its noise from its cmp_noise run, and the switch's pedestal and
+    track memory from its track run. The top plate's shift of the trip point, the kicks, the VCM coupling
+    and the parasitics come from runs without mismatch, whose decks end in _nominal. A nominal run is its
+    own nominal cdac and cmp_noise run.
+    """
     vref = measure.corner_volts("SIGNOFF_VREF")
     lsb = vref / 1024
     benches = ROOT / "benches"
+    sample = has_mismatch()
     parameters = {}
 
+    # Array and VCM of the sample
     output = simulate(write_deck(benches / "cdac.sp", folder, "cdac"), label)
     array = capacitances(output)
     parameters.update(array)
+    parameters["vcm_v"] = common_mode(output, vref)
 
+    # Comparator of the sample, offset with ideal inputs and noise from one draw
     output = simulate(write_deck(benches / "cmp_noise.sp", folder, "cmp_noise"), label)
     values, trip = noise(output)
     parameters.update(values)
 
-    search = {"trip_centre": 0, "trip_range": TRIP_RANGE_V, "trials": TRIP_TRIALS}
-    output = simulate(write_deck(benches / "cmp_trip.sp", folder, "cmp_trip", parameters=search), label)
-    parameters.update(trip_point(output, lsb, array, vref))
+    # Array and trip point with ideal inputs without mismatch
+    if sample:
+        output = simulate(write_deck(benches / "cdac.sp", folder, "cdac_nominal", nominal=True), label)
+        nominal_array = capacitances(output)
+        output = simulate(write_deck(benches / "cmp_noise.sp", folder, "cmp_noise_nominal", parameters=NOMINAL_SEARCH,
+                                     nominal=True), label)
+        ideal_nominal = trip_search(output)
+    else:
+        nominal_array, ideal_nominal = array, trip
 
+    # Top plate and VCM node without mismatch, searched about the trip point with ideal inputs
+    search = {"trip_centre": f"{ideal_nominal:.6e}", "trip_range": TRIP_RANGE_V, "trials": TRIP_TRIALS}
+    output = simulate(write_deck(benches / "cmp_trip.sp", folder, "cmp_trip_nominal", parameters=search,
+                                 nominal=True), label)
+    top = trip_point(output, lsb, nominal_array, vref)
+    parameters["offset_v"], shift = sample_offset(trip, top.pop("trip_v"), ideal_nominal)
+    parameters.update(top)
+
+    # Switch of the sample
     output = simulate(write_deck(benches / "track.sp", folder, "track", parameters=TRACK_TIMES), label)
     values, residual = tracking(output, lsb)
     parameters.update(values)
@@ -146,6 +199,7 @@ def block_figures(folder, label):
         "noise_lsb": parameters["noise_v"] / lsb,
         "offset_mv": parameters["offset_v"] * 1e3,
         "offset_ideal_inputs_mv": trip * 1e3,
+        "offset_shift_mv": shift * 1e3,
         "vcm_error_lsb": (parameters["vcm_v"] - vref / 2) / lsb,
         "vcm_coupling": parameters["vcm_coupling"],
         "decision_shift_lsb": ((parameters["kick_top_1_v"] - parameters["kick_vcm_1_v"])
@@ -187,6 +241,7 @@ def run_model(arguments, folder, name, label):
     record = folder / f"{name}.txt"
     log = folder / f"{name}.log"
     print(f"{label}: running the model ({name}) ...", flush=True)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run([str(MODEL), f"+record={record}", *arguments], cwd=folder, capture_output=True,
                               text=True, timeout=TIMEOUT)
@@ -196,6 +251,9 @@ def run_model(arguments, folder, name, label):
     if done.returncode != 0 or "done" not in done.stdout:
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-10:])
         raise BenchError(f"the model failed (exit {done.returncode}), log in {log}\n{tail}")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+    print(f"{label}: model ({name}) done in {seconds:.1f} s of CPU", flush=True)
     return record
 
 
@@ -221,3 +279,4 @@ def read_codes(path):
     if not codes:
         raise BenchError(f"no code in the model record {path}")
     return np.array(levels), np.array(codes)
+

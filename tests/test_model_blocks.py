@@ -45,10 +45,12 @@ def test_need_names_every_missing_figure():
 
 # C-DAC capacitances
 
-def cdac_log(top_low=5720.0, top_high=5705.0, parasitic=300.0, drop=None, dummy_listing=True):
+def cdac_log(top_low=5720.0, top_high=5705.0, parasitic=300.0, drop=None, dummy_listing=True, vcm=0.5968,
+             change=None):
     figures = array_capacitances()
+    figures.update(change or {})
     figures["top_total_ff"] = sum(figures.values()) + 2 * UNIT + parasitic
-    figures.update({"top_low_ff": top_low, "top_high_ff": top_high})
+    figures.update({"top_low_ff": top_low, "top_high_ff": top_high, "vcm_v": vcm})
     lines = [f"{name} = {value:.9g}" for name, value in figures.items() if name != drop]
     if dummy_listing:
         for index in range(2):
@@ -85,6 +87,24 @@ def test_cdac_run_without_its_array_fails(text):
         blocks.capacitances(text)
 
 
+# VCM of the cdac run
+
+@pytest.mark.parametrize("vcm", [0.5968, 0.6032])
+def test_common_mode_is_the_cdac_runs_vcm(vcm):
+    assert blocks.common_mode(cdac_log(vcm=vcm), VREF) == pytest.approx(vcm, rel=1e-9)
+
+
+@pytest.mark.parametrize("vcm", [0.0, 0.53, 0.67, 1.2])
+def test_common_mode_far_from_half_vref_fails(vcm):
+    with pytest.raises(BenchError, match="VCM"):
+        blocks.common_mode(cdac_log(vcm=vcm), VREF)
+
+
+def test_cdac_run_without_vcm_fails():
+    with pytest.raises(BenchError, match="vcm_v"):
+        blocks.common_mode(cdac_log(drop="vcm_v"), VREF)
+
+
 # Comparator noise
 
 @pytest.mark.parametrize("trip_mv", [1.2, -0.8])
@@ -103,6 +123,29 @@ def test_noise_that_is_not_positive_fails(noise_mv):
 def test_noise_run_without_its_trip_point_fails():
     with pytest.raises(BenchError, match="trip_mv"):
         blocks.noise(figures_text({"noise_mv": 0.35}))
+
+
+@pytest.mark.parametrize("trip_mv", [-2.5, 0.7])
+def test_trip_search_alone_gives_its_trip_point(trip_mv):
+    assert blocks.trip_search(figures_text({"trip_mv": trip_mv})) == pytest.approx(trip_mv * 1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [figures_text({"noise_mv": 0.35}), "trip_mv = low", ""])
+def test_trip_search_without_its_trip_point_fails(text):
+    with pytest.raises((BenchError, blocks.measure.MeasureError)):
+        blocks.trip_search(text)
+
+
+# Offset of a sample
+
+@pytest.mark.parametrize("trip, top, ideal, offset, shift", [
+    (50.6e-3, -1.9e-3, -2.5e-3, 51.2e-3, 0.6e-3),
+    (-39.2e-3, -2.5e-3, -1.9e-3, -39.8e-3, -0.6e-3),
+    (-1.39e-3, -0.25e-3, -1.39e-3, -0.25e-3, 1.14e-3),
+])
+def test_sample_offset_adds_the_nominal_top_plate_shift(trip, top, ideal, offset, shift):
+    # The last case is a nominal run, whose offset is the top plate's trip point itself
+    assert blocks.sample_offset(trip, top, ideal) == (pytest.approx(offset, abs=1e-12), pytest.approx(shift, abs=1e-12))
 
 
 # Comparator trip point on the top plate
@@ -133,10 +176,10 @@ def trip_capacitances():
     return values
 
 
-def test_trip_point_offset_kicks_and_vcm():
+def test_trip_point_and_kicks():
     values = blocks.trip_point(figures_text(trip_figures()), LSB, trip_capacitances(), VREF)
-    assert values["offset_v"] == pytest.approx(-1.295 * LSB, rel=1e-9)
-    assert values["vcm_v"] == pytest.approx(0.5994, rel=1e-12)
+    assert values["trip_v"] == pytest.approx(-1.295 * LSB, rel=1e-9)
+    assert "offset_v" not in values and "vcm_v" not in values
     # Only the part that differs with the outcome: 0.21 and -0.17 about 0.02, 0.05 and -0.03 about 0.01
     assert values["kick_top_0_v"] == pytest.approx(0.19 * LSB, rel=1e-9)
     assert values["kick_top_1_v"] == pytest.approx(-0.19 * LSB, rel=1e-9)
@@ -330,38 +373,107 @@ def test_garbled_seed_fails(monkeypatch, value):
 
 # Block runs through a fake ngspice
 
-def test_block_figures_from_canned_runs(tmp_path, monkeypatch):
+SAMPLE_HEADER = Path(__file__).resolve().parent / "cases" / "signoff_header_sample.spice"
+
+
+def canned_block_runs(tmp_path, monkeypatch, mismatch):
+    """Canned block runs behind a fake ngspice that logs each deck it runs, and the sign-off's environment.
+
+    The sample's array has 1 fF more on its LSB half than the nominal array, its comparator trips at
+    +50.6 mV with ideal inputs, and the nominal one at -2.5 mV with ideal inputs and -1.295 LSB on the top
+    plate.
+    """
     canned = tmp_path / "canned"
     canned.mkdir()
-    (canned / "cdac.txt").write_text(cdac_log())
-    (canned / "cmp_noise.txt").write_text(figures_text({"trip_mv": 1.2, "noise_mv": 0.35}))
-    (canned / "cmp_trip.txt").write_text(figures_text(trip_figures()))
+    (canned / "cdac.txt").write_text(cdac_log(vcm=0.5962, change={"c_p0_ff": 2 * UNIT + 1.0}))
+    (canned / "cdac_nominal.txt").write_text(cdac_log())
+    (canned / "cmp_noise.txt").write_text(figures_text({"trip_mv": 50.6, "noise_mv": 0.35}))
+    (canned / "cmp_noise_nominal.txt").write_text(figures_text({"trip_mv": -2.5}))
+    (canned / "cmp_trip_nominal.txt").write_text(figures_text(trip_figures()))
     (canned / "track.txt").write_text(track_output(-2e-3, 1.5e-3, 0.02))
     binary = tmp_path / "bin"
     binary.mkdir()
-    (binary / "ngspice").write_text(f"#!/bin/sh\ncat '{canned}'/\"${{2%.sp}}.txt\"\n")
+    (binary / "ngspice").write_text(f"#!/bin/sh\necho \"$2\" >> '{tmp_path}/decks.txt'\n"
+                                    f"cat '{canned}'/\"${{2%.sp}}.txt\"\n")
     (binary / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
-    for name, value in [("SIGNOFF_VREF", "1.2"), ("SIGNOFF_HEADER", "/runs/header.spice"),
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER.read_text().replace("MC_MM_SWITCH=1", f"MC_MM_SWITCH={int(mismatch)}"))
+    for name, value in [("SIGNOFF_VREF", "1.2"), ("SIGNOFF_HEADER", str(header)),
                         ("SIGNOFF_NETLIST", "/runs/netlist.spice")]:
         monkeypatch.setenv(name, value)
     folder = tmp_path / "run"
     folder.mkdir()
+    return folder
+
+
+def test_sample_takes_its_own_draws_and_the_nominal_top_plate(tmp_path, monkeypatch):
+    folder = canned_block_runs(tmp_path, monkeypatch, mismatch=True)
 
     parameters, printed = blocks.block_figures(folder, "test")
 
-    # Search and hold set anew in the decks
-    assert ".param trip_centre=0 trip_range=0.15 trials=13" in (folder / "cmp_trip.sp").read_text()
+    # Every block run once, the top plate and the searches without mismatch
+    assert (tmp_path / "decks.txt").read_text().split() == [
+        "cdac.sp", "cmp_noise.sp", "cdac_nominal.sp", "cmp_noise_nominal.sp", "cmp_trip_nominal.sp", "track.sp"]
+    nominal = f".include {folder / 'header_nominal.spice'}"
+    for name in ["cdac_nominal", "cmp_noise_nominal", "cmp_trip_nominal"]:
+        assert (folder / f"{name}.sp").read_text().splitlines()[1] == nominal
+    for name in ["cdac", "cmp_noise", "track"]:
+        assert (folder / f"{name}.sp").read_text().splitlines()[1] == f".include {tmp_path / 'header.spice'}"
+    assert ".param MC_MM_SWITCH=0" in (folder / "header_nominal.spice").read_text().splitlines()
+    assert ".param trip_centre=0 trip_range=0.01 trials=9 search_only=1" in (folder / "cmp_noise_nominal.sp").read_text()
+    assert ".param trip_centre=-2.500000e-03 trip_range=0.005 trials=8" in (folder / "cmp_trip_nominal.sp").read_text()
     assert ".param droop_hold=120e-9 frame=120e-9" in (folder / "track.sp").read_text().splitlines()
 
+    # The sample's own array, VCM and comparator
+    assert parameters["c_p0_ff"] == pytest.approx(2 * UNIT + 1.0, rel=1e-9)
+    assert parameters["vcm_v"] == pytest.approx(0.5962, rel=1e-9)
     assert parameters["noise_v"] == pytest.approx(0.35e-3, rel=1e-9)
+
+    # Offset: the sample's trip point with the nominal shift of -1.295 LSB less -2.5 mV
+    shift = -1.295 * LSB + 2.5e-3
+    assert parameters["offset_v"] == pytest.approx(50.6e-3 + shift, rel=1e-9)
+    assert printed["offset_mv"] == pytest.approx((50.6e-3 + shift) * 1e3, rel=1e-9)
+    assert printed["offset_ideal_inputs_mv"] == pytest.approx(50.6, rel=1e-9)
+    assert printed["offset_shift_mv"] == pytest.approx(shift * 1e3, rel=1e-9)
+
+    # Parasitics from the nominal steps less the nominal array, not the sample's
     assert parameters["c_parasitic_ff"] == pytest.approx(310.0, abs=1e-3)
+    assert printed["c_parasitic_small_signal_ff"] == pytest.approx(300.0, abs=1e-3)
     assert parameters["c_parasitic_slope_ff_per_v"] == pytest.approx(-15.0, abs=1e-6)
     assert parameters["track_memory"] == pytest.approx(0.02, abs=1e-9)
     assert printed["noise_lsb"] == pytest.approx(0.35e-3 / LSB, rel=1e-9)
-    assert printed["offset_mv"] == pytest.approx(-1.295 * LSB * 1e3, rel=1e-9)
-    assert printed["offset_ideal_inputs_mv"] == pytest.approx(1.2, rel=1e-9)
-    assert printed["vcm_error_lsb"] == pytest.approx((0.5994 - 0.6) / LSB, rel=1e-9)
+    assert printed["vcm_error_lsb"] == pytest.approx((0.5962 - 0.6) / LSB, rel=1e-9)
     assert printed["decision_shift_lsb"] == pytest.approx((-0.17 + 0.03) - (0.21 - 0.05), rel=1e-9)
     assert printed["pedestal_lsb"] == pytest.approx(-2e-3 / LSB, rel=1e-6)
-    assert printed["c_parasitic_small_signal_ff"] == pytest.approx(300.0, abs=1e-3)
+
+
+def test_nominal_run_is_its_own_nominal_array_and_search(tmp_path, monkeypatch):
+    folder = canned_block_runs(tmp_path, monkeypatch, mismatch=False)
+
+    parameters, printed = blocks.block_figures(folder, "test")
+
+    assert (tmp_path / "decks.txt").read_text().split() == ["cdac.sp", "cmp_noise.sp", "cmp_trip_nominal.sp",
+                                                             "track.sp"]
+    assert ".param trip_centre=5.060000e-02 trip_range=0.005 trials=8" in (folder / "cmp_trip_nominal.sp").read_text()
+
+    # The offset is the top plate's own trip point, and the parasitics leave the same array out
+    assert parameters["offset_v"] == pytest.approx(-1.295 * LSB, rel=1e-9)
+    assert printed["offset_shift_mv"] == pytest.approx((-1.295 * LSB - 50.6e-3) * 1e3, rel=1e-9)
+    assert parameters["c_parasitic_ff"] == pytest.approx(309.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("deck", ["cmp_noise_nominal", "cdac_nominal", "cmp_trip_nominal"])
+def test_sample_without_a_nominal_run_fails(tmp_path, monkeypatch, deck):
+    folder = canned_block_runs(tmp_path, monkeypatch, mismatch=True)
+    (tmp_path / "canned" / f"{deck}.txt").write_text("Doing analysis at TEMP = 27.000000\n")
+    with pytest.raises(BenchError, match=deck.split("_nominal")[0]):
+        blocks.block_figures(folder, "test")
+
+
+def test_header_without_its_mismatch_switch_fails(tmp_path, monkeypatch):
+    folder = canned_block_runs(tmp_path, monkeypatch, mismatch=True)
+    header = tmp_path / "header.spice"
+    header.write_text(header.read_text().replace(".param MC_MM_SWITCH=1\n", ""))
+    with pytest.raises(BenchError, match="MC_MM_SWITCH"):
+        blocks.block_figures(folder, "test")
