@@ -67,8 +67,8 @@ module sar_adc_model_tb;
   string path;
   int record;
   real levels[LEVELS];
-  int count, bits, skip, cycles;
-  real low, step, amplitude, middle;
+  int count, bits, skip, cycles, target, code;
+  real low, high, step, amplitude, middle, trial_level;
   logic random_bits[MAX_BITS];
   logic low_bits[MAX_BITS];
 
@@ -82,6 +82,20 @@ module sar_adc_model_tb;
   task automatic wait_conversion();
     @(posedge valid);
     #1;
+  endtask
+
+  // Hold a level until two conversions have sampled it, and give the second code
+  // The first of them still carries the track memory of the level before.
+  task automatic settled_code(input real wanted, output int result);
+    int seen;
+    vin = wanted;
+    seen = 0;
+    for (int k = 0; k < 4 && seen < 2; k++) begin
+      wait_conversion();
+      if (code_level == wanted) seen++;
+    end
+    if (seen < 2) $fatal(1, "sar_adc_model_tb: no two conversions sampled %.6f V", wanted);
+    result = dout;
   endtask
 
   initial begin
@@ -161,6 +175,28 @@ module sar_adc_model_tb;
         wait_conversion();
         $fwrite(record, "code %0d %.9e %0d %0d\n", i, code_level, dout, rnd);
       end
+    end
+
+    // Find the lowest input that gives the target code or above, by bisection
+    else if (mode == "transition") begin
+      if (!$value$plusargs("code=%d", target) || !$value$plusargs("low=%f", low) ||
+          !$value$plusargs("high=%f", high) || !$value$plusargs("trials=%d", count) || count < 1 || !(low < high))
+        $fatal(1, "sar_adc_model_tb: transition needs +code, +low, +high above +low and +trials");
+      settled_code(low, code);
+      $fwrite(record, "trial 0 %.9e %0d\n", low, code);
+      if (code >= target) $fatal(1, "sar_adc_model_tb: code %0d at the lowest level %.6f V", code, low);
+      settled_code(high, code);
+      $fwrite(record, "trial 1 %.9e %0d\n", high, code);
+      if (code < target) $fatal(1, "sar_adc_model_tb: code %0d at the highest level %.6f V", code, high);
+      for (int i = 0; i < count; i++) begin
+        trial_level = (low + high) / 2.0;
+        settled_code(trial_level, code);
+        $fwrite(record, "trial %0d %.9e %0d\n", i + 2, trial_level, code);
+        if (code >= target) high = trial_level;
+        else low = trial_level;
+      end
+      $fwrite(record, "transition %0d %.9e %.9e\n", target, low, high);
+      $display("sar_adc_model_tb: code %0d from %.6f V", target, high);
     end
 
     else $fatal(1, "sar_adc_model_tb: unknown mode %s", mode);

@@ -18,6 +18,10 @@ SINE_COUNT = 1024
 SINE_CYCLES = 83
 SINE_AMPLITUDE_V = 0.5
 SINE_SKIP = 2
+# Input range: the transitions to codes 1 and 1023 with the model's noise off, each searched between two
+# levels that hold offsets of 0.3 V, in 20 halvings down to 0.7 uV
+TRANSITIONS = {1: (-0.3, 0.4), 1023: (0.8, 1.5)}
+TRANSITION_TRIALS = 20
 
 
 def seed():
@@ -57,6 +61,16 @@ def main():
         if codes.size != SINE_COUNT:
             raise BenchError(f"the sine record holds {codes.size} codes, not {SINE_COUNT}")
         sndr = measure.coherent_sndr(codes, SINE_CYCLES)
+
+        # Input range without noise
+        quiet = blocks.corner_arguments(parameters) + ["+noise_on=0", "+mode=transition",
+                                                       f"+trials={TRANSITION_TRIALS}"]
+        edges = {}
+        for code, (low, high) in TRANSITIONS.items():
+            record = blocks.run_model(quiet + [f"+code={code}", f"+low={low}", f"+high={high}"], folder,
+                                      f"transition_{code}", "model")
+            edges[code] = blocks.read_transition(record, code, TRANSITION_TRIALS,
+                                                 (high - low) / 2**TRANSITION_TRIALS * 1.01)
     except (BenchError, measure.MeasureError, bit_measure.MeasureError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -67,6 +81,8 @@ def main():
     print(f"sndr_db = {sndr:.6g}")
     print(f"sine_middle_v = {middle:.6g}")
     print(f"code_width_lsb = {code_width / lsb:.6g}")
+    for code, level in edges.items():
+        print(f"vin_code_{code}_v = {level:.6g}")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     for name, value in parameters.items():

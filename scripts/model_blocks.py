@@ -280,3 +280,41 @@ def read_codes(path):
         raise BenchError(f"no code in the model record {path}")
     return np.array(levels), np.array(codes)
 
+
+def read_transition(path, code, trials, resolution):
+    """Input of the transition to a code from a model record of its bisection: the middle of the last pair.
+
+    The record holds the two bounds and then each trial with its level and code, and the pair of levels
+    that the last trial left about the transition, which must lie within resolution of each other.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"can't read the model record {path}: {error.strerror}")
+    found, pairs = 0, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "trial" and len(words) == 4:
+                index, level = int(words[1]), float(words[2])
+                if index != found or not np.isfinite(level) or int(words[3]) < 0:
+                    raise ValueError
+                found += 1
+            elif words[0] == "transition" and len(words) == 4:
+                pairs.append((int(words[1]), float(words[2]), float(words[3])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"garbled model record line: {line[:80]}") from None
+    if found != trials + 2 or len(pairs) != 1:
+        raise BenchError(f"the model record {path} holds {found} trials and {len(pairs)} transitions, "
+                         f"not {trials + 2} and 1")
+    target, low, high = pairs[0]
+    if target != code:
+        raise BenchError(f"the model record {path} holds the transition to code {target}, not {code}")
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < high - low <= resolution):
+        raise BenchError(f"the transition to code {code} lies between {low} and {high} V, not within {resolution} V")
+    return (low + high) / 2
+

@@ -301,6 +301,101 @@ def test_missing_record_fails(tmp_path):
         blocks.read_codes(tmp_path / "none.txt")
 
 
+# Transition records
+
+def transition_record(tmp_path, low=-0.3, high=0.4, trials=4, code=1, edge=0.0191879, extra=None):
+    """A bisection record of the model for a transition at edge, as the testbench writes it."""
+    lines, levels = [], [(low, 0), (high, code + 3)]
+    for index, (level, found) in enumerate(levels):
+        lines.append(f"trial {index} {level:.9e} {found}")
+    for index in range(trials):
+        level = (low + high) / 2
+        above = level >= edge
+        lines.append(f"trial {index + 2} {level:.9e} {code if above else code - 1}")
+        low, high = (low, level) if above else (level, high)
+    lines.append(f"transition {code} {low:.9e} {high:.9e}")
+    return write_record(tmp_path, lines + (extra or []))
+
+
+@pytest.mark.parametrize("code, low, high, edge", [(1, -0.3, 0.4, 0.0191879), (1, -0.3, 0.4, -0.0784),
+                                                   (1023, 0.8, 1.5, 1.17316)])
+def test_transition_is_the_middle_of_the_last_pair(tmp_path, code, low, high, edge):
+    path = transition_record(tmp_path, low, high, trials=20, code=code, edge=edge)
+    resolution = (high - low) / 2**20
+    assert blocks.read_transition(path, code, 20, resolution * 1.01) == pytest.approx(edge, abs=resolution)
+
+
+def test_transition_wider_than_the_resolution_fails(tmp_path):
+    path = transition_record(tmp_path, trials=4)
+    with pytest.raises(BenchError, match="not within"):
+        blocks.read_transition(path, 1, 4, 0.7 / 2**5)
+
+
+@pytest.mark.parametrize("extra, match", [
+    (["transition 1 1.0e-03 1.1e-03"], "2 transitions"),
+    (["trial 6 1.0e-03 1"], "7 trials"),
+    (["code 0 1.0e-01 85 1"], "garbled"),
+    (["trial 7 1.0e-03"], "garbled"),
+    (["trial 7 nan 1"], "garbled"),
+    (["trial 7 1.0e-03 -1"], "garbled"),
+])
+def test_garbled_transition_record_fails(tmp_path, extra, match):
+    with pytest.raises(BenchError, match=match):
+        blocks.read_transition(transition_record(tmp_path, extra=extra), 1, 4, 1.0)
+
+
+def test_transition_to_another_code_fails(tmp_path):
+    with pytest.raises(BenchError, match="code 1023, not 1"):
+        blocks.read_transition(transition_record(tmp_path, code=1023, edge=0.1), 1, 4, 1.0)
+
+
+@pytest.mark.parametrize("trials", [3, 5])
+def test_transition_with_another_count_of_trials_fails(tmp_path, trials):
+    with pytest.raises(BenchError, match=f"not {trials + 2} and 1"):
+        blocks.read_transition(transition_record(tmp_path, trials=4), 1, trials, 1.0)
+
+
+def test_missing_transition_record_fails(tmp_path):
+    with pytest.raises(BenchError, match="record"):
+        blocks.read_transition(tmp_path / "none.txt", 1, 4, 1.0)
+
+
+# Transitions in the built model
+
+def model_transition(tmp_path, code, low, high, extra=()):
+    """Input of a transition that the built model finds with its noise off, and the model's log."""
+    arguments = ["+noise_on=0", "+mode=transition", "+trials=20", f"+code={code}", f"+low={low}", f"+high={high}",
+                 *extra]
+    record = blocks.run_model(arguments, tmp_path, f"transition_{code}", "test")
+    edge = blocks.read_transition(record, code, 20, (high - low) / 2**20 * 1.01)
+    return edge, (tmp_path / f"transition_{code}.log").read_text()
+
+
+@pytest.mark.parametrize("code, low, high", [(1, -0.3, 0.4), (1023, 0.8, 1.5)])
+def test_ideal_model_steps_one_lsb_from_each_end(tmp_path, code, low, high):
+    # The ideal array of the model has no parasitics, so code k starts at k LSB
+    edge, log = model_transition(tmp_path, code, low, high)
+    assert edge == pytest.approx(code * LSB, abs=1e-6)
+    # Two conversions at each of the two bounds and 20 trials
+    assert "44 conversions, done" in log
+
+
+@pytest.mark.parametrize("offset_mv", [10.0, -25.0])
+def test_offset_moves_both_ends_by_itself(tmp_path, offset_mv):
+    extra = [f"+offset_v={offset_mv * 1e-3}"]
+    low, _ = model_transition(tmp_path, 1, -0.3, 0.4, extra)
+    high, _ = model_transition(tmp_path, 1023, 0.8, 1.5, extra)
+    assert low == pytest.approx(LSB + offset_mv * 1e-3, abs=1e-6)
+    assert high == pytest.approx(1023 * LSB + offset_mv * 1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("code, low, high", [(1, 0.01, 0.4), (1, -0.3, -0.01), (1023, 0.8, 1.1),
+                                             (1023, 1.5, 0.8)])
+def test_bounds_that_hold_no_transition_fail(tmp_path, code, low, high):
+    with pytest.raises(BenchError, match="the model failed"):
+        model_transition(tmp_path, code, low, high)
+
+
 # Model runs
 
 @pytest.fixture
