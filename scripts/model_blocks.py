@@ -18,12 +18,13 @@ TRACK_LEVELS = [0.0, 1.2, 0.0, 0.67, 0.81, 0.1, 1.1]
 # Each sample of the track bench held for 120 ns, long enough to read it 94 ns after the switch opens,
 # from 200 ns, after the first track phase
 TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
-# Search the nominal comparator's trip point with ideal inputs over 10 mV on each side, down to 39 uV
-# like the search on the top plate, and stop before the .noise. Without mismatch it trips at -1.4 mV at tt
-# and -2.5 mV at ss_cold, and the sample's own search covers 80 mV.
+# Search the nominal comparator's trip point with ideal inputs over 10 mV on each side in 9 halvings,
+# down to 39 uV, and stop before the .noise. Without mismatch it trips at -1.4 mV at tt, -2.5 mV at
+# ss_cold and -1.1 mV at ff_hot, and the sample's own search covers 80 mV.
 NOMINAL_SEARCH = {"trip_centre": 0, "trip_range": 0.01, "trials": 9, "search_only": 1}
-# Search the trip point on the top plate over 5 mV on each side of the nominal trip point with ideal
-# inputs, down to 39 uV (0.033 LSB). The two lie 1.2 mV apart at tt and 0.6 mV at ss_cold.
+# Search the trip point on the top plate over at least 5 mV on each side of that point in 8 halvings,
+# which leave the last two trials 0.04 to 0.06 LSB apart. Without mismatch the two trip points lie 1.1,
+# 0.6 and 2.0 mV apart at tt, ss_cold and ff_hot.
 TRIP_RANGE_V = 0.005
 TRIP_TRIALS = 8
 PARASITICS = ("c_parasitic_ff", "c_parasitic_slope_ff_per_v")
@@ -102,7 +103,7 @@ def trip_point(output, lsb, capacitances, vref):
              "shift_top_1_lsb", "shift_vcm_0_lsb", "shift_vcm_1_lsb", "vcm_coupling_0", "vcm_coupling_1"]
     figures = need(measure.read_figures(output), names, "cmp_trip")
     low, high, up, down, top_0, top_1, vcm_0, vcm_1, coupling_0, coupling_1 = figures
-    # The last two trials lie about 0.05 LSB apart
+    # The last two trials lie 0.04 to 0.06 LSB apart
     if not low < high <= low + 0.1:
         raise BenchError(f"cmp_trip: the trip point lies between {low} and {high} LSB")
     if not up > 0 > down:
