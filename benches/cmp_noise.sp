@@ -99,6 +99,8 @@ if (failed > 0) | (edge_distance < 1e-4)
   quit
 end
 echo "trip_mv = $&trip_mv"
+
+* Stop here in a search alone
 if search_only > 0
   quit
 end
