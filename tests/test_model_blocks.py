@@ -516,7 +516,8 @@ def test_sample_takes_its_own_draws_and_the_nominal_top_plate(tmp_path, monkeypa
     for name in ["cdac", "cmp_noise", "track"]:
         assert (folder / f"{name}.sp").read_text().splitlines()[1] == f".include {tmp_path / 'header.spice'}"
     assert ".param MC_MM_SWITCH=0" in (folder / "header_nominal.spice").read_text().splitlines()
-    assert ".param trip_centre=0 trip_range=0.01 trials=9 search_only=1" in (folder / "cmp_noise_nominal.sp").read_text()
+    search = (folder / "cmp_noise_nominal.sp").read_text()
+    assert ".param trip_centre=0 trip_range=0.01 trials=9 search_only=1" in search
     assert ".param trip_centre=-2.500000e-03 trip_range=0.005 trials=8" in (folder / "cmp_trip_nominal.sp").read_text()
     assert ".param droop_hold=120e-9 frame=120e-9" in (folder / "track.sp").read_text().splitlines()
 
