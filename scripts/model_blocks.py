@@ -15,8 +15,8 @@ MODEL_SOURCES = [ROOT / "model/sar_adc_model.sv", ROOT / "model/sar_adc_model_tb
 TIMEOUT = 600
 # Input steps of the track bench, from the level held before its first one
 TRACK_LEVELS = [0.0, 1.2, 0.0, 0.67, 0.81, 0.1, 1.1]
-# Each sample of the track bench held for 120 ns, long enough to read it 94 ns after the switch opens,
-# from 200 ns, after the first track phase
+# Each sample of the track bench held for 120 ns, long enough to read it 94 ns after its step and 10 ns
+# after the switch opens, from 200 ns, after the first track phase
 TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
 # Search the nominal comparator's trip point with ideal inputs over 10 mV on each side in 9 halvings,
 # down to 39 uV, and stop before the .noise. Without mismatch it trips at -1.4 mV at tt, -2.5 mV at
