@@ -12,7 +12,7 @@ rpd pd_source pd 100
 
 * Trip search over trip_range on each side of trip_centre, in trials halvings
 * A search alone (search_only=1) stops after the trip point.
-.param trip_centre=0 trip_range=0.08 trials=16 search_only=0
+.param trip_centre=0 trip_range=0.04 trials=15 search_only=0
 
 * Inputs through the source impedance
 * The two 500 ohm sources add about 3% to the noise figure.
@@ -66,9 +66,10 @@ let kt = 0
 * Find the trip point
 * A drawn comparator has a few mV of offset from its wiring, and 0.1 mV from a
 * wrong trip point would time a decision far faster than the one that the last
-* decisions of a conversion make. By default halve +-80 mV, three sigma of
-* offset with mismatch, 16 times, down to 2.4 uV, and read each decision from
-* the latch outputs at 35 ns.
+* decisions of a conversion make. By default halve +-40 mV, about seven sigma
+* of offset with mismatch, 15 times, down to 2.4 uV, and read each decision
+* from the latch outputs at 25 ns, twice as long after the clock edge as a
+* decision within a microvolt takes at ss_cold.
 let low = trip_centre - trip_range
 let high = trip_centre + trip_range
 let failed = 0
@@ -76,10 +77,10 @@ let step = 0
 while step < trials
   let trial = 0.6 + (low + high)/2
   alter vinp dc = $&trial
-  tran 0.01n 36n 0 0.05n
+  tran 0.01n 26n 0 0.05n
   let outcome = 0
   let gap = v(xdut.latch_p) - v(xdut.latch_n)
-  meas tran outcome find gap at=35n > /dev/null
+  meas tran outcome find gap at=25n > /dev/null
   if abs(outcome) < half
     let failed = 1
   end
@@ -112,7 +113,7 @@ end
 * are printed.
 let above = 0.6 + trip + 1e-4
 alter vinp dc = $&above
-tran 0.01n 40n 0 0.05n
+tran 0.01n 30n 0 0.05n
 let split = v(xdut.latch_p) - v(xdut.latch_n)
 meas tran start when v(xdut.clk_gated)=$&half rise=1 > /dev/null
 meas tran stop when split=$&part rise=1 > /dev/null

@@ -5,7 +5,6 @@
 .include fixture.spice
 
 * Hold trtol at 3, which the configuration's xtrtol keeps with the bridges in the deck
-* Chosen by the trip-point spread of every decision (run records, Step control): on the retuned, extracted
-* comparator this holds one trip point at every corner without the time grid that the comparator needed
-* before its third retuning
-.options klu reltol=1e-4 trtol=3 bypass=1
+* Chosen by the trip-point spread of every decision (run records, Step control). The comparator integrates for
+* up to 6 ns at ss_cold, and at reltol 1e-4 the decisions of one transfer run disagreed by 0.25 LSB there.
+.options klu reltol=5e-5 trtol=3 bypass=1

@@ -389,9 +389,28 @@ class Run:
     models_fet: Path
 
 
-def control_search(control, vdd):
-    """The trip search of the bench's control section: its range, count, transient and decision."""
+def deck_parameters(body):
+    """The .param values of the bench's deck, names in lower case."""
+    values = {}
+    for line in logical_lines(body):
+        if line.lower().startswith(".param"):
+            for name, value in pairs(line).items():
+                values[name] = evaluate(value, lambda other: unknown_name(other, "the bench's .param lines"))
+    return values
+
+
+def control_search(control, vdd, parameters=None):
+    """The trip search of the bench's control section: its range, count, transient and decision. Names in its
+    range and count are the deck's parameters."""
     text = "\n".join(control)
+    parameters = parameters or {}
+
+    def value(expression, what):
+        def lookup(name):
+            if name not in parameters:
+                raise BudgetError(f"the bench's {what} names {name}, which no .param of the deck sets")
+            return parameters[name]
+        return evaluate(expression, lookup)
 
     def one(pattern, what, within=text):
         found = re.findall(pattern, within, re.M)
@@ -400,13 +419,19 @@ def control_search(control, vdd):
         return found[0]
 
     save = one(r"^save .*$", "save lines")
-    loop = one(r"^while step < \d+$\n(?:.*\n)*?^destroy all$\n^let step = step \+ 1$\n^end$", "search loops")
-    count = int(one(r"^while step < (\d+)$", "counts", loop))
+    loop = one(r"^while step < \w+$\n(?:.*\n)*?^destroy all$\n^let step = step \+ 1$\n^end$", "search loops")
+    count = value(one(r"^while step < (\w+)$", "counts", loop), "count of trials")
+    if count != int(count) or count < 1:
+        raise BudgetError(f"the bench's trip search runs {count} trials")
+    count = int(count)
     ahead = text[:text.index(loop)]
-    low = re.findall(rf"^let low = ({NUMBER})$", ahead, re.M)
-    high = re.findall(rf"^let high = ({NUMBER})$", ahead, re.M)
+    low = re.findall(r"^let low = ([^=]+)$", ahead, re.M)
+    high = re.findall(r"^let high = ([^=]+)$", ahead, re.M)
     if not low or not high:
         raise BudgetError("the bench's trip search has no starting range")
+    low, high = value(low[-1], "range"), value(high[-1], "range")
+    if not low < high:
+        raise BudgetError(f"the bench's trip search runs from {low} to {high} V")
     base = one(rf"^let trial = ({NUMBER}) \+ \(low \+ high\)/2$", "trial levels", loop)
     source = one(r"^alter (\w+) dc = \$&trial$", "input sources", loop)
     tran = one(r"^tran .*$", "transients", loop)
@@ -416,8 +441,7 @@ def control_search(control, vdd):
     divisor = one(rf"^let {half} = vdd/({NUMBER})$", f"definitions of {half}")
     one(rf"^if {outcome} > 0$\n^let high = \(low \+ high\)/2$", "decisions that lower the top of the range", loop)
     decision = [f"let {expression} = {gap}", f"meas tran {outcome} find {expression} at={time} > /dev/null"]
-    return Search(save, source, float(base), float(low[-1]), float(high[-1]), count, tran, decision, outcome,
-                  vdd / float(divisor))
+    return Search(save, source, float(base), low, high, count, tran, decision, outcome, vdd / float(divisor))
 
 
 def header_value(header, name):
@@ -1107,7 +1131,7 @@ def budget(options):
     (options.work / "cells.spice").write_text(before + "\n".join(lines) + "\n" + after)
     deck = options.work / "offset.sp"
     deck.write_text(f"{run.header}.include cells.spice\n{run.body}{run.tail}.end\n")
-    search = control_search(run.control, run.vdd)
+    search = control_search(run.control, run.vdd, deck_parameters(run.body))
     environment = simulator_environment(run)
 
     # Step every gate source, with the noise run beside the first searches

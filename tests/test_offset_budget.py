@@ -305,11 +305,21 @@ def test_run_folder_and_the_bench_search(tmp_path):
     assert run.corner == "tt" and run.instance == "xdut"
     assert run.trip == pytest.approx(-1.39038e-3)
     assert run.models_global == Path("/kit/models_global.spice")
-    found = budget.control_search(run.control, run.vdd)
-    assert (found.low, found.high, found.count, found.base, found.source) == (-0.08, 0.08, 16, 0.6, "vinp")
-    assert found.tran == "tran 0.01n 36n 0 0.05n"
+    found = budget.control_search(run.control, run.vdd, budget.deck_parameters(run.body))
+    assert (found.low, found.high, found.count, found.base, found.source) == (-0.04, 0.04, 15, 0.6, "vinp")
+    assert found.tran == "tran 0.01n 26n 0 0.05n"
     assert found.threshold == pytest.approx(0.9)
-    assert found.decision[1] == "meas tran outcome find gap at=35n > /dev/null"
+    assert found.decision[1] == "meas tran outcome find gap at=25n > /dev/null"
+
+
+def test_search_range_and_count_from_the_deck_parameters(tmp_path):
+    run = budget.read_run(write_run(tmp_path / "cmp_noise/tt"))
+    found = budget.control_search(run.control, run.vdd, {"trip_centre": 0.01, "trip_range": 0.002, "trials": 7})
+    assert (found.low, found.high, found.count) == (pytest.approx(0.008), pytest.approx(0.012), 7)
+    with pytest.raises(BudgetError, match="trip_range, which no .param"):
+        budget.control_search(run.control, run.vdd, {"trip_centre": 0.0, "trials": 7})
+    with pytest.raises(BudgetError, match="runs 2.5 trials"):
+        budget.control_search(run.control, run.vdd, {"trip_centre": 0.0, "trip_range": 0.04, "trials": 2.5})
 
 
 def test_noise_deck_writes_every_contribution(tmp_path):
@@ -336,10 +346,10 @@ def test_changed_search_fails(tmp_path):
     run = budget.read_run(write_run(tmp_path / "cmp_noise/tt"))
     control = [line.replace("if outcome > 0", "if outcome < 0") for line in run.control]
     with pytest.raises(BudgetError, match="lower the top"):
-        budget.control_search(control, run.vdd)
+        budget.control_search(control, run.vdd, budget.deck_parameters(run.body))
     control = [line for line in run.control if not line.startswith("while step")]
     with pytest.raises(BudgetError, match="search loops"):
-        budget.control_search(control, run.vdd)
+        budget.control_search(control, run.vdd, budget.deck_parameters(run.body))
 
 
 def test_samples_of_the_same_corner(tmp_path):
