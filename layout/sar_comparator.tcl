@@ -56,6 +56,13 @@ proc pcon {x y} {
     pad li $x $y 0.165 0.085
 }
 
+# Poly contact narrow enough for gate fingers at the smallest pitch
+proc fingercon {x y} {
+    pad poly $x $y 0.135 0.165
+    pad pc $x $y 0.085
+    pad li $x $y 0.085 0.165
+}
+
 # Transistor with vertical fingers
 # The strips of source and drain are 0.29 um long, each with a column of
 # contacts and li. Fingers are laid out from x in the direction dir (1 or -1),
@@ -85,16 +92,6 @@ proc mos {kind x dir y w l nf} {
     return [list $strips $gates]
 }
 
-# Single gate contact below (side -1) or above (side 1) the diffusion edge ye
-# Returns the y of the contact.
-proc gatecon {x l ye side} {
-    set yc [expr {$ye + $side*0.275}]
-    rect poly [expr {$x-$l/2.0}] $ye [expr {$x+$l/2.0}] $yc
-    pcon $x $yc
-    v0 $x $yc
-    return $yc
-}
-
 # Ring of p-tap with li and m1 around x1 y1 x2 y2 (inner edges)
 proc ring {x1 y1 x2 y2} {
     set t 0.34
@@ -122,7 +119,6 @@ proc ring {x1 y1 x2 y2} {
         }
     }
 }
-
 
 # Tracks
 # Every net that leaves a device runs on an m2 track of a channel between rows.
@@ -163,9 +159,7 @@ proc dev {kind x dir y w l nf nets gate sdch gch {at ""}} {
             if {$net eq "-"} continue
             set gy [expr {$ye+$side*(0.385 + 0.54*$level)}]
             rect poly [expr {$gx-$l/2.0}] [expr {$ye+$side*0.13}] [expr {$gx+$l/2.0}] $gy
-            pad poly $gx $gy 0.135 0.165
-            pad pc $gx $gy 0.085
-            pad li $gx $gy 0.085 0.165
+            fingercon $gx $gy
             v0 $gx $gy
             set ty [onto $gch $net $gx]
             wire m1 0.23 [list $gx $gy $gx $ty]
@@ -211,191 +205,205 @@ proc tracks {} {
     }
 }
 
-# Tap strip of psd (vss) or nsd (vdd) from x1 to x2, with its own li and a
-# stub to the supply track
+# Tap strip of psd (vss) or nsd (vdd) between x1 and x2, with its own li and
+# a stub to the supply track
 proc tap {kind x1 x2 y ch net} {
     set t [dict get {p psd n nsd} $kind]
     set c [dict get {p psc n nsc} $kind]
-    rect $t $x1 $y $x2 [expr {$y+0.41}]
-    rect li $x1 [expr {$y+0.12}] $x2 [expr {$y+0.29}]
-    for {set x [expr {$x1+0.2}]} {$x < $x2-0.15} {set x [expr {$x+0.5}]} {
+    set xa [expr {min($x1,$x2)}]
+    set xb [expr {max($x1,$x2)}]
+    rect $t $xa $y $xb [expr {$y+0.41}]
+    rect li $xa [expr {$y+0.12}] $xb [expr {$y+0.29}]
+    for {set x [expr {$xa+0.2}]} {$x < $xb-0.15} {set x [expr {$x+0.5}]} {
         pad $c $x [expr {$y+0.205}] 0.085
     }
-    set xm [expr {($x1+$x2)/2.0}]
+    set xm [expr {($xa+$xb)/2.0}]
     set ty [onto $ch $net $xm]
     v0 $xm [expr {$y+0.205}]
     wire m1 0.23 [list $xm [expr {$y+0.205}] $xm $ty]
     v1 $xm $ty
 }
 
+# Gate capacitors MCAPP and MCAPN, W and L in um
+# They sit at the outer ends of the PMOS pocket and grow outward and upward,
+# and everything above and beside them follows.
+set capsize {1.0 1.0}
+lassign $capsize capw capl
+
+# Rows and edges
+set y2 5.6
+set ypocket 8.3
+set y3 9.6
+set ytop [expr {max($y3+2.0, $ypocket+$capw)}]
+set y4 [expr {$ytop+2.9}]
+set y5 [expr {$y4+6.8}]
+set xouter [expr {5.99 + $capl}]
+set xclock [expr {max(7.4, $xouter+0.5)}]
+set edge [expr {$xclock+1.15}]
+
 # Channels
-# ch0 lies beside the ring, ch1 between the pair and the second row, ch2 under
-# the PMOS of the latch, ch3 above it, ch4 between the logic rows and ch5 at the
-# top. In ch2 the two latch tracks cross the axis between VSS shields, so that
-# neither sees a clock track.
-track ch0 cgb -0.9
-track ch0 cg -1.4
-track ch1 vss 3.07
-foreach net {first_p first_n tail} { track ch1 $net 3.55 }
-foreach net {latch_p latch_n latch_tail} { track ch1 $net 4.0 }
-foreach net {first_p first_n} { track ch2 $net 7.1 }
-track ch2 cg 7.6
-track ch2 cgb 8.1
-track ch2 clk_late_b 8.6
-track ch2 vss 9.1
-track ch2 latch_n 9.6
-track ch2 latch_p 10.1
-track ch2b vss 10.6
+# pair runs over the input pair, ch1 lies between the pair and the NMOS row,
+# ch2 between the NMOS row and the PMOS row, ch3 above the PMOS row, ch4
+# between the logic rows and ch5 at the top. In ch2 the latch tracks cross the
+# axis between VSS shields, and first_p and first_n have no track at all.
+track pair drain_p 0.45
+track pair tail 1.0
+track pair drain_n 1.55
+track ch1 vss 3.6
+track ch1 clk_gated 4.1
+track ch1 clk_gated_b 4.6
+foreach net {drain_p drain_n latch_p latch_n tail latch_tail} { track ch1 $net 5.1 }
+track ch2 clk_gated_b 7.0
+track ch2 vss 7.5
+track ch2 latch_n 8.0
+track ch2 latch_p 8.5
+track ch2b vss 9.0
+foreach net {latch_tail latch_p latch_n} { track ch3 $net [expr {$ytop+0.4}] }
+track ch3 vdd [expr {$ytop+0.9}]
+track ch3 clk_gated [expr {$ytop+1.4}]
+track ch3 vss [expr {$ytop+1.9}]
+foreach net {clk_gated_b pd_b set_b reset_b hold hold_b out} { track ch3 $net [expr {$ytop+2.4}] }
+foreach net {clk latch_p latch_n} { track ch4 $net [expr {$y4+2.4}] }
+foreach net {en vss} { track ch4 $net [expr {$y4+2.9}] }
+foreach net {pd set_b} { track ch4 $net [expr {$y4+3.4}] }
+track ch4 reset_b [expr {$y4+3.9}]
+foreach net {clk_gated_b hold} { track ch4 $net [expr {$y4+4.4}] }
+track ch4 pd_b [expr {$y4+4.9}]
+track ch4 hold_b [expr {$y4+5.4}]
+track ch5 vdd [expr {$y5+2.5}]
+foreach net {clk_gated_b pd_b set_b reset_b hold hold_b} { track ch5 $net [expr {$y5+3.0}] }
+foreach net {clk_gated out} { track ch5 $net [expr {$y5+3.5}] }
 
 # Input pair
-# Eight fingers of 2 um in the order A A B B B B A A (A is MINP, B is MINN), so
-# both devices share one centroid on the axis x = 0. A dummy finger at each end
-# has its gate, source and drain on the tail.
-set pl 0.5
+# Sixteen fingers of 2 um in the order A A B B B B A A B B A A A A B B (A is
+# MINP, B is MINN), so both devices share one centroid at the centre of the
+# pair. Turned half a revolution about that centre, the pair maps onto itself
+# with A and B swapped, and so do its gate bars, contacts and tracks: drain_p
+# and drain_n, inp and inn see the same wiring. A dummy finger at each end has
+# its gate, source and drain on the tail.
+set pl 0.15
 set pw 2.0
-set px [expr {-(10*($pl+0.29) + 0.29)/2.0}]
-lassign [mos nlvt $px 1 0 $pw $pl 10] ps pg
+set px [expr {-(18*($pl+0.29) + 0.29)/2.0}]
+lassign [mos nlvt $px 1 0 $pw $pl 18] ps pg
 proc strip {i} { lindex $::ps $i }
 proc finger {i} { lindex $::pg $i }
 
-# Join the A gates below and the B gates above
-foreach {a b} {1 2 7 8} {
-    rect poly [expr {[finger $a]-0.25}] -0.55 [expr {[finger $b]+0.25}] -0.13
+# Join the A gates below and the B gates above, one contact a group
+foreach {a b c} {1 2 2 7 8 8 11 14 13} {
+    rect poly [expr {[finger $a]-$pl/2}] -0.55 [expr {[finger $b]+$pl/2}] -0.13
+    pcon [strip $c] -0.415
+    v0 [strip $c] -0.415
 }
-rect poly [expr {[finger 3]-0.25}] [expr {$pw+0.13}] [expr {[finger 6]+0.25}] [expr {$pw+0.55}]
-pcon [strip 2] -0.415
-pcon [strip 8] -0.415
-pcon 0 [expr {$pw+0.415}]
+foreach {a b c} {3 6 5 9 10 10 15 16 16} {
+    rect poly [expr {[finger $a]-$pl/2}] [expr {$pw+0.13}] [expr {[finger $b]+$pl/2}] [expr {$pw+0.55}]
+    pcon [strip $c] [expr {$pw+0.415}]
+    v0 [strip $c] [expr {$pw+0.415}]
+}
 
 # Tie each dummy gate to its own outer strip, so the dummy is shorted
-foreach i {0 9} j {0 10} {
-    rect poly [expr {[finger $i]-0.25}] -0.55 [expr {[finger $i]+0.25}] -0.13
-    pcon [finger $i] -0.415
-    wire li 0.17 [list [finger $i] -0.415 [strip $j] -0.415 [strip $j] 0]
+foreach i {0 17} j {0 18} side {-1 1} {
+    set ye [expr {$side > 0 ? $pw : 0}]
+    set yc [expr {$ye + $side*0.5}]
+    rect poly [expr {[finger $i]-$pl/2}] [expr {$ye+$side*0.13}] [expr {[finger $i]+$pl/2}] [expr {$ye+$side*0.335}]
+    fingercon [finger $i] $yc
+    wire li 0.33 [list [finger $i] $yc [strip $j] $yc]
+    wire li 0.17 [list [strip $j] $yc [strip $j] $ye]
 }
 set rx [expr {-$px + 0.5}]
 ring -$rx -0.9 $rx 2.9
 
 # Tail, drain_p and drain_n on m2 over the pair
-foreach i {0 1 3 5 7 9 10} {
-    v0 [strip $i] 0.35
-    v1 [strip $i] 0.35
+# The tail track between the drain tracks keeps them from coupling.
+foreach {net strips} {tail {0 1 3 5 7 9 11 13 15 17 18} drain_p {2 8 12 14} drain_n {4 6 10 16}} {
+    foreach i $strips {
+        set y [onto pair $net [strip $i]]
+        v0 [strip $i] $y
+        v1 [strip $i] $y
+    }
 }
-wire m2 0.26 [list [strip 0] 0.35 [strip 10] 0.35]
-foreach i {2 8} {
-    v0 [strip $i] 1.0
-    v1 [strip $i] 1.0
-}
-foreach i {4 6} {
-    v0 [strip $i] 1.65
-    v1 [strip $i] 1.65
-}
-
-# Tail up the axis on m3 to the tail switch
-v2 0 0.35
-spine tail 0 ch1
-wire m3 0.3 {0 0.35 0 3.55}
 
 # Inputs on m3 at equal distances from the axis, out through the bottom edge
-set ybot -2.2
-v0 [strip 2] -0.415
-v0 [strip 8] -0.415
-wire m1 0.17 [list [strip 2] -0.415 [strip 8] -0.415]
-v1 -1.2 -0.415
-v2 -1.2 -0.415
-v0 0 [expr {$pw+0.415}]
-wire m1 0.17 [list 0 [expr {$pw+0.415}] 1.2 [expr {$pw+0.415}]]
-v1 1.2 [expr {$pw+0.415}]
-v2 1.2 [expr {$pw+0.415}]
-foreach x {-1.2 1.2} {
+set ybot -1.6
+wire m1 0.17 [list [strip 2] -0.415 [strip 13] -0.415]
+wire m1 0.17 [list [strip 5] [expr {$pw+0.415}] [strip 16] [expr {$pw+0.415}]]
+foreach x {-1.2 1.2} y [list -0.415 [expr {$pw+0.415}]] {
+    v1 $x $y
+    v2 $x $y
     wire m3 0.3 [list $x $ybot $x [expr {$pw+0.415}]]
 }
 
-# Cascodes and clear switches beside the ring, mirrored
-# MCLR has its VSS strip on the ring's side and ties to it with li.
-set xclr [expr {$rx + 0.34 + 0.3}]
-set xcas [expr {$xclr + 0.73 + 0.33}]
-foreach s {-1 1} side {p n} {
-    lassign [dev n [expr {$s*$xclr}] $s 0.79 0.42 0.15 1 [list - -] cgb - ch0] clr
-    rect li [expr {$s*($rx+0.1)}] 0.91 [lindex $clr 0] 1.09
-    lassign [dev n [expr {$s*$xcas}] $s 0.5 1.0 0.15 1 [list - first_$side] cg ch1 ch0] cas
-    foreach x [list [lindex $clr 1] [lindex $cas 0]] {
-        v0 $x 1.0
-        v1 $x 1.0
-    }
-}
-set xd [lindex $cas 0]
-wire m2 0.26 [list [strip 8] 1.0 -$xd 1.0]
-wire m2 0.26 [list [strip 4] 1.65 [expr {[strip 8]+0.5}] 1.65 [expr {[strip 8]+0.5}] 1.0 $xd 1.0]
-
-# Second row: tail switch, latch reset, second-stage inputs and integration caps
-# Sources and drains go down to ch1, gates up to ch2.
-set y2 4.4
-dev n -0.735 1 $y2 0.5 0.3 2 {vss tail vss} cg ch1 ch2
-dev n -1.785 1 $y2 0.42 0.15 1 {vss tail} cgb ch1 ch2
-dev n 1.785 -1 $y2 0.42 0.15 1 {vss latch_tail} clk_late_b ch1 ch2
+# NMOS row: tail switch, tail clear, latch supply, latch NMOS, second-stage
+# inputs, cascodes and clear switches
+# Sources and drains go down to ch1. The cascodes and clear switches take
+# their gates down there too, beside the strip that does not.
+dev n -0.64 1 $y2 0.42 0.7 1 {tail vss} clk_gated ch1 ch1
+dev n -1.02 -1 $y2 0.42 0.15 1 {tail vss} clk_gated_b ch1 ch2
+dev n 1.02 1 $y2 0.42 0.15 1 {latch_tail vss} clk_gated_b ch1 ch2
 foreach s {-1 1} side {p n} other {n p} {
-    dev n [expr {$s*3.0}] [expr {-$s}] $y2 0.6 0.15 1 [list latch_$side vss] latch_$other ch1 ch2
-    dev n [expr {$s*4.0}] [expr {-$s}] $y2 0.42 0.15 1 [list vss latch_$side] first_$side ch1 ch2
-    lassign [dev n [expr {$s*7.1}] [expr {-$s}] $y2 1.1 1.0 1 {- vss} first_$side ch1 ch2] cap
-    rect li [lindex $cap 0] [expr {$y2-0.19}] [lindex $cap 1] [expr {$y2-0.02}]
-    rect li [expr {[lindex $cap 0]-0.085}] [expr {$y2-0.19}] [expr {[lindex $cap 0]+0.085}] $y2
-    rect li [expr {[lindex $cap 1]-0.085}] [expr {$y2-0.19}] [expr {[lindex $cap 1]+0.085}] $y2
+    dev n [expr {$s*2.05}] $s $y2 0.6 0.15 1 [list latch_$side vss] latch_$other ch1 ch2
+    lassign [dev n [expr {$s*3.06}] $s $y2 2.0 0.5 1 [list latch_$side vss] - ch1 -] rs rsgate
+    lassign [dev n [expr {$s*4.41}] $s $y2 2.0 0.3 1 [list - drain_$side] clk_gated ch1 ch1 [expr {$s*4.555}]] cas
+    lassign [dev n [expr {$s*5.56}] $s $y2 0.42 0.15 1 {- vss} clk_gated_b ch1 ch1 [expr {$s*5.705}]] clr
+    spine drain_$side [lindex $cas 1] {pair ch1}
+
+    # Start both drain spines at the lower drain track, so they match
+    wire m3 0.3 [list [lindex $cas 1] $::track(pair,drain_p) [lindex $cas 1] $::track(pair,drain_n)]
+
+    # Join the clear switch to the cascode source in li
+    rect li [lindex $clr 0] [expr {$y2+0.06}] [lindex $cas 1] [expr {$y2+0.23}]
+
+    # Tie the substrate ring to the VSS strip of the second-stage input
+    wire m1 0.23 [list [lindex $rs 1] 3.07 [lindex $rs 1] $::track(ch1,vss)]
+
+    # PMOS pocket: precharge and gate capacitor
+    # Their strips and the precharge gate go up to ch3.
+    lassign [dev p [expr {$s*4.41}] $s $ypocket 0.5 0.15 1 {- vdd} clk_gated ch3 ch3 [expr {$s*4.555}]] pre
+    lassign [dev p [expr {$s*5.41}] $s $ypocket $capw $capl 1 {vdd vdd} - ch3 -] cap
+
+    # Wire first_p in li alone
+    # The cascode drain runs straight up into the precharge drain, and one li
+    # bar across the gap takes the gates of MRS and MCAP, which both come down
+    # to it in poly. No track or spine of any other net comes near.
+    set yfirst [expr {$y2+2.35}]
+    set xr [lindex $rsgate 0]
+    set xc [expr {[lindex $cap 0] + $s*0.31}]
+    rect poly [expr {$xr-0.25}] [expr {$y2+2.0}] [expr {$xr+0.25}] [expr {$yfirst+0.135}]
+    pcon $xr $yfirst
+    rect poly [expr {$xc-0.165}] [expr {$yfirst-0.135}] [expr {$xc+0.165}] $ypocket
+    pcon $xc $yfirst
+    wire li 0.17 [list $xc $yfirst $xr $yfirst]
+    wire li 0.17 [list [lindex $cas 0] [expr {$y2+2.0}] [lindex $cas 0] $ypocket]
 }
 
-# Third row in its n-well: latch supply, latch PMOS and precharge
+# PMOS row: latch supply and latch PMOS
 # Gates go down to ch2, sources and drains up to ch3.
-set y3 11.5
-track ch3 latch_tail 13.9
-foreach net {latch_p latch_n} { track ch3 $net 14.4 }
-track ch3 vdd 14.9
-foreach net {first_p first_n} { track ch3 $net 15.4 }
-dev p -0.585 1 $y3 1.25 0.15 2 {vdd latch_tail vdd} clk_late_b ch3 ch2
+dev p -0.585 1 $y3 1.25 0.15 2 {latch_tail vdd latch_tail} clk_gated_b ch3 ch2
 foreach s {-1 1} side {p n} other {n p} {
-    dev p [expr {$s*2.355}] [expr {-$s}] $y3 2.0 0.3 2 [list latch_tail latch_$side latch_tail] latch_$other ch3 ch2
-    dev p [expr {$s*3.385}] [expr {-$s}] $y3 0.5 0.15 1 [list vdd first_$side] cg ch3 ch2
-    tap n [expr {$s*4.55}] [expr {$s*3.75}] $y3 ch3 vdd
+    dev p [expr {$s*0.87}] $s $y3 2.0 0.5 1 [list latch_tail latch_$side] latch_$other ch3 ch2
+    tap n [expr {$s*2.25}] [expr {$s*2.75}] $y3 ch3 vdd
 }
-rect nwell -4.73 [expr {$y3-0.18}] 4.73 [expr {$y3+2.0+0.18}]
+rect nwell [expr {-$xouter-0.18}] [expr {$ypocket-0.18}] [expr {$xouter+0.18}] [expr {$ytop+0.18}]
 
 # Logic: clock gate, power-down inverter, SR latch and output
 # The NMOS row sends sources and drains down to ch3 and gates up to ch4, the
 # PMOS row gates down to ch4 and sources and drains up to ch5, so every input
 # has one track in ch4 and every output a spine from ch3 to ch5. A VSS track
 # keeps the latch tracks of ch4 apart from the others.
-track ch3 vss 15.9
-foreach net {cgb pd_b set_b reset_b hold hold_b out} { track ch3 $net 16.4 }
-foreach net {cg clk_late_b} { track ch3 $net 16.9 }
-foreach net {clk latch_p latch_n} { track ch4 $net 19.8 }
-track ch4 en 20.3
-track ch4 vss 20.3
-foreach net {pd set_b} { track ch4 $net 20.8 }
-track ch4 reset_b 21.3
-foreach net {cgb hold} { track ch4 $net 21.8 }
-track ch4 cg 21.3
-track ch4 pd_b 22.3
-track ch4 hold_b 22.8
-track ch5 vdd 26.7
-foreach net {cgb pd_b set_b reset_b hold hold_b clk_late_b} { track ch5 $net 27.2 }
-foreach net {cg out} { track ch5 $net 27.7 }
 
-set y4 17.4
-set y5 24.2
 # Clock NAND3, clock inverter, power-down inverter
-dev n -6.6 1 $y4 1.0 0.15 3 {cgb - - vss} {clk en pd_b} ch3 ch4
-dev p -6.6 1 $y5 0.84 0.15 3 {vdd cgb vdd cgb} {clk en pd_b} ch5 ch4
-dev n -4.6 1 $y4 1.0 0.15 1 {cg vss} cgb ch3 ch4
-dev p -4.6 1 $y5 2.0 0.15 1 {cg vdd} cgb ch5 ch4
+dev n -6.6 1 $y4 1.0 0.15 3 {clk_gated_b - - vss} {clk en pd_b} ch3 ch4
+dev p -6.6 1 $y5 0.84 0.15 3 {vdd clk_gated_b vdd clk_gated_b} {clk en pd_b} ch5 ch4
+dev n -4.6 1 $y4 1.0 0.15 1 {clk_gated vss} clk_gated_b ch3 ch4
+dev p -4.6 1 $y5 2.0 0.15 1 {clk_gated vdd} clk_gated_b ch5 ch4
 dev n -3.45 1 $y4 0.42 0.15 1 {pd_b vss} pd ch3 ch4
 dev p -3.45 1 $y5 0.42 0.15 1 {pd_b vdd} pd ch5 ch4
+
 # Equal inverters on both latch outputs, mirrored
 foreach s {-1 1} side {p n} out {set_b reset_b} {
     dev n [expr {$s*1.3}] [expr {-$s}] $y4 0.42 0.15 1 [list $out vss] latch_$side ch3 ch4
     dev p [expr {$s*1.3}] [expr {-$s}] $y5 0.84 0.15 1 [list $out vdd] latch_$side ch5 ch4
 }
-# Latch clock delay, a slow inverter from clk_gated
-dev n -10.35 1 $y4 0.46 0.7 1 {clk_late_b vss} cg ch3 ch4
-dev p -10.35 1 $y5 0.92 0.7 1 {clk_late_b vdd} cg ch5 ch4
+
 # NAND2 and NAND3 of the SR latch, output inverter
 dev n 2.0 1 $y4 0.64 0.15 2 {hold - vss} {set_b hold_b} ch3 ch4
 dev p 2.0 1 $y5 0.42 0.15 2 {vdd hold vdd} {set_b hold_b} ch5 ch4
@@ -409,36 +417,52 @@ foreach x {-7.45 7.0} {
     tap p $x [expr {$x+0.5}] $y4 ch3 vss
     tap n $x [expr {$x+0.5}] $y5 ch5 vdd
 }
-rect nwell -10.53 [expr {$y5-0.18}] 7.68 [expr {$y5+2.0+0.18}]
+rect nwell -7.63 [expr {$y5-0.18}] 7.68 [expr {$y5+2.18}]
 
 # Spines
-# The clock spines run the full height on both sides, so first_p and first_n
-# see the same clock coupling.
+# The latch outputs climb at the latch NMOS and step out to x = 3.7 in ch3 for
+# the logic. clk_gated_b reaches the latch supply on the axis.
 foreach s {-1 1} side {p n} {
-    spine first_$side [expr {$s*7.35}] {ch1 ch2 ch3}
-    spine latch_$side [expr {$s*3.7}] {ch1 ch2 ch3 ch4}
-    spine vss [expr {$s*4.6}] {ch1 ch2 ch2b ch3 ch4}
+    spine latch_$side [expr {$s*2.195}] {ch1 ch2 ch3}
+    spine latch_$side [expr {$s*3.7}] {ch3 ch4}
+    spine vss [expr {$s*2.9}] {ch1 ch2 ch2b ch3 ch4}
     spine vdd [expr {$s*6.7}] {ch3 ch5}
-    wire m3 0.3 [list [expr {$s*8.15}] $::track(ch0,cg) [expr {$s*8.15}] $::track(ch5,cg)]
-    wire m3 0.3 [list [expr {$s*8.8}] $::track(ch0,cgb) [expr {$s*8.8}] $::track(ch5,cgb)]
 }
-spine latch_tail 0.8 {ch1 ch3}
-spine cg -8.15 {ch0 ch2 ch3 ch4 ch5}
-spine clk_late_b -9.45 {ch2 ch3 ch5}
-spine cgb -8.8 {ch0 ch2 ch3 ch4 ch5}
-spine cg 8.15 {ch0 ch2}
-spine cgb 8.8 {ch0 ch2}
-spine pd_b -2.4 {ch3 ch4 ch5}
-spine set_b -1.6 {ch3 ch4 ch5}
-spine reset_b 1.6 {ch3 ch4 ch5}
-spine hold 2.4 {ch3 ch4 ch5}
+spine tail 0 {pair ch1}
+spine latch_tail 1.165 {ch1 ch3}
+spine clk_gated_b 0 {ch2 ch4}
+spine pd_b -2.2 {ch3 ch4 ch5}
+spine set_b -1.5 {ch3 ch4 ch5}
+spine reset_b 1.5 {ch3 ch4 ch5}
+spine hold 2.2 {ch3 ch4 ch5}
 spine hold_b 5.25 {ch3 ch4 ch5}
 spine out 5.95 {ch3 ch5}
 
+# Mirror the one-sided wiring
+# The tail spine runs on across both drain tracks, and latch_tail gets a twin
+# spine that stops short of ch1, so both drains and both latch outputs see the
+# same coupling.
+wire m3 0.3 [list 0 $::track(pair,drain_p) 0 $::track(pair,tail)]
+spine latch_tail -1.165 {ch3}
+wire m3 0.3 [list -1.165 $::track(ch1,latch_tail) -1.165 $::track(ch3,latch_tail)]
+
+# Clock spines
+# They run the full height on both sides, so first_p and first_n see the same
+# clock coupling. The logic side takes the rest of its tracks.
+foreach s {-1 1} {
+    set xa [expr {$s*$xclock}]
+    set xb [expr {$s*($xclock+0.7)}]
+    spine clk_gated $xa {ch1 ch3}
+    spine clk_gated_b $xb {ch1}
+    foreach x [list $xa $xb] {
+        wire m3 0.3 [list $x $::track(ch1,clk_gated) $x $::track(ch5,clk_gated)]
+    }
+}
+spine clk_gated -$xclock {ch5}
+spine clk_gated_b [expr {-$xclock-0.7}] {ch3 ch4 ch5}
+
 # Ports at the cell edges, inputs on m3 and the rest on m2
-set edge 9.4
-set left -10.6
-foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { onto $ch $net $left }
+foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { onto $ch $net -$edge }
 foreach {net ch} {out ch3 vss ch3} { onto $ch $net $edge }
 tracks
 proc pin {net layer x y} {
@@ -450,7 +474,7 @@ proc pin {net layer x y} {
 }
 pin inp m3 -1.2 [expr {$ybot+0.2}]
 pin inn m3 1.2 [expr {$ybot+0.2}]
-foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { pin $net m2 [expr {$left+0.2}] $::track($ch,$net) }
+foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { pin $net m2 [expr {-$edge+0.2}] $::track($ch,$net) }
 foreach {net ch} {out ch3 vss ch3} { pin $net m2 [expr {$edge-0.2}] $::track($ch,$net) }
 
 # Write the layout
