@@ -237,7 +237,7 @@ set y3 9.6
 set ytop [expr {max($y3+2.0, $ypocket+$capw)}]
 set y4 [expr {$ytop+2.9}]
 set y5 [expr {$y4+6.8}]
-set xouter [expr {5.99 + $capl}]
+set xouter [expr {5.41 + $capl + 0.58}]
 set xclock [expr {max(7.4, $xouter+0.5)}]
 set edge [expr {$xclock+1.15}]
 
@@ -357,10 +357,10 @@ foreach s {-1 1} side {p n} other {n p} {
 
     # PMOS pocket: precharge and gate capacitor
     # Their strips and the precharge gate go up to ch3.
-    lassign [dev p [expr {$s*4.41}] $s $ypocket 0.5 0.15 1 {- vdd} clk_gated ch3 ch3 [expr {$s*4.555}]] pre
+    dev p [expr {$s*4.41}] $s $ypocket 0.5 0.15 1 {- vdd} clk_gated ch3 ch3 [expr {$s*4.555}]
     lassign [dev p [expr {$s*5.41}] $s $ypocket $capw $capl 1 {vdd vdd} - ch3 -] cap
 
-    # Wire first_p in li alone
+    # Wire the first-stage output in li alone
     # The cascode drain runs straight up into the precharge drain, and one li
     # bar across the gap takes the gates of MRS and MCAP, which both come down
     # to it in poly. No track or spine of any other net comes near.
