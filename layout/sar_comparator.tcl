@@ -224,45 +224,50 @@ proc tap {kind x1 x2 y ch net} {
     v1 $xm $ty
 }
 
-# Gate capacitors MCAPP and MCAPN, W and L in um
-# They sit at the outer ends of the PMOS pocket and grow outward and upward,
-# and everything above and beside them follows.
-set capsize {1.0 1.0}
-lassign $capsize capw capl
+# Width of the second-stage inputs MRSP and MRSN in um
+# Up to the 2 um of the cascodes they stand level with the cascodes' tops;
+# wider, they grow upward and everything above follows.
+set rsw 1.3
 
 # Rows and edges
 set y2 5.6
-set ypocket 8.3
-set y3 9.6
-set ytop [expr {max($y3+2.0, $ypocket+$capw)}]
-set y4 [expr {$ytop+2.9}]
+set ynmos [expr {$y2 + max(2.0, $rsw)}]
+set yrs [expr {$ynmos-$rsw}]
+set ypocket [expr {$ynmos+0.7}]
+set y3 [expr {$ypocket+1.3}]
+set ytop [expr {$y3+2.0}]
+set y4 [expr {$ytop+3.4}]
 set y5 [expr {$y4+6.8}]
-set xouter [expr {5.41 + $capl + 0.58}]
-set xclock [expr {max(7.4, $xouter+0.5)}]
+set xclock 7.4
 set edge [expr {$xclock+1.15}]
 
 # Channels
 # pair runs over the input pair, ch1 lies between the pair and the NMOS row,
 # ch2 between the NMOS row and the PMOS row, ch3 above the PMOS row, ch4
 # between the logic rows and ch5 at the top. In ch2 the latch tracks cross the
-# axis between VSS shields, and first_p and first_n have no track at all.
+# axis between VSS shields, and first_p and first_n have no track at all. The
+# cascode gates take VDD on short tracks of their own, level with the VSS track
+# of ch1 and outside its ends. latch_tail has a track of its own in ch3, since
+# its strips alternate with those of the latch outputs in the latch PMOS.
 track pair drain_p 0.45
 track pair tail 1.0
 track pair drain_n 1.55
 track ch1 vss 3.6
+foreach side {p n} { track cascode_$side vdd 3.6 }
 track ch1 clk_gated 4.1
-track ch1 clk_gated_b 4.6
+track ch1 pd 4.6
 foreach net {drain_p drain_n latch_p latch_n tail latch_tail} { track ch1 $net 5.1 }
 track ch2 clk_gated_b 7.0
 track ch2 vss 7.5
 track ch2 latch_n 8.0
 track ch2 latch_p 8.5
 track ch2b vss 9.0
-foreach net {latch_tail latch_p latch_n} { track ch3 $net [expr {$ytop+0.4}] }
-track ch3 vdd [expr {$ytop+0.9}]
-track ch3 clk_gated [expr {$ytop+1.4}]
-track ch3 vss [expr {$ytop+1.9}]
-foreach net {clk_gated_b pd_b set_b reset_b hold hold_b out} { track ch3 $net [expr {$ytop+2.4}] }
+track ch3 latch_tail [expr {$ytop+0.4}]
+foreach net {latch_p latch_n} { track ch3 $net [expr {$ytop+0.9}] }
+track ch3 vdd [expr {$ytop+1.4}]
+track ch3 clk_gated [expr {$ytop+1.9}]
+track ch3 vss [expr {$ytop+2.4}]
+foreach net {clk_gated_b pd_b set_b reset_b hold hold_b out} { track ch3 $net [expr {$ytop+2.9}] }
 foreach net {clk latch_p latch_n} { track ch4 $net [expr {$y4+2.4}] }
 foreach net {en vss} { track ch4 $net [expr {$y4+2.9}] }
 foreach net {pd set_b} { track ch4 $net [expr {$y4+3.4}] }
@@ -332,57 +337,60 @@ foreach x {-1.2 1.2} y [list -0.415 [expr {$pw+0.415}]] {
     wire m3 0.3 [list $x $ybot $x [expr {$pw+0.415}]]
 }
 
-# NMOS row: tail switch, tail clear, latch supply, latch NMOS, second-stage
-# inputs, cascodes and clear switches
-# Sources and drains go down to ch1. The cascodes and clear switches take
-# their gates down there too, beside the strip that does not.
-dev n -0.64 1 $y2 0.42 0.7 1 {tail vss} clk_gated ch1 ch1
-dev n -1.02 -1 $y2 0.42 0.15 1 {tail vss} clk_gated_b ch1 ch2
-dev n 1.02 1 $y2 0.42 0.15 1 {latch_tail vss} clk_gated_b ch1 ch2
+# NMOS row: tail switch, tail clamp, latch supply, latch NMOS, second-stage
+# inputs and cascodes
+# Sources and drains go down to ch1. The tail clamp and the cascodes take their
+# gates down too, below the strip that does not.
+# The gate of the latch supply switches beside one latch NMOS only, and at ff
+# and 85 C each fF more of its coupling on one latch output than on the other
+# moves the trip point about 50 mV. So it stands as close to the tail switch as
+# it may, and the latch NMOS take their gates up at their outer strips.
+lassign [dev n -0.64 1 $y2 0.42 0.7 1 {tail vss} clk_gated ch1 ch1] tailswitch
+lassign [dev n -0.92 -1 $y2 0.42 0.15 1 {- vss} pd ch1 ch1 -1.065] clamp
+dev n 0.92 1 $y2 0.42 0.15 1 {latch_tail vss} clk_gated_b ch1 ch2 1.065
+
+# Join the tail clamp to the tail switch in li
+rect li [lindex $clamp 0] [expr {$y2+0.06}] [lindex $tailswitch 0] [expr {$y2+0.23}]
+
 foreach s {-1 1} side {p n} other {n p} {
-    dev n [expr {$s*2.05}] $s $y2 0.6 0.15 1 [list latch_$side vss] latch_$other ch1 ch2
-    lassign [dev n [expr {$s*3.06}] $s $y2 2.0 0.5 1 [list latch_$side vss] - ch1 -] rs rsgate
-    lassign [dev n [expr {$s*4.41}] $s $y2 2.0 0.3 1 [list - drain_$side] clk_gated ch1 ch1 [expr {$s*4.555}]] cas
-    lassign [dev n [expr {$s*5.56}] $s $y2 0.42 0.15 1 {- vss} clk_gated_b ch1 ch1 [expr {$s*5.705}]] clr
+    dev n [expr {$s*2.05}] $s $y2 0.6 0.15 1 [list latch_$side vss] latch_$other ch1 ch2 [expr {$s*2.635}]
+    lassign [dev n [expr {$s*3.06}] $s $yrs $rsw 0.5 1 [list latch_$side vss] - ch1 -] rs rsgate
+    lassign [dev n [expr {$s*4.41}] $s $y2 2.0 0.3 1 [list - drain_$side] vdd ch1 cascode_$side [expr {$s*4.555}]] cas
     spine drain_$side [lindex $cas 1] {pair ch1}
 
     # Start both drain spines at the lower drain track, so they match
     wire m3 0.3 [list [lindex $cas 1] $::track(pair,drain_p) [lindex $cas 1] $::track(pair,drain_n)]
 
-    # Join the clear switch to the cascode source in li
-    rect li [lindex $clr 0] [expr {$y2+0.06}] [lindex $cas 1] [expr {$y2+0.23}]
-
     # Tie the substrate ring to the VSS strip of the second-stage input
     wire m1 0.23 [list [lindex $rs 1] 3.07 [lindex $rs 1] $::track(ch1,vss)]
 
-    # PMOS pocket: precharge and gate capacitor
-    # Their strips and the precharge gate go up to ch3.
+    # PMOS pocket: precharge
+    # Its VDD strip and its gate go up to ch3.
     dev p [expr {$s*4.41}] $s $ypocket 0.5 0.15 1 {- vdd} clk_gated ch3 ch3 [expr {$s*4.555}]
-    lassign [dev p [expr {$s*5.41}] $s $ypocket $capw $capl 1 {vdd vdd} - ch3 -] cap
 
     # Wire the first-stage output in li alone
     # The cascode drain runs straight up into the precharge drain, and one li
-    # bar across the gap takes the gates of MRS and MCAP, which both come down
-    # to it in poly. No track or spine of any other net comes near.
-    set yfirst [expr {$y2+2.35}]
+    # bar takes the gate of MRS, which comes up to it in poly. No track or spine
+    # of any other net comes near.
+    set yfirst [expr {$ynmos+0.35}]
     set xr [lindex $rsgate 0]
-    set xc [expr {[lindex $cap 0] + $s*0.31}]
-    rect poly [expr {$xr-0.25}] [expr {$y2+2.0}] [expr {$xr+0.25}] [expr {$yfirst+0.135}]
+    rect poly [expr {$xr-0.25}] $ynmos [expr {$xr+0.25}] [expr {$yfirst+0.135}]
     pcon $xr $yfirst
-    rect poly [expr {$xc-0.165}] [expr {$yfirst-0.135}] [expr {$xc+0.165}] $ypocket
-    pcon $xc $yfirst
-    wire li 0.17 [list $xc $yfirst $xr $yfirst]
+    wire li 0.17 [list [lindex $cas 0] $yfirst $xr $yfirst]
     wire li 0.17 [list [lindex $cas 0] [expr {$y2+2.0}] [lindex $cas 0] $ypocket]
 }
 
 # PMOS row: latch supply and latch PMOS
-# Gates go down to ch2, sources and drains up to ch3.
+# Gates go down to ch2, sources and drains up to ch3. Each latch PMOS is drawn
+# as four fingers of 2 um, not the schematic's two of 4 um, to keep the row
+# 2 um tall.
 dev p -0.585 1 $y3 1.25 0.15 2 {latch_tail vdd latch_tail} clk_gated_b ch3 ch2
 foreach s {-1 1} side {p n} other {n p} {
-    dev p [expr {$s*0.87}] $s $y3 2.0 0.5 1 [list latch_tail latch_$side] latch_$other ch3 ch2
-    tap n [expr {$s*2.25}] [expr {$s*2.75}] $y3 ch3 vdd
+    set strips [list latch_tail latch_$side latch_tail latch_$side latch_tail]
+    dev p [expr {$s*0.87}] $s $y3 2.0 0.3 4 $strips latch_$other ch3 ch2
+    tap n [expr {$s*3.85}] [expr {$s*4.35}] $y3 ch3 vdd
 }
-rect nwell [expr {-$xouter-0.18}] [expr {$ypocket-0.18}] [expr {$xouter+0.18}] [expr {$ytop+0.18}]
+rect nwell -5.32 [expr {$ypocket-0.18}] 5.32 [expr {$ytop+0.18}]
 
 # Logic: clock gate, power-down inverter, SR latch and output
 # The NMOS row sends sources and drains down to ch3 and gates up to ch4, the
@@ -405,61 +413,68 @@ foreach s {-1 1} side {p n} out {set_b reset_b} {
 }
 
 # NAND2 and NAND3 of the SR latch, output inverter
-dev n 2.0 1 $y4 0.64 0.15 2 {hold - vss} {set_b hold_b} ch3 ch4
-dev p 2.0 1 $y5 0.42 0.15 2 {vdd hold vdd} {set_b hold_b} ch5 ch4
-dev n 3.6 1 $y4 0.64 0.15 3 {hold_b - - vss} {reset_b hold pd_b} ch3 ch4
-dev p 3.6 1 $y5 0.42 0.15 3 {vdd hold_b vdd hold_b} {reset_b hold pd_b} ch5 ch4
-dev n 5.65 1 $y4 0.65 0.15 1 {out vss} hold_b ch3 ch4
-dev p 5.65 1 $y5 1.0 0.15 1 {out vdd} hold_b ch5 ch4
+# The NAND2 mirrors the power-down inverter about the axis, so the gates beside
+# the two latch spines lie at the same distance.
+dev n 2.72 1 $y4 0.64 0.15 2 {hold - vss} {set_b hold_b} ch3 ch4
+dev p 2.72 1 $y5 0.42 0.15 2 {vdd hold vdd} {set_b hold_b} ch5 ch4
+dev n 4.17 1 $y4 0.64 0.15 3 {hold_b - - vss} {reset_b hold pd_b} ch3 ch4
+dev p 4.17 1 $y5 0.42 0.15 3 {vdd hold_b vdd hold_b} {reset_b hold pd_b} ch5 ch4
+dev n 6.05 1 $y4 0.65 0.15 1 {out vss} hold_b ch3 ch4
+dev p 6.05 1 $y5 1.0 0.15 1 {out vdd} hold_b ch5 ch4
 
 # Taps and wells of the logic
-foreach x {-7.45 7.0} {
+foreach x {-7.45 7.05} {
     tap p $x [expr {$x+0.5}] $y4 ch3 vss
     tap n $x [expr {$x+0.5}] $y5 ch5 vdd
 }
-rect nwell -7.63 [expr {$y5-0.18}] 7.68 [expr {$y5+2.18}]
+rect nwell -7.63 [expr {$y5-0.18}] 7.73 [expr {$y5+2.18}]
 
 # Spines
-# The latch outputs climb at the latch NMOS and step out to x = 3.7 in ch3 for
-# the logic. clk_gated_b reaches the latch supply on the axis.
+# The latch outputs climb straight from the latch NMOS to their inverters, and
+# only mirrored wiring comes near them. clk_gated_b reaches the latch supply on
+# the axis.
 foreach s {-1 1} side {p n} {
-    spine latch_$side [expr {$s*2.195}] {ch1 ch2 ch3}
-    spine latch_$side [expr {$s*3.7}] {ch3 ch4}
+    spine latch_$side [expr {$s*2.195}] {ch1 ch2 ch3 ch4}
     spine vss [expr {$s*2.9}] {ch1 ch2 ch2b ch3 ch4}
-    spine vdd [expr {$s*6.7}] {ch3 ch5}
+    spine vdd [expr {$s*6.7}] [list cascode_$side ch3 ch5]
 }
 spine tail 0 {pair ch1}
-spine latch_tail 1.165 {ch1 ch3}
+spine latch_tail 1.065 {ch1 ch3}
 spine clk_gated_b 0 {ch2 ch4}
-spine pd_b -2.2 {ch3 ch4 ch5}
+spine pd_b -3.7 {ch3 ch4 ch5}
 spine set_b -1.5 {ch3 ch4 ch5}
 spine reset_b 1.5 {ch3 ch4 ch5}
-spine hold 2.2 {ch3 ch4 ch5}
+spine hold 3.65 {ch3 ch4 ch5}
 spine hold_b 5.25 {ch3 ch4 ch5}
 spine out 5.95 {ch3 ch5}
 
 # Mirror the one-sided wiring
-# The tail spine runs on across both drain tracks, and latch_tail gets a twin
-# spine that stops short of ch1, so both drains and both latch outputs see the
-# same coupling.
+# The tail spine runs on across both drain tracks, latch_tail gets a twin spine
+# that ends in a via on the level of ch1 with no track, and the clk_gated_b
+# track of ch4 runs on past the axis over the latch_n track as it runs over the
+# latch_p track, so both drains and both latch outputs see the same coupling.
 wire m3 0.3 [list 0 $::track(pair,drain_p) 0 $::track(pair,tail)]
-spine latch_tail -1.165 {ch3}
-wire m3 0.3 [list -1.165 $::track(ch1,latch_tail) -1.165 $::track(ch3,latch_tail)]
+spine latch_tail -1.065 {ch3}
+v2 -1.065 $::track(ch1,latch_tail)
+wire m3 0.3 [list -1.065 $::track(ch1,latch_tail) -1.065 $::track(ch3,latch_tail)]
+onto ch4 clk_gated_b 2.6
 
-# Clock spines
+# Clock and power-down spines
 # They run the full height on both sides, so first_p and first_n see the same
-# clock coupling. The logic side takes the rest of its tracks.
+# coupling. The logic side takes the rest of their tracks, and clk_gated_b
+# climbs through the logic alone.
 foreach s {-1 1} {
     set xa [expr {$s*$xclock}]
     set xb [expr {$s*($xclock+0.7)}]
     spine clk_gated $xa {ch1 ch3}
-    spine clk_gated_b $xb {ch1}
+    spine pd $xb {ch1}
     foreach x [list $xa $xb] {
         wire m3 0.3 [list $x $::track(ch1,clk_gated) $x $::track(ch5,clk_gated)]
     }
 }
 spine clk_gated -$xclock {ch5}
-spine clk_gated_b [expr {-$xclock-0.7}] {ch3 ch4 ch5}
+spine pd [expr {-$xclock-0.7}] {ch4}
+spine clk_gated_b -5.6 {ch3 ch4 ch5}
 
 # Ports at the cell edges, inputs on m3 and the rest on m2
 foreach {net ch} {clk ch4 en ch4 pd ch4 vdd ch5} { onto $ch $net -$edge }
