@@ -68,8 +68,12 @@ let kt = 0
 * wrong trip point would time a decision far faster than the one that the last
 * decisions of a conversion make. By default halve +-40 mV, about seven sigma
 * of offset with mismatch, 15 times, down to 2.4 uV, and read each decision
-* from the latch outputs at 25 ns, twice as long after the clock edge as a
-* decision within a microvolt takes at ss_cold.
+* from the latch outputs at 30 ns, 1.5 times as long after the clock edge as a
+* decision 1 uV from the trip point takes at ss_cold. A trial that has still not
+* decided lies within a fraction of a microvolt of the trip point and counts as
+* low. Only a run that stopped short marks the search failed, since a failed
+* measure keeps the value it had, and a comparator that never decides drives the
+* search to the top of its range.
 let low = trip_centre - trip_range
 let high = trip_centre + trip_range
 let failed = 0
@@ -77,14 +81,14 @@ let step = 0
 while step < trials
   let trial = 0.6 + (low + high)/2
   alter vinp dc = $&trial
-  tran 0.01n 26n 0 0.05n
-  let outcome = 0
+  tran 0.01n 31n 0 0.05n
+  let outcome = -2*vdd
   let gap = v(xdut.latch_p) - v(xdut.latch_n)
-  meas tran outcome find gap at=25n > /dev/null
-  if abs(outcome) < half
+  meas tran outcome find gap at=30n > /dev/null
+  if outcome < -1.5*vdd
     let failed = 1
   end
-  if outcome > 0
+  if outcome > half
     let high = (low + high)/2
   else
     let low = (low + high)/2

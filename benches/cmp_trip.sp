@@ -36,10 +36,10 @@ let scale = 1.33/volts_per_step
 let first_low = (vcm_start + trip_centre - trip_range - top_start)*scale
 let first_high = (vcm_start + trip_centre + trip_range - top_start)*scale
 
-* Halve the range at each trial, reading the first decision 6 ns after its edge
-* A decision within microvolts of the trip point can still be moving then, and it is taken by the side
-* that it leans to. Only a run that stopped short marks the search failed, since a failed measure keeps
-* its old value. Every run steps at most 0.1 ns. At ss_cold without mismatch the trip point, the MSB
+* Halve the range at each trial, reading the first decision 15 ns after its edge
+* A decision within microvolts of the trip point takes up to about 8 ns at ss_cold. One that has still
+* not decided leaves the output low and counts as low. Only a run that stopped short marks the search
+* failed, since a failed measure keeps its old value. Every run steps at most 0.1 ns. At ss_cold without mismatch the trip point, the MSB
 * steps and the kicks agree with steps of 0.025 ns within one trial (0.035 LSB), to six digits and to
 * 0.0002 LSB, at 60 % of the CPU time of 0.05 ns steps.
 let low = first_low
@@ -49,9 +49,9 @@ let step = 0
 while step < trials
   let height = (low + high)/2
   alter @vtrial[pulse] = [ 0 $&height 1n 1n 1n 1 2 ]
-  tran 0.02n 12n 0 0.1n
+  tran 0.02n 21n 0 0.1n
   let decision = -1
-  meas tran decision find v(out) at=11.5n > /dev/null
+  meas tran decision find v(out) at=20n > /dev/null
   if decision < -0.5
     let failed = 1
   end
@@ -94,7 +94,7 @@ while index < 2
   meas tran vcm_first find v(vcm) at=4.9n > /dev/null
   meas tran vcm_before find v(vcm) at=46n > /dev/null
   meas tran vcm_second find v(vcm) at=88.2n > /dev/null
-  meas tran decision find v(out) at=11.5n > /dev/null
+  meas tran decision find v(out) at=20n > /dev/null
   let msb_step = top_second - top_before
   let shift_top = (top_before - top_first)/lsb
   let shift_vcm = (vcm_before - vcm_first)/lsb

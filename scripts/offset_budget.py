@@ -437,9 +437,11 @@ def control_search(control, vdd, parameters=None):
     tran = one(r"^tran .*$", "transients", loop)
     outcome, expression, time = one(r"^meas tran (\w+) find (\w+) at=(\S+)(?: > /dev/null)?$", "decisions", loop)
     gap = one(rf"^let {expression} = (.+)$", f"definitions of {expression}", loop)
-    half = one(rf"^if abs\({outcome}\) < (\w+)$", "metastability tests", loop)
+    one(rf"^let {outcome} = -2\*vdd$", "settings of the value of a run that stopped short", loop)
+    one(rf"^if {outcome} < -1.5\*vdd$", "tests of a run that stopped short", loop)
+    half = one(rf"^if {outcome} > (\w+)$\n^let high = \(low \+ high\)/2$", "decisions that lower the top of the range",
+               loop)
     divisor = one(rf"^let {half} = vdd/({NUMBER})$", f"definitions of {half}")
-    one(rf"^if {outcome} > 0$\n^let high = \(low \+ high\)/2$", "decisions that lower the top of the range", loop)
     decision = [f"let {expression} = {gap}", f"meas tran {outcome} find {expression} at={time} > /dev/null"]
     return Search(save, source, float(base), low, high, count, tran, decision, outcome, vdd / float(divisor))
 
@@ -623,11 +625,8 @@ def decider(simulator, search):
         found = [match[1] for line in output if (match := re.match(rf"^{search.outcome} = ({NUMBER})\s*$", line))]
         if len(found) != 1:
             raise BudgetError(f"{simulator.label}: no decision printed at {level * 1e3:.6f} mV")
-        gap = float(found[0])
-        if abs(gap) < search.threshold:
-            raise BudgetError(f"{simulator.label}: the latch had not decided at {level * 1e3:.6f} mV "
-                              f"({gap:.3g} V apart)")
-        return gap > 0
+        # Count a trial that has not decided as low, as the bench does
+        return float(found[0]) > search.threshold
     return decide
 
 

@@ -307,9 +307,9 @@ def test_run_folder_and_the_bench_search(tmp_path):
     assert run.models_global == Path("/kit/models_global.spice")
     found = budget.control_search(run.control, run.vdd, budget.deck_parameters(run.body))
     assert (found.low, found.high, found.count, found.base, found.source) == (-0.04, 0.04, 15, 0.6, "vinp")
-    assert found.tran == "tran 0.01n 26n 0 0.05n"
+    assert found.tran == "tran 0.01n 31n 0 0.05n"
     assert found.threshold == pytest.approx(0.9)
-    assert found.decision[1] == "meas tran outcome find gap at=25n > /dev/null"
+    assert found.decision[1] == "meas tran outcome find gap at=30n > /dev/null"
 
 
 def test_search_range_and_count_from_the_deck_parameters(tmp_path):
@@ -344,8 +344,11 @@ def test_broken_run_folders_fail(tmp_path, change, message):
 
 def test_changed_search_fails(tmp_path):
     run = budget.read_run(write_run(tmp_path / "cmp_noise/tt"))
-    control = [line.replace("if outcome > 0", "if outcome < 0") for line in run.control]
+    control = [line.replace("if outcome > half", "if outcome < half") for line in run.control]
     with pytest.raises(BudgetError, match="lower the top"):
+        budget.control_search(control, run.vdd, budget.deck_parameters(run.body))
+    control = [line for line in run.control if line != "if outcome < -1.5*vdd"]
+    with pytest.raises(BudgetError, match="stopped short"):
         budget.control_search(control, run.vdd, budget.deck_parameters(run.body))
     control = [line for line in run.control if not line.startswith("while step")]
     with pytest.raises(BudgetError, match="search loops"):
