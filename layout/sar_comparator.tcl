@@ -381,13 +381,10 @@ foreach s {-1 1} side {p n} other {n p} {
 }
 
 # PMOS row: latch supply and latch PMOS
-# Gates go down to ch2, sources and drains up to ch3. Each latch PMOS is drawn
-# as four fingers of 2 um, not the schematic's two of 4 um, to keep the row
-# 2 um tall.
+# Gates go down to ch2, sources and drains up to ch3.
 dev p -0.585 1 $y3 1.25 0.15 2 {latch_tail vdd latch_tail} clk_gated_b ch3 ch2
 foreach s {-1 1} side {p n} other {n p} {
-    set strips [list latch_tail latch_$side latch_tail latch_$side latch_tail]
-    dev p [expr {$s*0.87}] $s $y3 2.0 0.3 4 $strips latch_$other ch3 ch2
+    dev p [expr {$s*0.87}] $s $y3 2.0 0.3 2 [list latch_tail latch_$side latch_tail] latch_$other ch3 ch2
     tap n [expr {$s*3.85}] [expr {$s*4.35}] $y3 ch3 vdd
 }
 rect nwell -5.32 [expr {$ypocket-0.18}] 5.32 [expr {$ytop+0.18}]
