@@ -1,13 +1,16 @@
 Comparator input-referred noise
 
 * Supplies and controls
+* Power-down clears the SR latch and the tail until 6 ns, and the clock rises
+* at 46.7 ns, so the decision follows a reset as long as every decision of a
+* conversion does and finds the tail where such a reset leaves it.
 vdd vdd 0 {vdd}
-vclk clk_pulse 0 pulse(0 {vdd} 10n 1n 1n 40.67n 83.33n)
+vclk clk_pulse 0 pulse(0 {vdd} 46.17n 1n 1n 40.67n 83.33n)
 vhold clk_source clk_pulse 0
 rclk clk_source clk 100
 ven en_source 0 {vdd}
 ren en_source en 100
-vpd pd_source 0 pwl(0 0 1n {vdd} 3n {vdd} 4n 0)
+vpd pd_source 0 pwl(0 0 1n {vdd} 5n {vdd} 6n 0)
 rpd pd_source pd 100
 
 * Trip search over trip_range on each side of trip_centre, in trials halvings
@@ -64,16 +67,16 @@ let node_cap = 0
 let kt = 0
 
 * Find the trip point
-* A drawn comparator has a few mV of offset from its wiring, and 0.1 mV from a
-* wrong trip point would time a decision far faster than the one that the last
+* A drawn comparator has some offset from its wiring, and 0.1 mV from a wrong
+* trip point would time a decision far faster than the one that the last
 * decisions of a conversion make. By default halve +-40 mV, about seven sigma
 * of offset with mismatch, 15 times, down to 2.4 uV, and read each decision
-* from the latch outputs at 30 ns, 1.5 times as long after the clock edge as a
-* decision 1 uV from the trip point takes at ss_cold. A trial that has still not
-* decided lies within a fraction of a microvolt of the trip point and counts as
-* low. Only a run that stopped short marks the search failed, since a failed
-* measure keeps the value it had, and a comparator that never decides drives the
-* search to the top of its range.
+* from the latch outputs 20 ns after the clock edge, about three times as long
+* as a decision 1 uV from the trip point takes at ss_cold. A trial that
+* has still not decided lies within a fraction of a microvolt of the trip point
+* and counts as low. Only a run that stopped short marks the search failed,
+* since a failed measure keeps the value it had, and a comparator that never
+* decides drives the search to the top of its range.
 let low = trip_centre - trip_range
 let high = trip_centre + trip_range
 let failed = 0
@@ -81,10 +84,10 @@ let step = 0
 while step < trials
   let trial = 0.6 + (low + high)/2
   alter vinp dc = $&trial
-  tran 0.01n 31n 0 0.05n
+  tran 0.01n 67n 0 0.05n
   let outcome = -2*vdd
   let gap = v(xdut.latch_p) - v(xdut.latch_n)
-  meas tran outcome find gap at=30n > /dev/null
+  meas tran outcome find gap at=66.67n > /dev/null
   if outcome < -1.5*vdd
     let failed = 1
   end
@@ -117,7 +120,7 @@ end
 * are printed.
 let above = 0.6 + trip + 1e-4
 alter vinp dc = $&above
-tran 0.01n 30n 0 0.05n
+tran 0.01n 67n 0 0.05n
 let split = v(xdut.latch_p) - v(xdut.latch_n)
 meas tran start when v(xdut.clk_gated)=$&half rise=1 > /dev/null
 meas tran stop when split=$&part rise=1 > /dev/null

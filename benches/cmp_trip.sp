@@ -1,8 +1,9 @@
 Comparator trip point on the top plate and VCM
 
-* The comparator fires first at 5 ns. The search runs over trip_range on each side of trip_centre,
-* against VCM.
-.param top_start=0.6 late_enable=0 clock_delay=5n
+* The clock starts high and falls at 3.3 ns, and fires the comparator at 45 ns, after a reset as long as
+* every decision of a conversion follows, because the tail floats in reset and the trip point depends on
+* where it ends. The search runs over trip_range on each side of trip_centre, against VCM.
+.param top_start=0.6 late_enable=0 clock_delay=-38.33n
 .param trip_centre=0 trip_range=0.08 trials=14
 
 .include top_plate.spice
@@ -11,7 +12,7 @@ Comparator trip point on the top plate and VCM
 * A step through 10 fF moves the top plate by about 1/770 of it. Altering the step's height needs no
 * reset, which would expand the whole array again at every trial and cost a second each time.
 ctrial top trial 10f
-vtrial trial 0 pulse(0 0 1n 1n 1n 1 2)
+vtrial trial 0 pulse(0 0 5n 1n 1n 1 2)
 
 .csparam vdd={vdd}
 .csparam vref={vref}
@@ -37,21 +38,19 @@ let first_low = (vcm_start + trip_centre - trip_range - top_start)*scale
 let first_high = (vcm_start + trip_centre + trip_range - top_start)*scale
 
 * Halve the range at each trial, reading the first decision 15 ns after its edge
-* A decision within microvolts of the trip point takes up to about 8 ns at ss_cold. One that has still
-* not decided leaves the output low and counts as low. Only a run that stopped short marks the search
-* failed, since a failed measure keeps its old value. Every run steps at most 0.1 ns. At ss_cold without mismatch the trip point, the MSB
-* steps and the kicks agree with steps of 0.025 ns within one trial (0.035 LSB), to six digits and to
-* 0.0002 LSB, at 60 % of the CPU time of 0.05 ns steps.
+* A decision within a microvolt of the trip point takes about 7 ns at ss_cold. One that has still not
+* decided leaves the output low and counts as low. Only a run that stopped short marks the search failed,
+* since a failed measure keeps its old value. Every run steps at most 0.1 ns.
 let low = first_low
 let high = first_high
 let failed = 0
 let step = 0
 while step < trials
   let height = (low + high)/2
-  alter @vtrial[pulse] = [ 0 $&height 1n 1n 1n 1 2 ]
-  tran 0.02n 21n 0 0.1n
+  alter @vtrial[pulse] = [ 0 $&height 5n 1n 1n 1 2 ]
+  tran 0.02n 61n 0 0.1n
   let decision = -1
-  meas tran decision find v(out) at=20n > /dev/null
+  meas tran decision find v(out) at=60n > /dev/null
   if decision < -0.5
     let failed = 1
   end
@@ -80,21 +79,21 @@ let sides[1] = high
 let index = 0
 while index < 2
   let height = sides[index]
-  alter @vtrial[pulse] = [ 0 $&height 1n 1n 1n 1 2 ]
+  alter @vtrial[pulse] = [ 0 $&height 5n 1n 1n 1 2 ]
   if index = 0
-    alter @vctl_n8[pulse] = [ 0 $&vdd 47n 1n 1n 1 2 ]
+    alter @vctl_n8[pulse] = [ 0 $&vdd 87n 1n 1n 1 2 ]
   else
     alter @vctl_n8[pulse] = [ 0 0 1 1n 1n 1 2 ]
-    alter @vctl_p8[pulse] = [ $&vdd 0 47n 1n 1n 1 2 ]
+    alter @vctl_p8[pulse] = [ $&vdd 0 87n 1n 1n 1 2 ]
   end
-  tran 0.02n 90n 0 0.1n
-  meas tran top_first find v(top) at=4.9n > /dev/null
-  meas tran top_before find v(top) at=46n > /dev/null
-  meas tran top_second find v(top) at=88.2n > /dev/null
-  meas tran vcm_first find v(vcm) at=4.9n > /dev/null
-  meas tran vcm_before find v(vcm) at=46n > /dev/null
-  meas tran vcm_second find v(vcm) at=88.2n > /dev/null
-  meas tran decision find v(out) at=20n > /dev/null
+  tran 0.02n 130n 0 0.1n
+  meas tran top_first find v(top) at=44.9n > /dev/null
+  meas tran top_before find v(top) at=86n > /dev/null
+  meas tran top_second find v(top) at=128.2n > /dev/null
+  meas tran vcm_first find v(vcm) at=44.9n > /dev/null
+  meas tran vcm_before find v(vcm) at=86n > /dev/null
+  meas tran vcm_second find v(vcm) at=128.2n > /dev/null
+  meas tran decision find v(out) at=60n > /dev/null
   let msb_step = top_second - top_before
   let shift_top = (top_before - top_first)/lsb
   let shift_vcm = (vcm_before - vcm_first)/lsb

@@ -224,10 +224,11 @@ proc tap {kind x1 x2 y ch net} {
     v1 $xm $ty
 }
 
-# Width of the second-stage inputs MRSP and MRSN in um
+# Width and length of the second-stage inputs MRSP and MRSN in um
 # Up to the 2 um of the cascodes they stand level with the cascodes' tops;
 # wider, they grow upward and everything above follows.
-set rsw 1.3
+set rsw 1.0
+set rsl 0.4
 
 # Rows and edges
 set y2 5.6
@@ -354,7 +355,7 @@ rect li [lindex $clamp 0] [expr {$y2+0.06}] [lindex $tailswitch 0] [expr {$y2+0.
 
 foreach s {-1 1} side {p n} other {n p} {
     dev n [expr {$s*2.05}] $s $y2 0.6 0.15 1 [list latch_$side vss] latch_$other ch1 ch2 [expr {$s*2.635}]
-    lassign [dev n [expr {$s*3.06}] $s $yrs $rsw 0.5 1 [list latch_$side vss] - ch1 -] rs rsgate
+    lassign [dev n [expr {$s*3.06}] $s $yrs $rsw $rsl 1 [list latch_$side vss] - ch1 -] rs rsgate
     lassign [dev n [expr {$s*4.41}] $s $y2 2.0 0.3 1 [list - drain_$side] vdd ch1 cascode_$side [expr {$s*4.555}]] cas
     spine drain_$side [lindex $cas 1] {pair ch1}
 
@@ -374,7 +375,7 @@ foreach s {-1 1} side {p n} other {n p} {
     # of any other net comes near.
     set yfirst [expr {$ynmos+0.35}]
     set xr [lindex $rsgate 0]
-    rect poly [expr {$xr-0.25}] $ynmos [expr {$xr+0.25}] [expr {$yfirst+0.135}]
+    rect poly [expr {$xr-$rsl/2.0}] $ynmos [expr {$xr+$rsl/2.0}] [expr {$yfirst+0.135}]
     pcon $xr $yfirst
     wire li 0.17 [list [lindex $cas 0] $yfirst $xr $yfirst]
     wire li 0.17 [list [lindex $cas 0] [expr {$y2+2.0}] [lindex $cas 0] $ypocket]

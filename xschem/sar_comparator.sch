@@ -208,17 +208,17 @@ C {devices/lab_pin.sym} 3620 470 0 1 {name=l94 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 530 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 500 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {as MLNP} 3860 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MRSP W=1.3 L=0.5 nf=1 mult=1
-ad=0.377 as=0.377 pd=3.18 ps=3.18
-nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MRSP W=1 L=0.4 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 600 0 0 {name=l97 sig_type=std_logic lab=first_p}
 C {devices/lab_pin.sym} 3620 570 0 1 {name=l98 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 3620 630 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 600 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {second-stage input, 1.3/0.5 for a threshold mismatch of 6 mV where the kit gives a minimum device 55 mV, and its gate is most of the integration capacitance, which sets the noise} 3860 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 700 0 0 {name=MRSN W=1.3 L=0.5 nf=1 mult=1
-ad=0.377 as=0.377 pd=3.18 ps=3.18
-nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second-stage input, 1/0.4 for a threshold mismatch of 8 mV where the kit gives a minimum device 55 mV, and its gate is most of the integration capacitance, which sets the noise} 3860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 700 0 0 {name=MRSN W=1 L=0.4 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 700 0 0 {name=l101 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 3620 670 0 1 {name=l102 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 3620 730 0 1 {name=l103 sig_type=std_logic lab=vss}
