@@ -73,6 +73,9 @@ end
 * which a small-signal analysis reads about 10 fF low, because the switch in hold loads a moving top
 * plate more. The moves of both inputs before the step are what the decision left on them, and VCM's
 * move over the step, against the top plate's, is the step's coupling into VCM at the next decision.
+* The trip point is read against VCM's level without the comparator, which the model takes as VCM,
+* because the comparator's floating tail moves both inputs in every reset, and VCM stands about 0.9 LSB
+* above that level when the comparator fires.
 let sides = vector(2)
 let sides[0] = low
 let sides[1] = high
@@ -98,13 +101,15 @@ while index < 2
   let shift_top = (top_before - top_first)/lsb
   let shift_vcm = (vcm_before - vcm_first)/lsb
   let coupling = (vcm_second - vcm_before)/msb_step
-  let trip_residue = (top_first - vcm_first)/lsb
+  let trip_residue = (top_first - vcm_start)/lsb
+  let vcm_moved = (vcm_first - vcm_start)/lsb
   let outcome = decision gt half
   if outcome ne index
     echo "the last trial on side $&index decided $&outcome"
     quit
   end
   echo "trip_side_{$&index}_lsb = $&trip_residue"
+  echo "vcm_moved_{$&index}_lsb = $&vcm_moved"
   echo "msb_step_{$&index}_v = $&msb_step"
   echo "shift_top_{$&index}_lsb = $&shift_top"
   echo "shift_vcm_{$&index}_lsb = $&shift_vcm"

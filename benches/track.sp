@@ -66,8 +66,8 @@ xdrivers ctlp8 ctlp7 ctlp6 ctlp5 ctlp4 ctlp3 ctlp2 ctlp1 ctlp0
 + botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
 + botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 bothp bothn vref vdd 0 sar_drivers
 
-* Top-plate route to the comparator and its input, wire estimate
-ctop_wire top 0 40f
+* Comparator input and its route on the top plate
+.include track_load.spice
 
 .tran 0.5n {stop}
 .save v(bothn) v(bothp) v(botn0) v(botn1) v(botn2) v(botn3) v(botn4) v(botn5) v(botn6) v(botn7) v(botn8) v(botp0) v(botp1) v(botp2) v(botp3) v(botp4) v(botp5) v(botp6) v(botp7) v(botp8) v(top) v(trk) v(vdd) v(vin_ext) v(xswitch.hold) v(xswitch.late) v(xswitch.nand_mid) v(xswitch.ramp) v(xswitch.switch_gate) v(xswitch.trk_inverted)

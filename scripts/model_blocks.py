@@ -18,6 +18,10 @@ TRACK_LEVELS = [0.0, 1.2, 0.0, 0.67, 0.81, 0.1, 1.1]
 # Each sample of the track bench held for 120 ns, long enough to read it 94 ns after its step and 10 ns
 # after the switch opens, from 200 ns, after the first track phase
 TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
+# Comparator in place of the track bench's wire estimate
+# As the switch opens the comparator enters its reset, and its floating tail draws charge from the held top
+# plate that grows with VIN: 1.8 LSB/V of pedestal slope at ff_hot, a 0.2 % gain error of the conversion.
+TRACK_LOAD = {"track_load.spice": "track_comparator.spice"}
 # Search the nominal comparator's trip point with ideal inputs over 10 mV on each side in 9 halvings,
 # down to 39 uV, and stop before the .noise. Without mismatch it trips at -1.4 mV at tt, -2.5 mV at
 # ss_cold and -1.1 mV at ff_hot, and the sample's own search covers 80 mV.
@@ -110,7 +114,10 @@ def trip_point(output, lsb, capacitances, vref):
         raise BenchError(f"cmp_trip: the MSB steps moved the top plate by {up} and {down} V")
 
     # Whole top-plate capacitance from the two steps, less the array
-    total = (capacitances["c_n8_ff"] / up - capacitances["c_p8_ff"] / down) * vref / 2
+    # Both inputs drift together over the reset after a decision, as the comparator's floating tail takes
+    # charge back from them (about 2 mV at ff_hot). The drift adds to both steps alike, so the steps' difference
+    # leaves it out, where their separate ratios read the capacitance 0.3 % (20 fF) low there.
+    total = (capacitances["c_n8_ff"] + capacitances["c_p8_ff"]) * vref / (up - down)
     array = array_capacitance(capacitances)
 
     # Keep only the part of each input's move that differs with the outcome
@@ -126,7 +133,7 @@ def trip_point(output, lsb, capacitances, vref):
         "kick_top_1_v": (top_1 - top_common) * lsb,
         "kick_vcm_0_v": (vcm_0 - vcm_common) * lsb,
         "kick_vcm_1_v": (vcm_1 - vcm_common) * lsb,
-        "vcm_coupling": (coupling_0 + coupling_1) / 2,
+        "vcm_coupling": (coupling_0 * up - coupling_1 * down) / (up - down),
     }
 
 
@@ -150,11 +157,11 @@ def tracking(output, lsb):
 def block_figures(folder, label):
     """Run the block benches at the sign-off's corner and seed; the model's parameters, and figures to print.
 
-    Each block of a sample is one draw: the array's capacitors and VCM come from the sample's cdac run, the
-    comparator's offset with ideal inputs and its noise from its cmp_noise run, and the switch's pedestal and
-    track memory from its track run. The top plate's shift of the trip point, the kicks, the VCM coupling
-    and the parasitics come from runs without mismatch, whose decks end in _nominal. A nominal run is its
-    own nominal cdac and cmp_noise run.
+    Each block of a sample is one draw: the array's capacitors and VCM come from the sample's cdac run, and the
+    comparator's offset with ideal inputs and its noise from its cmp_noise run. The top plate's shift of the
+    trip point, the kicks, the VCM coupling and the parasitics, and the pedestal and track memory of the switch
+    with the comparator on the top plate, come from runs without mismatch, whose decks end in _nominal. A
+    nominal run is its own nominal cdac and cmp_noise run.
     """
     vref = measure.corner_volts("SIGNOFF_VREF")
     lsb = vref / 1024
@@ -191,8 +198,11 @@ def block_figures(folder, label):
     parameters["offset_v"], shift = sample_offset(trip, top.pop("trip_v"), ideal_nominal)
     parameters.update(top)
 
-    # Switch of the sample
-    output = simulate(write_deck(benches / "track.sp", folder, "track", parameters=TRACK_TIMES), label)
+    # Switch and comparator on the top plate without mismatch
+    # The comparator's reset moves the sample with VIN, and that charge would come from a draw of its own. The
+    # switch's mismatch moves the pedestal by about 0.01 LSB, so the run takes neither.
+    output = simulate(write_deck(benches / "track.sp", folder, "track_nominal", swaps=TRACK_LOAD,
+                                 parameters=TRACK_TIMES, nominal=True), label)
     values, residual = tracking(output, lsb)
     parameters.update(values)
 

@@ -185,7 +185,20 @@ def test_trip_point_and_kicks():
     assert values["kick_top_1_v"] == pytest.approx(-0.19 * LSB, rel=1e-9)
     assert values["kick_vcm_0_v"] == pytest.approx(0.04 * LSB, rel=1e-9)
     assert values["kick_vcm_1_v"] == pytest.approx(-0.04 * LSB, rel=1e-9)
-    assert values["vcm_coupling"] == pytest.approx(3.0e-5, rel=1e-9)
+    # VCM's moves over the two steps, 2e-5 and 4e-5 of each, over the steps' whole span
+    figures = trip_figures()
+    up, down = figures["msb_step_0_v"], figures["msb_step_1_v"]
+    assert values["vcm_coupling"] == pytest.approx((2.0e-5 * up - 4.0e-5 * down) / (up - down), rel=1e-9)
+    assert 2.0e-5 < values["vcm_coupling"] < 3.0e-5
+
+
+def test_vcm_drift_over_both_steps_leaves_no_coupling():
+    # VCM rises 1 mV over either step, which is no coupling to the top plate's step
+    figures = trip_figures()
+    up, down = figures["msb_step_0_v"], figures["msb_step_1_v"]
+    figures.update(vcm_coupling_0=0.001 / up, vcm_coupling_1=0.001 / down)
+    values = blocks.trip_point(figures_text(figures), LSB, trip_capacitances(), VREF)
+    assert values["vcm_coupling"] == pytest.approx(0.0, abs=1e-12)
 
 
 def test_parasitic_is_the_whole_top_plate_less_the_array():
@@ -194,14 +207,26 @@ def test_parasitic_is_the_whole_top_plate_less_the_array():
     assert values["c_parasitic_ff"] == pytest.approx(310.0, abs=1e-6)
 
 
-def test_parasitic_from_unequal_steps_is_their_mean():
-    # A 1 % larger step on the high side reads 1 % less total there, so the mean lies 0.5 % low
+@pytest.mark.parametrize("drift", [0.002, -0.002])
+def test_common_drift_of_both_steps_leaves_the_parasitic(drift):
+    # A drift of 2 mV over the reset adds to both steps alike and must not move the reading
+    capacitances = array_capacitances()
+    up = capacitances["c_n8_ff"] * VREF / TOTAL_FF + drift
+    down = -capacitances["c_p8_ff"] * VREF / TOTAL_FF + drift
+    values = blocks.trip_point(figures_text(trip_figures(up=up, down=down)), LSB, trip_capacitances(), VREF)
+    assert values["c_parasitic_ff"] == pytest.approx(310.0, abs=1e-6)
+
+
+def test_parasitic_from_unequal_steps_uses_their_sum():
+    # A 1 % larger step on the high side, with the step charges equal, reads the total from the summed steps
     capacitances = array_capacitances()
     up = capacitances["c_n8_ff"] * VREF / TOTAL_FF
     down = -1.01 * capacitances["c_p8_ff"] * VREF / TOTAL_FF
     values = blocks.trip_point(figures_text(trip_figures(up=up, down=down)), LSB, trip_capacitances(), VREF)
-    expected = TOTAL_FF * (1 + 1 / 1.01) / 2 - (TOTAL_FF - 310.0)
+    charge = (capacitances["c_n8_ff"] + capacitances["c_p8_ff"]) * VREF
+    expected = charge / (up - down) - (TOTAL_FF - 310.0)
     assert values["c_parasitic_ff"] == pytest.approx(expected, abs=1e-6)
+    assert expected < 310.0
 
 
 @pytest.mark.parametrize("up, down", [(-0.1, 0.1), (0.1, 0.1), (-0.1, -0.1), (0.0, -0.1)])
@@ -485,7 +510,7 @@ def canned_block_runs(tmp_path, monkeypatch, mismatch):
     (canned / "cmp_noise.txt").write_text(figures_text({"trip_mv": 50.6, "noise_mv": 0.35}))
     (canned / "cmp_noise_nominal.txt").write_text(figures_text({"trip_mv": -2.5}))
     (canned / "cmp_trip_nominal.txt").write_text(figures_text(trip_figures()))
-    (canned / "track.txt").write_text(track_output(-2e-3, 1.5e-3, 0.02))
+    (canned / "track_nominal.txt").write_text(track_output(-2e-3, 1.5e-3, 0.02))
     binary = tmp_path / "bin"
     binary.mkdir()
     (binary / "ngspice").write_text(f"#!/bin/sh\necho \"$2\" >> '{tmp_path}/decks.txt'\n"
@@ -509,17 +534,22 @@ def test_sample_takes_its_own_draws_and_the_nominal_top_plate(tmp_path, monkeypa
 
     # Every block run once, the top plate and the searches without mismatch
     assert (tmp_path / "decks.txt").read_text().split() == [
-        "cdac.sp", "cmp_noise.sp", "cdac_nominal.sp", "cmp_noise_nominal.sp", "cmp_trip_nominal.sp", "track.sp"]
+        "cdac.sp", "cmp_noise.sp", "cdac_nominal.sp", "cmp_noise_nominal.sp", "cmp_trip_nominal.sp",
+        "track_nominal.sp"]
     nominal = f".include {folder / 'header_nominal.spice'}"
-    for name in ["cdac_nominal", "cmp_noise_nominal", "cmp_trip_nominal"]:
+    for name in ["cdac_nominal", "cmp_noise_nominal", "cmp_trip_nominal", "track_nominal"]:
         assert (folder / f"{name}.sp").read_text().splitlines()[1] == nominal
-    for name in ["cdac", "cmp_noise", "track"]:
+    for name in ["cdac", "cmp_noise"]:
         assert (folder / f"{name}.sp").read_text().splitlines()[1] == f".include {tmp_path / 'header.spice'}"
     assert ".param MC_MM_SWITCH=0" in (folder / "header_nominal.spice").read_text().splitlines()
     search = (folder / "cmp_noise_nominal.sp").read_text()
     assert ".param trip_centre=0 trip_range=0.01 trials=9 search_only=1" in search
     assert ".param trip_centre=-2.500000e-03 trip_range=0.005 trials=8" in (folder / "cmp_trip_nominal.sp").read_text()
-    assert ".param droop_hold=120e-9 frame=120e-9" in (folder / "track.sp").read_text().splitlines()
+    track = (folder / "track_nominal.sp").read_text().splitlines()
+    assert ".param droop_hold=120e-9 frame=120e-9" in track
+    # The comparator stands on the top plate in place of the wire estimate
+    assert "xcomparator top vcm clk en pd cmp vdd 0 sar_comparator" in track
+    assert "ctop_wire top 0 40f" not in track
 
     # The sample's own array, VCM and comparator
     assert parameters["c_p0_ff"] == pytest.approx(2 * UNIT + 1.0, rel=1e-9)
@@ -550,7 +580,7 @@ def test_nominal_run_is_its_own_nominal_array_and_search(tmp_path, monkeypatch):
     parameters, printed = blocks.block_figures(folder, "test")
 
     assert (tmp_path / "decks.txt").read_text().split() == ["cdac.sp", "cmp_noise.sp", "cmp_trip_nominal.sp",
-                                                             "track.sp"]
+                                                             "track_nominal.sp"]
     assert ".param trip_centre=5.060000e-02 trip_range=0.005 trials=8" in (folder / "cmp_trip_nominal.sp").read_text()
 
     # The offset is the top plate's own trip point, and the parasitics leave the same array out
@@ -559,7 +589,7 @@ def test_nominal_run_is_its_own_nominal_array_and_search(tmp_path, monkeypatch):
     assert parameters["c_parasitic_ff"] == pytest.approx(309.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["cmp_noise_nominal", "cdac_nominal", "cmp_trip_nominal"])
+@pytest.mark.parametrize("deck", ["cmp_noise_nominal", "cdac_nominal", "cmp_trip_nominal", "track_nominal"])
 def test_sample_without_a_nominal_run_fails(tmp_path, monkeypatch, deck):
     folder = canned_block_runs(tmp_path, monkeypatch, mismatch=True)
     (tmp_path / "canned" / f"{deck}.txt").write_text("Doing analysis at TEMP = 27.000000\n")

@@ -307,9 +307,9 @@ def test_run_folder_and_the_bench_search(tmp_path):
     assert run.models_global == Path("/kit/models_global.spice")
     found = budget.control_search(run.control, run.vdd, budget.deck_parameters(run.body))
     assert (found.low, found.high, found.count, found.base, found.source) == (-0.04, 0.04, 15, 0.6, "vinp")
-    assert found.tran == "tran 0.01n 31n 0 0.05n"
+    assert found.tran == "tran 0.01n 67n 0 0.05n"
     assert found.threshold == pytest.approx(0.9)
-    assert found.decision[1] == "meas tran outcome find gap at=30n > /dev/null"
+    assert found.decision[1] == "meas tran outcome find gap at=66.67n > /dev/null"
 
 
 def test_search_range_and_count_from_the_deck_parameters(tmp_path):
