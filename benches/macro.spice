@@ -5,7 +5,7 @@
 .include fixture.spice
 
 * Use KLU, which runs the kit cells about twice as fast as the default solver
-* reltol 2e-4 and trtol 3, chosen by measurement (run records, Step control): against reltol 1e-4 it
-* takes a quarter less CPU, moves the supply currents by at most 0.9 %, and gives the same codes as the
-* event-driven controller at every corner
-.options klu reltol=2e-4 trtol=3 bypass=1
+* reltol 5e-5 and trtol 3, as in the event-driven controller's benches (run records, Step control). With the
+* redesigned comparator, which integrates for up to 6 ns at ss_cold, reltol 2e-4 put one ss_cold code 2 LSB
+* from the event-driven controller's (920 against 918), and 5e-5 gives 918 there for about 45 % more CPU
+.options klu reltol=5e-5 trtol=3 bypass=1

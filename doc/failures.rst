@@ -141,6 +141,39 @@ Noise under its band at tt and ss_cold
    (tt), 0.302 (ss_cold) and 0.353 (ff_hot), with 0.230 to 0.286 LSB at the crossings and 22.0 mV of offset one sigma
    at tt. Note that ss_cold is only 0.002 LSB above the band.
 
+Second stage set the trip point
+   The comparator above had 22.0 mV of offset one sigma at tt, and its noise bench tripped at -39 to +51 mV over ten
+   samples at ss_cold, where its input pair alone gives about 4 mV. Its noise followed the offset, from 0.17 to 0.58
+   LSB at ss_cold, and one model sample missed the SNDR row at 53.6 dB. An offset budget by device of the extracted
+   comparator (run records, Offset budget) put 89 % of the offset variance at tt and 91 % at ss_cold in the
+   second-stage inputs MRSP and MRSN. Their trip-point slopes of 0.22 (tt) and 0.31 (ss_cold) met a threshold
+   mismatch of 55 mV one sigma, because the kit scales the mismatch of a 0.42/0.15 um nfet_01v8 by a geometry factor
+   of 4.15. The latch fired a fixed delay after the clock, when the first stage had amplified the input about four
+   times, and that gain followed the pair's current, so the noise followed the common mode at the trip point. Three
+   earlier attempts had changed the delay, the tail and the pair width, none of which touched that mechanism, and the
+   row had wrongly been listed as out of reach. The second stage is now fired by the falling first-stage outputs
+   through 1.3/0.5 um inputs (5.8 mV one sigma), so the first stage's gain at the decision is set by its swing and
+   gm/I and not by its current. The budget of the drawn comparator now puts 62 to 87 % of the variance in the pair.
+
+Charge taken from the integration nodes by the pair drains
+   The first drawing of the new comparator read 0.343 LSB at ss_cold and 0.146 LSB at ff, -40 C and 1.62 V. The pair
+   drains were clamped to VSS in reset, and as the clock rose the cascodes charged them from first_p and first_n to a
+   threshold below VDD. The integration nodes fell by 0.5 to 0.8 V at once at ss_cold, which left the first stage
+   little swing, and the drop grew with the 4 fF of drain wiring. The cascode gates now sit on VDD and the drain
+   clamps are gone, so the drains stay a threshold below VDD through reset. The tail is clamped in power-down only,
+   and in reset it floats up until the pair stops conducting. The comparator then draws no current in reset.
+   Clamping the tail in reset as well held the kicks lower but drew 94 uA at tt through the conducting pair.
+
+Latch PMOS between quiet fast corners and offset at ff_hot
+   With the drains fixed, a weak 2/0.5 um latch PMOS kept the offset near 5 mV at every corner, but the latch then
+   parted only when the second-stage inputs were nearly off, whose threshold is lowest at the fast corners, so the
+   first stage amplified most there and the noise at ff, -40 C and 1.62 V fell to 0.15 LSB against 0.25 at ss_cold.
+   An 8/0.3 um latch PMOS, which parts the latch at about the same first-stage level over process, held that crossing
+   at 0.22 LSB, but at ff_hot 0.94 of its mismatch reached the input, and six of ten samples of the noise bench
+   tripped beyond 40 mV. In copies of the extracted netlist with ten samples each, 5/0.3 um gave 7.3 mV rms at
+   ff_hot, of which the latch PMOS carried 61 %. The latch PMOS is 4/0.3 um, which gives 0.211 and 0.205 LSB at ff,
+   -40 C and 1.62 and 1.98 V and leaves the latch PMOS 31 % of the offset variance at ff_hot.
+
 Controller
 ----------
 
@@ -251,6 +284,30 @@ Long figure names printed without a separator
    ngspice printed a measure named pedestal_slope_lsb_per_v as ``pedestal_slope_lsb_per_v=  -0.58``, with no space
    before the equals sign, because the name fills its 20-character field. It is now pedestal_lsb_per_v.
 
+Decisions off the trip point with the slower comparator
+   The redesigned comparator integrates for up to 6 ns at ss_cold, and at the conversion benches' reltol of 1e-4 the
+   decisions of one transfer run at ss_cold disagreed about the trip point by 0.25 LSB. Copies of that run at tighter
+   settings held one trip point (run records, Step control), and reltol 5e-5 did so at the lowest cost, 17 % more
+   CPU time than 1e-4. The conversion benches now run at reltol 5e-5.
+
+Controller codes apart at ss_cold with the slower comparator
+   The power bench runs the whole macro twice, with the controller on kit-cell transistors at reltol 2e-4 and in
+   d_cosim at 5e-5. With the redesigned comparator, the CI run of ae94bcd put the second of its four ss_cold codes
+   at 920 on transistors and 918 in d_cosim, 2 LSB apart, where a decision on the trip point can only move a code
+   by 1. A copy of that transistor run at reltol 5e-5 gave 918, and 507 against 508 in the third conversion, so
+   the 2e-4 run had decided off the trip point (``signoff sim signoff/sar_adc.toml power --corner ss_cold`` and
+   the copy run by ngspice by hand, 609 and 883 s of CPU on a loaded machine). The transistor controller now runs
+   at 5e-5 too.
+
+Trip searches stopped by a decision within a microvolt
+   The noise bench marked its search failed when the latch had not parted at its read time. On the redesigned
+   comparator at ss_cold a trial within about 0.1 uV of the trip point was still undecided 25 ns after the clock,
+   so about one drawing in ten failed the search by chance. The top plate's trip run read its decisions 6.5 ns after
+   the edge, before a decision within microvolts had parted at ss_cold (about 7 ns), and an undecided trial left the
+   output low. Both searches now read well after such a decision, 20 and 15 ns after the edge, count an undecided
+   trial as low, which moves the trip point by less than a microvolt, and fail only on a run that stopped short or a
+   search that ran to the edge of its range, where a comparator that never decides ends.
+
 Model
 -----
 
@@ -304,10 +361,37 @@ Comparator noise over mismatch at ss_cold
    window lengthens from 1.5 to 2.0 ns with it. A negative offset puts the input on the top plate's side below VCM, where the lvt pair at -40 C is near
    threshold: with the other input raised to keep the common mode at 0.6 V, the same sample gives 0.33 LSB. A longer
    latch delay, a stronger tail switch and a pair twice as wide did not narrow the spread on the schematic (run
-   records). The row stays open.
+   records). The cause lay in the comparator's second stage (Comparator, Second stage set the trip point), and the
+   row is met with the redesigned comparator.
+
+Model samples that mixed two draws
+   The noise of a model sample came from the noise bench and its offset from the trip run on the top plate. Each deck
+   draws its own mismatch, so the two were different comparators: ss_cold sample 2 took an offset of -96.8 mV from
+   one and 0.174 LSB of noise from another that tripped near +50 mV, although the noise follows the trip point. The
+   trip run's own array draw also set the top-plate parasitics against the cdac run's array, which mixed two MIM
+   draws by about 10 fF. A sample now takes its comparator's offset and noise from its own noise bench run, and adds
+   the top plate's systematic shift, the kicks and the parasitics from runs without mismatch (run records,
+   Real-number model).
 
 Sine clipped by the offset
    In one mismatch sample at ss_cold (CI run of 77da4c9) the comparator tripped 97 mV below VCM, the whole input
    range moved with it, and the model's sine about VREF/2 clipped at code 1023 (40.3 dB). The offset is untrimmed
    and does not gate, so the sine is now centred on the input of the middle code, as a test of SNDR would do, and
    the sample gives 58.9 dB (CI run of c329c50).
+
+Build
+-----
+
+Netlist with missing symbols taken as up to date
+   On a fresh clone with PDK unset, xschem stopped with status 10 but wrote build/xschem/sar_switch.spice with every
+   symbol marked IS MISSING. With PDK set, make took that file as up to date, and the demo simulated the broken switch
+   without an error and printed code 330 for inputs from 0.15 to 1.05 V. The Makefile now names the kit variant when
+   PDK is unset, stops with a message that names PDK_ROOT and PDK when the kit folder is missing, deletes the target
+   of every failed step, and fails a netlist that names a missing symbol. The demo fails when a code lies more than
+   the function row's 2 LSB from the line through its end codes, or when that line's gain lies outside 1.02 to 1.06
+   codes per ideal LSB.
+
+Plot test skipped in CI
+   The datasheet's plot test called importorskip, and CI installed no Matplotlib, so the test was skipped in every
+   run. CI now installs Matplotlib and the test runs.
+

@@ -22,15 +22,18 @@ TRACK_TIMES = {"step1": "200e-9", "droop_hold": "120e-9", "frame": "120e-9"}
 # As the switch opens the comparator enters its reset, and its floating tail draws charge from the held top
 # plate that grows with VIN: 1.8 LSB/V of pedestal slope at ff_hot, a 0.2 % gain error of the conversion.
 TRACK_LOAD = {"track_load.spice": "track_comparator.spice"}
-# Search the nominal comparator's trip point with ideal inputs over 10 mV on each side in 9 halvings,
-# down to 39 uV, and stop before the .noise. Without mismatch it trips at -1.4 mV at tt, -2.5 mV at
-# ss_cold and -1.1 mV at ff_hot, and the sample's own search covers 80 mV.
-NOMINAL_SEARCH = {"trip_centre": 0, "trip_range": 0.01, "trials": 9, "search_only": 1}
-# Search the trip point on the top plate over at least 5 mV on each side of that point in 8 halvings,
-# which leave the last two trials 0.04 to 0.06 LSB apart. Without mismatch the two trip points lie 1.1,
-# 0.6 and 2.0 mV apart at tt, ss_cold and ff_hot.
-TRIP_RANGE_V = 0.005
-TRIP_TRIALS = 8
+# The sample's own search with ideal inputs, over the noise bench's 40 mV on each side in 12 halvings,
+# down to 20 uV, 0.017 LSB; three trials fewer than the noise bench's own save 2.5 s of a model run
+SAMPLE_SEARCH = {"trials": 12}
+# Search the nominal comparator's trip point with ideal inputs over 2.5 mV on each side in 7 halvings,
+# down to 39 uV, and stop before the .noise. Without mismatch it trips within 0.03 mV of zero at tt,
+# ss_cold and ff_hot.
+NOMINAL_SEARCH = {"trip_centre": 0, "trip_range": 0.0025, "trials": 7, "search_only": 1}
+# Search the trip point on the top plate over 2.5 mV on each side of that point in 7 halvings, which
+# leave the last two trials 0.033 LSB apart at 1.2 V. Without mismatch the two trip points lie about
+# 0.1 mV apart.
+TRIP_RANGE_V = 0.0025
+TRIP_TRIALS = 7
 PARASITICS = ("c_parasitic_ff", "c_parasitic_slope_ff_per_v")
 
 
@@ -107,7 +110,7 @@ def trip_point(output, lsb, capacitances, vref):
              "shift_top_1_lsb", "shift_vcm_0_lsb", "shift_vcm_1_lsb", "vcm_coupling_0", "vcm_coupling_1"]
     figures = need(measure.read_figures(output), names, "cmp_trip")
     low, high, up, down, top_0, top_1, vcm_0, vcm_1, coupling_0, coupling_1 = figures
-    # The last two trials lie 0.04 to 0.06 LSB apart
+    # The last two trials lie about 0.035 LSB apart
     if not low < high <= low + 0.1:
         raise BenchError(f"cmp_trip: the trip point lies between {low} and {high} LSB")
     if not up > 0 > down:
@@ -176,7 +179,7 @@ def block_figures(folder, label):
     parameters["vcm_v"] = common_mode(output, vref)
 
     # Comparator of the sample, offset with ideal inputs and noise from one draw
-    output = simulate(write_deck(benches / "cmp_noise.sp", folder, "cmp_noise"), label)
+    output = simulate(write_deck(benches / "cmp_noise.sp", folder, "cmp_noise", parameters=SAMPLE_SEARCH), label)
     values, trip = noise(output)
     parameters.update(values)
 

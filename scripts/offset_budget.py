@@ -30,10 +30,20 @@ OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mu
 FUNCTIONS = {"sqrt": math.sqrt, "abs": abs, "exp": math.exp, "log": math.log, "min": min, "max": max, "pow": pow}
 DECISION_LIMIT = 48
 WIDEN = 8
+# ngspice's time step can collapse in the first femtoseconds of a trial at one input level and not 10 nV away
+# (ss_cold, MINP stepped by 5 mV, 10.2 mV over VCM); such a trial runs once more that far above its level, which
+# is under a five-hundredth of the search's tolerance, and the report counts it
+RERUN_NUDGE = 1e-8
+STEP_COLLAPSE = re.compile(r"timestep too small", re.I)
+RERUNS = []
 MIRROR_DEFAULT = ["inp=inn"]
 
 
 class BudgetError(Exception):
+    pass
+
+
+class StepCollapse(BudgetError):
     pass
 
 
@@ -605,7 +615,9 @@ class Simulator:
             raise BudgetError(f"{self.label}: ngspice ended early; see {self.log.name}")
         errors = [line.strip() for line in output if ERROR_LINE.search(line)]
         if errors:
-            raise BudgetError(f"{self.label}: ngspice failed at {lines[0]!r}: {errors[0]}")
+            # A collapsed time step also voids the measures that follow it
+            kind = StepCollapse if any(STEP_COLLAPSE.search(line) for line in errors) else BudgetError
+            raise kind(f"{self.label}: ngspice failed at {lines[0]!r}: {errors[0]}")
         return output
 
     def close(self):
@@ -619,9 +631,16 @@ class Simulator:
 
 
 def decider(simulator, search):
+    def run(level):
+        return simulator.command([f"alter {search.source} dc = {search.base + level:.12g}", search.tran,
+                                  *search.decision, f"print {search.outcome}", "destroy all"])
+
     def decide(level):
-        output = simulator.command([f"alter {search.source} dc = {search.base + level:.12g}", search.tran,
-                                    *search.decision, f"print {search.outcome}", "destroy all"])
+        try:
+            output = run(level)
+        except StepCollapse:
+            RERUNS.append((simulator.label, level))
+            output = run(level + RERUN_NUDGE)
         found = [match[1] for line in output if (match := re.match(rf"^{search.outcome} = ({NUMBER})\s*$", line))]
         if len(found) != 1:
             raise BudgetError(f"{simulator.label}: no decision printed at {level * 1e3:.6f} mV")
@@ -1049,6 +1068,9 @@ def main(argv=None):
         return 1
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+    levels = ", ".join(f"{label} at {level * 1e3:.6f} mV" for label, level in RERUNS)
+    report += (f"\nTrials run again 10 nV higher after ngspice's time step collapsed: {len(RERUNS)}"
+               f"{' (' + levels + ')' if RERUNS else ''}.\n")
     report += f"\nCPU time of the budget's ngspice runs: {seconds:.0f} s.\n"
     (options.work / "budget.md").write_text(report)
     print(report)

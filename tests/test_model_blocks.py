@@ -500,7 +500,7 @@ def canned_block_runs(tmp_path, monkeypatch, mismatch):
     """Canned block runs behind a fake ngspice that logs each deck it runs, and the sign-off's environment.
 
     The sample's array has 1 fF more on its LSB half than the nominal array, its comparator trips at
-    +50.6 mV with ideal inputs, and the nominal one at -2.5 mV with ideal inputs and -1.295 LSB on the top
+    +50.6 mV with ideal inputs, and the nominal one at -1.5 mV with ideal inputs and -1.295 LSB on the top
     plate.
     """
     canned = tmp_path / "canned"
@@ -508,7 +508,7 @@ def canned_block_runs(tmp_path, monkeypatch, mismatch):
     (canned / "cdac.txt").write_text(cdac_log(vcm=0.5962, change={"c_p0_ff": 2 * UNIT + 1.0}))
     (canned / "cdac_nominal.txt").write_text(cdac_log())
     (canned / "cmp_noise.txt").write_text(figures_text({"trip_mv": 50.6, "noise_mv": 0.35}))
-    (canned / "cmp_noise_nominal.txt").write_text(figures_text({"trip_mv": -2.5}))
+    (canned / "cmp_noise_nominal.txt").write_text(figures_text({"trip_mv": -1.5}))
     (canned / "cmp_trip_nominal.txt").write_text(figures_text(trip_figures()))
     (canned / "track_nominal.txt").write_text(track_output(-2e-3, 1.5e-3, 0.02))
     binary = tmp_path / "bin"
@@ -543,8 +543,9 @@ def test_sample_takes_its_own_draws_and_the_nominal_top_plate(tmp_path, monkeypa
         assert (folder / f"{name}.sp").read_text().splitlines()[1] == f".include {tmp_path / 'header.spice'}"
     assert ".param MC_MM_SWITCH=0" in (folder / "header_nominal.spice").read_text().splitlines()
     search = (folder / "cmp_noise_nominal.sp").read_text()
-    assert ".param trip_centre=0 trip_range=0.01 trials=9 search_only=1" in search
-    assert ".param trip_centre=-2.500000e-03 trip_range=0.005 trials=8" in (folder / "cmp_trip_nominal.sp").read_text()
+    assert ".param trip_centre=0 trip_range=0.0025 trials=7 search_only=1" in search
+    assert ".param trip_centre=0 trip_range=0.04 trials=12 search_only=0" in (folder / "cmp_noise.sp").read_text()
+    assert ".param trip_centre=-1.500000e-03 trip_range=0.0025 trials=7" in (folder / "cmp_trip_nominal.sp").read_text()
     track = (folder / "track_nominal.sp").read_text().splitlines()
     assert ".param droop_hold=120e-9 frame=120e-9" in track
     # The comparator stands on the top plate in place of the wire estimate
@@ -556,8 +557,8 @@ def test_sample_takes_its_own_draws_and_the_nominal_top_plate(tmp_path, monkeypa
     assert parameters["vcm_v"] == pytest.approx(0.5962, rel=1e-9)
     assert parameters["noise_v"] == pytest.approx(0.35e-3, rel=1e-9)
 
-    # Offset: the sample's trip point with the nominal shift of -1.295 LSB less -2.5 mV
-    shift = -1.295 * LSB + 2.5e-3
+    # Offset: the sample's trip point with the nominal shift of -1.295 LSB less -1.5 mV
+    shift = -1.295 * LSB + 1.5e-3
     assert parameters["offset_v"] == pytest.approx(50.6e-3 + shift, rel=1e-9)
     assert printed["offset_mv"] == pytest.approx((50.6e-3 + shift) * 1e3, rel=1e-9)
     assert printed["offset_ideal_inputs_mv"] == pytest.approx(50.6, rel=1e-9)
@@ -581,7 +582,8 @@ def test_nominal_run_is_its_own_nominal_array_and_search(tmp_path, monkeypatch):
 
     assert (tmp_path / "decks.txt").read_text().split() == ["cdac.sp", "cmp_noise.sp", "cmp_trip_nominal.sp",
                                                              "track_nominal.sp"]
-    assert ".param trip_centre=5.060000e-02 trip_range=0.005 trials=8" in (folder / "cmp_trip_nominal.sp").read_text()
+    assert ".param trip_centre=0 trip_range=0.04 trials=12 search_only=0" in (folder / "cmp_noise.sp").read_text()
+    assert ".param trip_centre=5.060000e-02 trip_range=0.0025 trials=7" in (folder / "cmp_trip_nominal.sp").read_text()
 
     # The offset is the top plate's own trip point, and the parasitics leave the same array out
     assert parameters["offset_v"] == pytest.approx(-1.295 * LSB, rel=1e-9)

@@ -280,6 +280,56 @@ def test_search_is_bounded_by_a_count():
         budget.find_trip(lambda level: level > 1e-3, 0.0, 2.5e-6, 0.0, (-0.08, 0.08))
 
 
+class CollapsingSimulator:
+    """Stands in for ngspice: its time step collapses at the listed input levels."""
+
+    def __init__(self, collapse):
+        self.label = "series0"
+        self.collapse = collapse
+        self.levels = []
+
+    def command(self, lines):
+        level = float(lines[0].split("=")[1])
+        self.levels.append(level)
+        if any(abs(level - bad) < 1e-12 for bad in self.collapse):
+            raise budget.StepCollapse("series0: ngspice failed: Timestep too small")
+        return [f"outcome = {1.8 if level > 0.6 else 0.0}\n"]
+
+
+SEARCH = type("Search", (), {"source": "vinp", "base": 0.6, "tran": "tran 0.01n 67n 0 0.05n", "decision": [],
+                             "outcome": "outcome", "threshold": 0.9})
+
+
+def test_collapsed_step_runs_once_more_just_above(monkeypatch):
+    monkeypatch.setattr(budget, "RERUNS", [])
+    simulator = CollapsingSimulator([0.61])
+    assert budget.decider(simulator, SEARCH)(0.01)
+    assert simulator.levels == pytest.approx([0.61, 0.61 + 1e-8], abs=1e-13)
+    assert budget.RERUNS == [("series0", 0.01)]
+
+
+def test_step_that_collapses_twice_fails(monkeypatch):
+    monkeypatch.setattr(budget, "RERUNS", [])
+    simulator = CollapsingSimulator([0.61, 0.61 + 1e-8])
+    with pytest.raises(budget.StepCollapse):
+        budget.decider(simulator, SEARCH)(0.01)
+
+
+def test_other_ngspice_errors_are_not_run_again(monkeypatch):
+    monkeypatch.setattr(budget, "RERUNS", [])
+
+    class Broken(CollapsingSimulator):
+        def command(self, lines):
+            self.levels.append(lines[0])
+            raise BudgetError("series0: ngspice failed: Error: no such vector")
+
+    simulator = Broken([])
+    with pytest.raises(BudgetError, match="no such vector"):
+        budget.decider(simulator, SEARCH)(0.01)
+    assert len(simulator.levels) == 1
+    assert budget.RERUNS == []
+
+
 # Bench run folder
 
 def bench_parts():
