@@ -30,10 +30,12 @@ OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mu
 FUNCTIONS = {"sqrt": math.sqrt, "abs": abs, "exp": math.exp, "log": math.log, "min": min, "max": max, "pow": pow}
 DECISION_LIMIT = 48
 WIDEN = 8
-# ngspice's time step can collapse in the first femtoseconds of a trial at one input level and not 10 nV away
-# (ss_cold, MINP stepped by 5 mV, 10.2 mV over VCM); such a trial runs once more that far above its level, which
-# is under a five-hundredth of the search's tolerance, and the report counts it
-RERUN_NUDGE = 1e-8
+# With the series sources in the deck, ngspice's time step can collapse at the first time point of a trial
+# (ss_cold: MINP stepped by 5 mV at 10.2 mV over VCM, MINN at -4.94 mV), and 10 nV higher it collapsed again in
+# one of them. A copy of each ran with ten times ngspice's default gmin of 1e-12 S, so such a trial runs once
+# more with that gmin, which is then set back, and the report lists it with its level
+RERUN_GMIN = 1e-11
+DEFAULT_GMIN = 1e-12
 STEP_COLLAPSE = re.compile(r"timestep too small", re.I)
 RERUNS = []
 MIRROR_DEFAULT = ["inp=inn"]
@@ -631,16 +633,16 @@ class Simulator:
 
 
 def decider(simulator, search):
-    def run(level):
-        return simulator.command([f"alter {search.source} dc = {search.base + level:.12g}", search.tran,
-                                  *search.decision, f"print {search.outcome}", "destroy all"])
+    def run(level, options=(), after=()):
+        return simulator.command([f"alter {search.source} dc = {search.base + level:.12g}", *options, search.tran,
+                                  *search.decision, f"print {search.outcome}", "destroy all", *after])
 
     def decide(level):
         try:
             output = run(level)
         except StepCollapse:
             RERUNS.append((simulator.label, level))
-            output = run(level + RERUN_NUDGE)
+            output = run(level, [f"option gmin={RERUN_GMIN:g}"], [f"option gmin={DEFAULT_GMIN:g}"])
         found = [match[1] for line in output if (match := re.match(rf"^{search.outcome} = ({NUMBER})\s*$", line))]
         if len(found) != 1:
             raise BudgetError(f"{simulator.label}: no decision printed at {level * 1e3:.6f} mV")
@@ -1069,7 +1071,7 @@ def main(argv=None):
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
     levels = ", ".join(f"{label} at {level * 1e3:.6f} mV" for label, level in RERUNS)
-    report += (f"\nTrials run again 10 nV higher after ngspice's time step collapsed: {len(RERUNS)}"
+    report += (f"\nTrials run again with gmin {RERUN_GMIN:g} S after ngspice's time step collapsed: {len(RERUNS)}"
                f"{' (' + levels + ')' if RERUNS else ''}.\n")
     report += f"\nCPU time of the budget's ngspice runs: {seconds:.0f} s.\n"
     (options.work / "budget.md").write_text(report)

@@ -281,7 +281,7 @@ def test_search_is_bounded_by_a_count():
 
 
 class CollapsingSimulator:
-    """Stands in for ngspice: its time step collapses at the listed input levels."""
+    """Stands in for ngspice: its time step collapses in its first runs."""
 
     def __init__(self, collapse):
         self.label = "series0"
@@ -290,8 +290,10 @@ class CollapsingSimulator:
 
     def command(self, lines):
         level = float(lines[0].split("=")[1])
-        self.levels.append(level)
-        if any(abs(level - bad) < 1e-12 for bad in self.collapse):
+        gmin = [line for line in lines if line.startswith("option gmin")]
+        self.levels.append((level, gmin))
+        if self.collapse:
+            self.collapse -= 1
             raise budget.StepCollapse("series0: ngspice failed: Timestep too small")
         return [f"outcome = {1.8 if level > 0.6 else 0.0}\n"]
 
@@ -300,17 +302,18 @@ SEARCH = type("Search", (), {"source": "vinp", "base": 0.6, "tran": "tran 0.01n 
                              "outcome": "outcome", "threshold": 0.9})
 
 
-def test_collapsed_step_runs_once_more_just_above(monkeypatch):
+def test_collapsed_step_runs_once_more_with_a_larger_gmin(monkeypatch):
     monkeypatch.setattr(budget, "RERUNS", [])
-    simulator = CollapsingSimulator([0.61])
+    simulator = CollapsingSimulator(1)
     assert budget.decider(simulator, SEARCH)(0.01)
-    assert simulator.levels == pytest.approx([0.61, 0.61 + 1e-8], abs=1e-13)
+    # The second run raises gmin and sets it back after the decision
+    assert simulator.levels == [(0.61, []), (0.61, ["option gmin=1e-11", "option gmin=1e-12"])]
     assert budget.RERUNS == [("series0", 0.01)]
 
 
 def test_step_that_collapses_twice_fails(monkeypatch):
     monkeypatch.setattr(budget, "RERUNS", [])
-    simulator = CollapsingSimulator([0.61, 0.61 + 1e-8])
+    simulator = CollapsingSimulator(2)
     with pytest.raises(budget.StepCollapse):
         budget.decider(simulator, SEARCH)(0.01)
 
@@ -323,7 +326,7 @@ def test_other_ngspice_errors_are_not_run_again(monkeypatch):
             self.levels.append(lines[0])
             raise BudgetError("series0: ngspice failed: Error: no such vector")
 
-    simulator = Broken([])
+    simulator = Broken(0)
     with pytest.raises(BudgetError, match="no such vector"):
         budget.decider(simulator, SEARCH)(0.01)
     assert len(simulator.levels) == 1
