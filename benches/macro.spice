@@ -5,7 +5,8 @@
 .include fixture.spice
 
 * Use KLU, which runs the kit cells about twice as fast as the default solver
-* reltol 5e-5 and trtol 3, as in the event-driven controller's benches (run records, Step control). With the
-* redesigned comparator, which integrates for up to 6 ns at ss_cold, reltol 2e-4 put one ss_cold code 2 LSB
-* from the event-driven controller's (920 against 918), and 5e-5 gives 918 there for about 45 % more CPU
-.options klu reltol=5e-5 trtol=3 bypass=1
+* reltol 1e-4 and trtol 3, chosen by measurement (run records, Step control). With the redesigned comparator,
+* which integrates for up to 6 ns at ss_cold, reltol 2e-4 put one ss_cold code 2 LSB from the event-driven
+* controller's (920 against 918). 1e-4 and 5e-5 both give 918 and the same four codes there, with the VDD
+* current 0.2 % apart, and 1e-4 takes about 13 % less CPU
+.options klu reltol=1e-4 trtol=3 bypass=1

@@ -8,11 +8,15 @@ from pathlib import Path
 import adc_measure as measure
 import bit_measure
 import model_blocks as blocks
-from bench_run import BenchError, environment
+from bench_run import BenchError, environment, has_mismatch
 
 # Random bit: DC inputs across one LSB from mid-scale
+# A mismatch sample converts a tenth as many bits. The entropy and bias rows judge the run without
+# mismatch, and a sample's random-bit figures are printed for the record, where 10^3 bits an input leave
+# the averaged entropy within about 0.001 of its value; that saves about 5 s of CPU in each sample run.
 INPUTS = 64
 BITS_PER_INPUT = 10000
+SAMPLE_BITS_PER_INPUT = 1000
 # Coherent 1 Vpp sine about VREF/2
 SINE_COUNT = 1024
 SINE_CYCLES = 83
@@ -43,10 +47,11 @@ def main():
         # Random bit at each input over one code width, which the top plate's parasitics make narrower than
         # VREF/1024, so that the inputs meet every residue of the code once
         code_width = lsb * blocks.array_fraction(parameters)
-        record = blocks.run_model(arguments + ["+mode=entropy", f"+count={INPUTS}", f"+bits={BITS_PER_INPUT}",
+        bits = SAMPLE_BITS_PER_INPUT if has_mismatch() else BITS_PER_INPUT
+        record = blocks.run_model(arguments + ["+mode=entropy", f"+count={INPUTS}", f"+bits={bits}",
                                                f"+low={vref / 2:.9e}", f"+step={code_width / INPUTS:.9e}"],
                                   folder, "entropy", "model")
-        records = bit_measure.read_bit_record(record.read_text(), count=INPUTS, bits=BITS_PER_INPUT)
+        records = bit_measure.read_bit_record(record.read_text(), count=INPUTS, bits=bits)
         random = bit_measure.bit_figures(records)
 
         # Sine with every noise on, centred on the input of the middle code
