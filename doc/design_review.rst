@@ -7,7 +7,9 @@ specification added cases S1 to S4. Each case below held for the plan as it was,
 the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations, not simulations. The last column names the
 row or run that covers the case. Rows named in italics are
 the project's own, in the sign-off configuration beside the locked rows. Cases F1 to F8 come from the review of the first
-cut, and their failing cases are simulations of it.
+cut, and their failing cases are simulations of it. Cases G1 to G6 come from the review after the model (of
+dd4d73c), and H1 to H4 from the reading of the revised plan that followed it; their failing cases are simulations of
+dd4d73c or hand calculations from them.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +124,9 @@ cut, and their failing cases are simulations of it.
        with the event-driven controller at loose step control the decisions wandered by up to 1.75 LSB.
      - Serious
      - Every decision's residue is read and checked against the code, and the trip-point spread is printed. Step
-       control chosen by that spread: reltol 1e-4 and trtol 3; the time grid over each comparator firing that the
-       comparator before its third retuning needed was measured again on the retuned one and dropped.
+       control chosen by that spread: reltol 1e-4 and trtol 3, and 5e-5 with the redesigned comparator, which
+       integrates for longer at ss_cold; the time grid over each comparator firing that the comparator before its
+       third retuning needed was measured again on the retuned one and dropped.
      - *trip_spread* (transfer, every corner) and *trip_spread_sine* (sine_tt at tt); the step-control tables in the
        run records.
    * - F3
@@ -143,8 +146,9 @@ cut, and their failing cases are simulations of it.
        The worst sample is 0.344 LSB, which leaves about 54.5 dB at every corner with the comparator at 0.36 LSB.
      - *dac_missing_code* at every corner and *dac_missing_code_mismatch* over ten samples at tt, on
        ``signoff sim signoff/sar_adc.toml cdac``; sndr, whose model reads the bench's capacitor values, over ten
-       samples at every corner. It misses in one sample at ss_cold (53.6 dB), from comparator noise and not from the
-       array, and stays open (run records, SNDR with mismatch).
+       samples at every corner. With the comparator of c329c50 it missed in one sample at ss_cold (53.6 dB), from
+       comparator noise and not from the array (G1); with the redesigned one every sample meets it, the worst at
+       55.1 dB (ff_hot sample 6, the draw with the most DAC error; run records, SNDR with mismatch).
    * - F5
      - The event-driven controller has one delay at every corner, and a 1 ns output delay in place of 0.1 ns moved a
        code at 0.1 V by 1 LSB.
@@ -160,10 +164,11 @@ cut, and their failing cases are simulations of it.
        that tracks it over process and temperature. A tail switch of L 0.3 um, a 4/0.3 um latch PMOS and 1.1 x 1.0
        um integration capacitors then lift tt and ss_cold into the band. Extracted: 0.302 (ss_cold), 0.305 (tt),
        0.353 (ff_hot) and 0.230 to 0.286 LSB at the crossings, with 22.0 mV of offset one sigma at tt. ss_cold is
-       0.002 LSB above the band's floor of 0.30.
+       0.002 LSB above the band's floor of 0.30. That comparator was replaced after G1; the redesigned one gives
+       0.258 to 0.299 LSB at the corners and 0.213 to 0.326 at the crossings.
      - comparator_noise on the extracted comparator at every corner, in signoff/sar_comparator.toml and in every
-       run of sar_adc.toml; the crossings in the run records (Comparator, drawn); entropy_stretch (0.976 to 0.992).
-       With mismatch the estimate at ss_cold spans 0.17 to 0.58 LSB (run records, SNDR with mismatch).
+       run of sar_adc.toml; the crossings in the run records (Comparator); entropy_stretch (0.951 to 0.978);
+       *comparator_noise_mismatch* in every model sample.
    * - F8
      - The tracking figure mixes settling with the sampling pedestal. At ss, 85 C, 1.62 V with passives low it read
        0.643 LSB, most of it a straight-line slope of the pedestal over VIN, which is a gain error.
@@ -178,3 +183,82 @@ cut, and their failing cases are simulations of it.
      - Minor
      - The design failures and the run records were corrected.
      - The run records.
+   * - G1
+     - The stages after the input pair set the comparator's trip point. In ten mismatch samples at ss_cold the
+       first-stage outputs stood -685 to +262 mV apart when the latch parted, the offset was 22.0 mV one sigma at tt
+       where the pair gives about 4 mV, and the noise followed the trip point from 0.17 to 0.58 LSB.
+     - Serious
+     - An offset budget by device came first (the second-stage inputs carried 89 % of the variance at tt). The
+       second stage is now fired by the falling first-stage outputs through 1/0.4 um inputs, so the first stage's
+       gain at the decision is set by its swing, and the pair carries 84 % of the variance at tt and 93 % at
+       ss_cold. Offset 3.1 to 4.0 mV one sigma at the three corners, noise 0.255 to 0.308 LSB over ten samples of
+       each.
+     - *comparator_noise_mismatch* (the model's ten samples at every corner); sndr; the offset budget and the
+       sample tables in the run records (Comparator, Offset budget).
+   * - G2
+     - A model sample paired one comparator's noise with another's offset, because cmp_noise and cmp_trip each drew
+       their own mismatch, and cmp_trip's array draw set the parasitics against cdac's.
+     - Serious
+     - A sample's offset and noise come from its own cmp_noise run, its search included. The top plate's systematic
+       shift, the kicks, the VCM coupling, the parasitics and the track figures come from runs without mismatch in
+       the same model run, and the array from the sample's cdac run, which holds none of the comparator's devices.
+     - The model bench prints offset_mv, offset_ideal_inputs_mv, offset_shift_mv and noise_lsb of every sample;
+       tests/test_model_blocks.py checks which deck runs with which header; *comparator_offset_model* and
+       *comparator_offset_model_samples* print them.
+   * - G3
+     - The untrimmed offset moved the input range: with -97 mV the highest input below code 1023 fell to about
+       1.08 V, under the datasheet's 1.1 V, and no row saw it.
+     - Serious
+     - The offset of G1, and rows for the model's inputs of the 0 to 1 and 1022 to 1023 transitions with its noise
+       off, in every sample at every corner.
+     - *input_range_mismatch_low* and *input_range_mismatch_high* (0.1 and 1.1 V).
+   * - G4
+     - The SNDR row was listed as out of reach after three attempts that changed the latch delay, the tail and the
+       pair width, none of which set the trip point.
+     - Serious
+     - The mechanism of G1 was mended and the row is met. The design failures say why the attempts missed.
+     - sndr in every sample at every corner; the open list no longer holds it.
+   * - G5
+     - A failed xschem run on a fresh clone with PDK unset left a netlist with every symbol missing, which make then
+       took as up to date; the demo simulated it and printed code 330 for every input.
+     - Serious
+     - The Makefile names the kit variant when PDK is unset, stops with a message when the kit is missing, deletes
+       the target of a failed step and fails a netlist with a missing symbol. The demo fails on a code off the
+       line through its end codes or on a gain outside 1.02 to 1.06.
+     - tests/test_build.py, and the demo checks in tests/test_adc_measure.py.
+   * - G6
+     - The datasheet plot test was skipped in CI, because Matplotlib was not installed.
+     - Minor
+     - CI installs Matplotlib.
+     - tests/test_datasheet_plots.py runs in every CI run.
+   * - H1
+     - The noise window of 0.30 to 0.36 LSB did not give the SNDR row 1 dB of margin with the worst DAC draw
+       (0.344 LSB), and noise that follows the square root of temperature moves by 1.24 from ss_cold to ff_hot.
+     - Serious
+     - Design window 0.22 to 0.33 LSB in every sample at every corner, with ff_hot against ss_cold checked at the
+       corners and crossings before drawing. Extracted: 0.258 (ss_cold) to 0.299 LSB (ff_hot), ratio 1.16, and
+       0.213 to 0.326 LSB at the crossings. The worst model sample gives 55.1 dB (ff_hot), 1.1 dB over the row.
+     - *comparator_noise_mismatch*, sndr, and the crossings in the run records (Comparator).
+   * - H2
+     - The noise target caps the first stage's gain at the decision at about 4, and .noise across the first-stage
+       outputs leaves the second stage's own noise out.
+     - Serious
+     - The second stage's offset at the first-stage outputs is held by 1/0.4 um inputs and a 4/0.3 um latch PMOS,
+       which together carry 15 % of the offset variance at tt. Their noise, estimated from their averaged gm and
+       offset slopes, adds 0.8 to 2.1 % in quadrature.
+     - The offset budget and the second-stage estimate in the run records (Offset budget).
+   * - H3
+     - Neither offered topology held the spread by itself: a second stage fired by the first stage's outputs had
+       given a ratio of 1.6 with large second-stage devices, and an lvt NMOS pair has little overdrive at ss_cold.
+     - Serious
+     - The lvt NMOS pair is kept at short L, the second stage is fired by the first stage's outputs with small
+       inputs, and the latch PMOS is sized so that the latch parts at about the same first-stage level over process.
+       The ratio was checked on the schematic before drawing and on the extracted layout.
+     - The noise table at the corners and crossings in the run records (Comparator).
+   * - H4
+     - A one-deck noise run on the real top plate holds the switch in hold, whose fully-on thick-oxide devices get
+       negative thermal noise from the kit, so .noise reads low or NaN.
+     - Serious
+     - No .noise runs in a deck with the switch. The sample's noise and offset come from the noise bench, and the top
+       plate's shift is measured apart without mismatch.
+     - The block decks of the model bench (run records, Real-number model).

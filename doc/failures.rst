@@ -152,8 +152,9 @@ Second stage set the trip point
    times, and that gain followed the pair's current, so the noise followed the common mode at the trip point. Three
    earlier attempts had changed the delay, the tail and the pair width, none of which touched that mechanism, and the
    row had wrongly been listed as out of reach. The second stage is now fired by the falling first-stage outputs
-   through 1.3/0.5 um inputs (5.8 mV one sigma), so the first stage's gain at the decision is set by its swing and
-   gm/I and not by its current. The budget of the drawn comparator now puts 62 to 87 % of the variance in the pair.
+   through 1/0.4 um inputs (8.4 mV one sigma), so the first stage's gain at the decision is set by its swing and
+   gm/I and not by its current. The budget of the drawn comparator puts 84 % of the variance in the pair at tt and
+   93 % at ss_cold (run records, Offset budget).
 
 Charge taken from the integration nodes by the pair drains
    The first drawing of the new comparator read 0.343 LSB at ss_cold and 0.146 LSB at ff, -40 C and 1.62 V. The pair
@@ -290,14 +291,21 @@ Decisions off the trip point with the slower comparator
    settings held one trip point (run records, Step control), and reltol 5e-5 did so at the lowest cost, 17 % more
    CPU time than 1e-4. The conversion benches now run at reltol 5e-5.
 
+Trip point set by the reset before the decision
+   In the redesigned comparator the tail floats in reset and rises until the pair stops conducting, so where it
+   stands when the clock rises depends on how long the reset lasted, and so does the trip point. The noise bench and
+   the top plate's trip run had fired the comparator soon after power-down released it (6 ns later in the noise
+   bench), which no decision of a conversion does. Both now fire it after a reset as long as a conversion's half
+   clock (41.7 ns). The noise bench's search steps at most 0.05 ns again, because 0.1 ns moved one ff_hot sample's
+   trip point by 0.12 mV (commit 61bb4d4).
+
 Controller codes apart at ss_cold with the slower comparator
    The power bench runs the whole macro twice, with the controller on kit-cell transistors at reltol 2e-4 and in
    d_cosim at 5e-5. With the redesigned comparator, the CI run of ae94bcd put the second of its four ss_cold codes
    at 920 on transistors and 918 in d_cosim, 2 LSB apart, where a decision on the trip point can only move a code
-   by 1. A copy of that transistor run at reltol 5e-5 gave 918, and 507 against 508 in the third conversion, so
-   the 2e-4 run had decided off the trip point (``signoff sim signoff/sar_adc.toml power --corner ss_cold`` and
-   the copy run by ngspice by hand, 609 and 883 s of CPU on a loaded machine). The transistor controller now runs
-   at 5e-5 too.
+   by 1. Copies of that transistor run at reltol 1e-4 and 5e-5 both gave 918, and 507 against 508 in the third
+   conversion, so the 2e-4 run had decided off the trip point (run records, Step control). The transistor
+   controller now runs at 1e-4, the cheaper of the two.
 
 Trip searches stopped by a decision within a microvolt
    The noise bench marked its search failed when the latch had not parted at its read time. On the redesigned
@@ -364,6 +372,14 @@ Comparator noise over mismatch at ss_cold
    records). The cause lay in the comparator's second stage (Comparator, Second stage set the trip point), and the
    row is met with the redesigned comparator.
 
+Comparator reset left out of the sampled charge
+   As the switch opens, the comparator enters its reset, and its floating tail draws charge from the held top
+   plate through the pair, more at a higher input. The track bench had a wire estimate in place of the comparator,
+   so the model's pedestal line missed a slope of 1.8 LSB/V at ff_hot, a 0.2 % gain error. The model's track run
+   now has the extracted comparator and the VCM divider on the top plate, clocked as in a conversion. The top plate's
+   trip point is read against VCM's level without the comparator, which is what the model takes as VCM, and the
+   drift that both inputs share over the reset is left out of the parasitics and the VCM coupling (commit ae94bcd).
+
 Model samples that mixed two draws
    The noise of a model sample came from the noise bench and its offset from the trip run on the top plate. Each deck
    draws its own mismatch, so the two were different comparators: ss_cold sample 2 took an offset of -96.8 mV from
@@ -372,6 +388,24 @@ Model samples that mixed two draws
    draws by about 10 fF. A sample now takes its comparator's offset and noise from its own noise bench run, and adds
    the top plate's systematic shift, the kicks and the parasitics from runs without mismatch (run records,
    Real-number model).
+
+Model run over its CPU budget
+   The plan gives each model run, block runs included, at most 60 s of CPU. With one draw a sample, each sample run
+   also runs the nominal array, the nominal comparator's search with ideal inputs, the top plate's trip run and the
+   track run without mismatch, since runs share no results, and the track run now carries the extracted comparator,
+   which doubles its cost. A sample run took about 75 s at ss_cold. Three cuts were tried on copies of the block
+   decks. Fewer search trials at the same final step (the sample's search in 12 halvings of +-40 mV, the nominal
+   searches in 7 of +-2.5 mV) saved about 5 s and were kept. A 0.2 ns step in the top plate's trip run in place of
+   0.1 ns saved about 40 % of that deck at ss_cold but moved the trip point at ff_hot by 0.28 LSB, and was dropped.
+   A 0.2 or 0.5 ns step in the noise bench's reset with 0.05 ns over the decision was tried next: a pulse source's
+   breakpoints did not hold the step, and the trip point at ff_hot moved by 0.2 and 21 mV; a PWL source with a
+   corner every 0.05 ns held it and gave the trip point of the plain deck, but took 1.8 times its CPU, because
+   ngspice shortens the step after every breakpoint. KLU in place of Sparse gave the same figures in the
+   comparator-only decks and the top plate's trip run, but run one after the other on a quiet machine the CPU times
+   differed by less than two runs of the same deck do, so it was left out. A mismatch sample now converts 10^3
+   random bits an input, which no row reads, and saves about 5 s. In the CI runs of 6c5425b and 09193d1 each model
+   run took 60 to 80 s and 66 to 85 s of CPU, and the whole sign-off missed its budget by about 6 % (run records,
+   CPU time). Both stay on the open list.
 
 Sine clipped by the offset
    In one mismatch sample at ss_cold (CI run of 77da4c9) the comparator tripped 97 mV below VCM, the whole input

@@ -10,25 +10,28 @@ times where a table says so, on the 8-core machine of this project.
 Sign-off run
 ------------
 
-``.ci/run`` on a clean clone of commit c329c50, with an empty HOME, CI=true and no other environment than PATH,
+``.ci/run`` on a clean clone of commit 09193d1, with an empty HOME, CI=true and no other environment than PATH,
 PDK_ROOT, PYTHON_EXE and FLOW_HOME. It installed its packages, built every netlist, the layout, the logic, the
-event-driven controller and the model from source, passed 340 pytest tests, and ran ``signoff run`` on both
+event-driven controller and the model from source, passed 496 pytest tests, and ran ``signoff run`` on both
 configurations:
 
-* signoff/sar_adc.toml ended SIGNOFF OPEN, with 31 of 32 spec items passed in 1002 s of wall time and its three
-  planted faults caught (comparator_noise, rnd_bias and logic_bench). The one item that failed, sndr, is on the
-  open list: one mismatch sample at ss_cold gives 53.6 dB (see SNDR with mismatch).
+* signoff/sar_adc.toml ended SIGNOFF PASS: 35 of 35 spec items passed in 1677 s of wall time, every row met at
+  every corner and in every mismatch sample, and its three planted faults caught (comparator_noise, rnd_bias and
+  logic_bench) in 136 s.
 * signoff/sar_comparator.toml ended SIGNOFF PASS: DRC, LVS, extraction, comparator_noise at every corner, and its
   planted layout fault caught by LVS.
 
-The whole CI run took 19 minutes 13 seconds of wall time and 97.2 minutes of CPU (user and system time of
-``/usr/bin/time`` around ``.ci/run``). The CPU times of the benches are in CPU time below. The report holds every
-run's deck and log under build/signoff/sar_adc/spec. The transistor figures below that are unchanged from the run of
-107c7db are those of this run too. Two earlier CI runs are named where they matter. The run of 3b3611c ended
-SIGNOFF FAIL, because the trip search of one mismatch sample at ss_cold ran out of its range, and it first showed
-the SNDR miss (53.5 dB). The run of 77da4c9, with the search widened, ended SIGNOFF OPEN and showed that sample's
-sine clipping at 40.3 dB, before the sine was centred on the middle code. A run before both stopped at the build,
-because the environment named no kit variant, which the run script now sets.
+The lock check reads N/A in a clone outside the workplace, because the locked files sit beside the project and not
+in it; ``signoff lock`` in the working tree compares them. The open list holds the tracking crossing at ss, 85 C
+and 1.62 V and the plan's CPU budget (CPU time). The whole CI run took 31 minutes 45 seconds of wall time and 158.6
+minutes of CPU (user and system time of ``/usr/bin/time`` around ``.ci/run``). The report holds every run's deck
+and log under build/signoff/sar_adc/spec.
+
+Two earlier CI runs of this issue are named where they matter. The run of ae94bcd ended SIGNOFF FAIL on
+controller_codes (2 LSB at ss_cold, see Step control) and on the sndr row's open-list entry, which nothing failed
+under any more. The run of 6c5425b ended SIGNOFF PASS, with the transistor controller at reltol 5e-5, the model's
+new rows judged at tt alone, and 156 minutes of CPU in 33 minutes 53 seconds. The run of dd4d73c that the review
+made, and c329c50 before it, are named for the comparator that came before.
 
 Wake-up (R2)
 ------------
@@ -38,42 +41,39 @@ comes 333 ns after release. The first code is compared with the second, and VCM 
 at the same instant one conversion later. The event-driven controller takes that edge, so it gives the earliest
 MSB decision that release can give.
 
-``signoff run`` (rows wake_first_code and wake_vcm). Codes as first / second:
+``signoff run`` (rows wake_first_code and wake_vcm), sign-off run of 09193d1. Codes as first / second:
 
 =======  ==========  ==========  ==========
 VIN (V)  tt          ss_cold     ff_hot
 =======  ==========  ==========  ==========
-0.1      71 / 71     77 / 77     66 / 66
-0.2981   247 / 247   251 / 251   243 / 243
-0.4481   380 / 380   382 / 382   378 / 378
-0.5971   512 / 512   514 / 514   511 / 511
-0.6029   517 / 517   519 / 519   516 / 516
-0.7527   650 / 650   650 / 650   651 / 651
-0.9027   783 / 783   782 / 782   785 / 785
-1.1      958 / 958   956 / 956   962 / 962
+0.1      72 / 72     75 / 75     69 / 69
+0.2981   248 / 248   249 / 249   247 / 247
+0.4481   381 / 381   381 / 381   381 / 381
+0.5971   513 / 513   512 / 513   514 / 514
+0.6029   518 / 518   517 / 517   519 / 520
+0.7527   651 / 651   649 / 649   654 / 654
+0.9027   784 / 784   781 / 781   788 / 788
+1.1      958 / 959   954 / 954   964 / 965
 =======  ==========  ==========  ==========
 
-The first and second codes agree at every level and corner (the first cut had up to 1 LSB between them). The VCM
-error at the first MSB decision is 0.038 to 0.051 LSB.
+The first and second codes differ by 1 LSB at four of the 24 points and agree at the others, inside the row's
+2 LSB (the comparator of c329c50 gave no difference). The VCM error at the first MSB decision is 0.001 to 0.045 LSB.
 
 Sine at tt
 ----------
 
-``signoff run`` (rows function_tt and trip_spread_sine). Sixteen conversions of a 1 Vpp sine of 187.5 kHz (three
-cycles in sixteen samples):
+``signoff run`` (rows function_tt and trip_spread_sine), sign-off run of 09193d1. Sixteen conversions of a 1 Vpp
+sine of 187.5 kHz (three cycles in sixteen samples):
 
-* SNDR of the sixteen codes: 64.8 dB (limit 54 dB).
-* Codes: 834 921 506 102 207 692 958 676 195 108 523 927 822 337 71 353.
-* Trip-point spread over the 176 decisions: -0.134 LSB (largest residue decided low -0.109, smallest decided high
-  +0.025).
-* Residue before each random decision, top plate against VCM: -0.11 -0.32 -0.22 -0.32 0.15 0.03 -0.27 0.14 -0.20
-  0.37 0.14 0.23 -0.15 -0.36 0.33 -0.30 LSB.
+* SNDR of the sixteen codes: 61.9 dB (limit 54 dB).
+* Codes: 835 922 507 103 208 693 959 677 196 110 524 928 823 338 73 354.
+* Trip-point spread over the 176 decisions: -0.068 LSB (largest residue decided low -1.281, smallest decided high
+  -1.213).
+* Residues before the random decisions, top plate against VCM: -1.69 to -0.80 LSB, and RND was 1 in 9 of the 16.
 
-Every random-decision residue lies within 0.5 LSB of the trip point, so the half-LSB pair centres the residue as
-intended. The trip point sits about 0.04 LSB below VCM, where the extracted comparator's systematic offset and the
-kick of its firing put it. The run of 22e599d, with the time grid, gave 61.9 dB with codes 109 and 72 in place of 108
-and 71, which is all that moves the sixteen-point SNDR by 3 dB (see Step control). The first cut's sine run gave
-59.6 dB, with one random-decision residue 0.34 LSB outside that window.
+Every random-decision residue lies within 0.5 LSB of the trip point (-1.25 LSB), so the half-LSB pair centres the
+residue as intended. The run of c329c50 gave 64.8 dB, with the trip point 0.04 LSB below VCM; the sixteen-point
+SNDR moves by a few dB when one code moves by 1 LSB (see Step control).
 
 Event-driven controller (F1, F3, F5)
 ------------------------------------
@@ -102,18 +102,18 @@ samples of the sine of sine_tt with the controller on kit-cell transistors and a
 =========  ===================  ===================  ==========  ==========  ====================
 Corner     Transistors          d_cosim              Difference  Power (uW)  CPU (s), both runs
 =========  ===================  ===================  ==========  ==========  ====================
-tt         834 921 506 102      834 921 506 102      0           51.2        539 + 77
-ss_cold    832 920 509 107      832 920 509 107      0           45.3        573 + 64
-ff_hot     837 924 504 96       837 924 504 96       0           67.8        527 + 79
+tt         835 921 507 103      835 922 507 103      1           54.3        759 + 88
+ss_cold    831 918 507 106      831 918 508 106      1           50.3        770 + 83
+ff_hot     840 927 508 99       840 927 507 99       1           70.5        713 + 84
 =========  ===================  ===================  ==========  ==========  ====================
 
-These are the sign-off run's figures (rows power at tt and controller_codes at every corner). The power is taken
-from VDD and VREF over four whole frames (350.5 ns to 4350.5 ns) with the controller on transistors, and the charge
-that the reference decoupling gave up is counted. It is 51.2 uW at tt against the first cut's 45.6 uW, because the
-1.2 um array takes 1.44 times the charge from VREF. The CPU times are those that the bench prints for each run.
-In the run of 22e599d, with the transistor controller at reltol 1e-4, the ss_cold conversions 2 and 3 differed by
-1 LSB in the LSB decision (919 and 508), whose residue lies within the trip point's own spread, and the power at
-ff_hot read 67.5 uW. The transistor run is the longest of the sign-off, about 9 minutes at each corner.
+These are the sign-off run's figures (rows power at tt and controller_codes at every corner), with the transistor
+controller at reltol 1e-4. At every corner one code differs by 1 LSB, in the LSB decision, which a residue on the
+trip point can give. The power is taken from VDD and VREF over four whole frames (350.5 ns to 4350.5 ns) with the
+controller on transistors, and the charge that the reference decoupling gave up is counted. It is 54.3 uW at tt
+against 51.2 uW with the comparator of c329c50. The CPU times are those that the bench prints for each run. The
+transistor run is the longest of the sign-off, 12 to 13 minutes at each corner, and at ss_cold it can start only
+after the locked rows' runs, 13.7 minutes into the sign-off run.
 
 Step control (F2)
 -----------------
@@ -239,44 +239,51 @@ controller now runs at reltol 2e-4 and trtol 3 with bypass, for a quarter less C
 1e-4 because looser step control moved the first-cut comparator's trip point. pd_current at ff_hot gives 0.778 uA at
 2e-4 against 0.78 uA in the sign-off run of 22e599d.
 
+With the redesigned comparator, which integrates for up to 6 ns at ss_cold, the conversion benches run at reltol
+5e-5 (design failures, Decisions off the trip point with the slower comparator; the transfer runs at ss_cold were
+made on a working copy of the comparator schematic of dc81a85). The transistor controller at 2e-4 then put the
+second ss_cold code 2 LSB from the d_cosim code in the CI run of ae94bcd. The ss_cold transistor half was run again
+at three settings: at 2e-4 by ``signoff sim signoff/sar_adc.toml power --corner ss_cold`` on a working copy of
+ae94bcd, whose d_cosim half gave 831 918 508 106, and at 1e-4 and 5e-5 by ngspice from copies of that run's deck
+with only reltol changed. The three runs shared a loaded machine, so their CPU times are a guide only:
+
+=========  =====================  ==============  ==============
+reltol     Codes, transistors     VDD current     CPU (s)
+=========  =====================  ==============  ==============
+2e-4       831 920 507 106        14.273 uA       609
+1e-4       831 918 507 106        14.328 uA       764
+5e-5       831 918 507 106        14.303 uA       883
+=========  =====================  ==============  ==============
+
+At 1e-4 and 5e-5 the codes agree, and differ from d_cosim's by the 1 LSB that one decision on the trip point can
+make. The transistor controller now runs at 1e-4.
+
 Transfer (R1, S2)
 -----------------
 
-``signoff run`` (rows function, trip_spread, input_range_low and input_range_high). Eight conversions with VIN
-stepped in the order 0.1, 1.1, 0.2981, 0.9027, 0.4481, 0.7527, 0.5971, 0.6029 V, so that tracking sees steps up to
-1 V.
+``signoff run`` (rows function, trip_spread, input_range_low, input_range_high and model_agreement) in the
+sign-off run of 09193d1. Eight conversions with VIN stepped in the order 0.1, 1.1, 0.2981, 0.9027, 0.4481, 0.7527,
+0.5971, 0.6029 V, so that tracking sees steps up to 1 V. The transfer bench is a command bench
+(``scripts/transfer_bench.py``): after the transistor run it runs the model's block decks at the same corner and
+converts the same levels in the model with its noise off.
 
-=======  =====================================  =====  =====  =========  =========  ===========  ========
-Corner   Codes in that order                    INL    Gain   vin_min_v  vin_max_v  Trip spread  CPU (s)
-=======  =====================================  =====  =====  =========  =========  ===========  ========
-tt       71 958 247 783 380 650 512 517         0.29   1.039  0.020      1.173      -0.129       176
-ss_cold  77 956 251 782 382 650 514 519         0.98   1.030  0.012      1.176      -0.159       181
-ff_hot   66 962 243 785 378 651 511 516         0.60   1.050  0.026      1.168      -0.037       163
-=======  =====================================  =====  =====  =========  =========  ===========  ========
+=======  =====================================  =====================================  =====  =====  =========  =========  ===========  ========
+Corner   Codes in that order                    Model codes                            INL    Gain   vin_min_v  vin_max_v  Trip spread  CPU (s)
+=======  =====================================  =====================================  =====  =====  =========  =========  ===========  ========
+tt       72 959 248 784 381 651 513 518         73 958 248 784 381 651 513 518         0.29   1.039  0.019      1.172      -0.032       276
+ss_cold  75 954 250 781 381 649 513 517         76 954 250 781 382 649 512 517         1.05   1.030  0.015      1.179      +0.086       297
+ff_hot   69 964 247 788 381 654 514 520         69 964 247 788 381 653 514 519         0.90   1.049  0.023      1.166      -0.050       303
+=======  =====================================  =====================================  =====  =====  =========  =========  ===========  ========
 
-The transfer bench is now a command bench (``scripts/transfer_bench.py``): after the transistor run it runs the
-model's block benches at the same corner and converts the same levels in the model with its noise off (row
-model_agreement). The sign-off run of c329c50 gave the same transistor codes, and the model's:
-
-=======  =====================================  ===================  =================
-Corner   Model codes in that order              Largest difference   CPU (s), all runs
-=======  =====================================  ===================  =================
-tt       72 958 247 783 380 650 512 517         1 LSB at 0.1 V       160
-ss_cold  77 955 251 782 383 650 514 519         1 LSB at 1.1, 0.45   170
-ff_hot   66 962 243 785 378 650 511 516         1 LSB at 0.75 V      149
-=======  =====================================  ===================  =================
-
-The first model gave codes up to 3 LSB under the transistors at tt. The design failures (Model) give the causes:
-VCM 2.7 LSB below VREF/2, the comparator's offset on the real top plate against the one with ideal inputs, and the
-switch's load on a moving top plate.
-
-Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller than ideal, because the top-plate parasitics
-(about 259 fF) attenuate every step. The trip spread is in LSB over the 88 decisions of the run, and a negative
-figure means that they agree on one trip point. That trip point lies at -0.09 to +0.04 LSB at tt, -1.64 to -1.48 LSB
-at ss_cold and 0.61 to 0.65 LSB at ff_hot, from the systematic offset of the extracted comparator, which moves the
-codes by about as much. The first cut, with the controller on transistors and the schematic comparator, gave an INL
-of 0.90, 0.56 and 0.64 LSB. The input range stays wider than 0.1 to 1.1 V at every corner, and the comparator's
-offset (22 mV one sigma, see Comparator) moves both ends by as much.
+The model's codes lie within 1 LSB of the transistors' at every level. The CPU column is the whole command, the
+transistor run (about 180 s) and the block runs. Gain is in codes per ideal LSB, so 1.04 means DAC steps 4 % smaller
+than ideal, because the top-plate parasitics (about 270 fF) attenuate every step. The trip spread is in LSB over the
+88 decisions of the run, and a negative figure means that they agree on one trip point; at ss_cold the decisions
+disagree by up to 0.086 LSB, inside the row's 0.1. Read 0.5 ns before the edge that fires the comparator, the
+residue at the trip point is -1.2 LSB at tt, -0.6 LSB at ss_cold and -1.7 LSB at ff_hot, where the comparator's
+reset and firing and the top plate's shift put it. The INL at ss_cold and ff_hot, 1.05 and 0.90 LSB against 0.98 and 0.60 with
+the comparator of c329c50, is inside the row's 2 LSB. The input range stays wider than 0.1 to 1.1 V at every corner,
+and with mismatch in every model sample (Real-number model).
 
 Capacitor array (F4)
 --------------------
@@ -367,9 +374,11 @@ The worst sample leaves about 0.5 dB above the 54 dB row at every corner, not th
 margin needs the DAC error at 0.28 LSB or less (a unit of about 1.5 x 1.5 um), or the comparator at 0.30 LSB at
 every corner, which gives 55.1 dB with this array.
 
-With the noise of the drawn comparator (0.305, 0.302 and 0.353 LSB extracted, see Comparator) in place of 0.36, and
-the gains of the cdac bench, the same sum gives 55.0 dB at tt and ss_cold and 54.6 dB at ff_hot. The 1 dB margin
-is missed at ff_hot, and the case is on the open list.
+With the noise of the comparator of c329c50 (0.305, 0.302 and 0.353 LSB extracted) in place of 0.36, and the gains
+of the cdac bench, the same sum gave 55.0 dB at tt and ss_cold and 54.6 dB at ff_hot. With the redesigned
+comparator (0.271, 0.258 and 0.299 LSB, see Comparator) it gives 55.3, 55.4 and 55.1 dB, so the worst DAC sample
+keeps the 1 dB margin at every corner. The model's own worst sample, ff_hot sample 6 with 0.365 LSB of DAC error
+in its draw, gives 55.1 dB (SNDR with mismatch).
 
 Tracking (R1, S1, S4, F8)
 -------------------------
@@ -532,97 +541,121 @@ minutes 58 seconds and 3 minutes 8 seconds of wall time, measured by ``/usr/bin/
 Global and detailed routing took 114 s of the second run, 80 s of that in pin access, which the global and the
 detailed router each run. ``make flow`` runs the same flow into build/flow.
 
-Comparator (F6)
----------------
+Comparator (F6, G1, H1 to H3)
+-----------------------------
 
-The comparator is drawn by ``layout/sar_comparator.tcl`` in Magic, which ``make layout`` runs into
-build/layout/sar_comparator.gds (the picture is doc/sar_comparator.png, made by ``klayout -zz -r
-scripts/layout_png.py``). The input pair has eight 2 um fingers in the order A A B B B B A A with a shorted dummy
-at each end and a substrate ring around it. The first-stage outputs with their capacitors, the latch and the two
-inverters on the latch outputs are mirrored about the same axis. The latch supply is switched by a slow inverter
-(L 0.7 um) from the gated clock, so the first stage integrates for a delay that shortens at fast corners less than
-the first stage speeds up. The tail switch has L 0.3 um, the latch PMOS is 4/0.3 um, the cross-coupled latch NMOS
-is 0.6/0.15 um and the integration capacitors are 1.1 x 1.0 um, which together hold the noise estimate in its
-band (see the design failures, Comparator). The estimated wire loads of the schematic are gone, and sar_adc.toml
-simulates the extracted netlist (capacitance only) in every bench.
+The comparator was redesigned after the review of dd4d73c found that its second stage set its trip point (design
+failures, Second stage set the trip point). The first stage is an lvt pair of eight 2/0.15 um fingers a side, with
+cascodes of 2/0.3 um whose gates sit on VDD, 0.5/0.15 um precharge devices and a narrow, long tail switch (0.42/0.7
+um) that is clamped in power-down only and floats in reset. The second stage's latch supply turns on with the first
+stage, and its 1/0.4 um inputs MRSP and MRSN hold the latch until the falling first-stage outputs release them, so
+the latch fires at a first-stage level and not after a fixed delay. The latch PMOS is 4/0.3 um in two fingers, the
+cross-coupled NMOS 0.6/0.15 um, and a NAND latch holds the decision. The reason for each size is beside the device in
+xschem/sar_comparator.sch.
 
-``signoff run signoff/sar_comparator.toml -j 2`` passed on a working copy with these sources: DRC with no
-violation, LVS with 48 devices and 8 ports matched, comparator_noise at every corner (0.302 to 0.353 LSB), and the
-planted layout fault (tests/faults/open_pair_drain.patch) caught by LVS. It took 20 s of wall time and 36 s of
-CPU. The layout is 612 um2 and adds 116 fF of wiring.
+``layout/sar_comparator.tcl`` draws it in Magic (``make layout``, picture doc/sar_comparator.png by ``klayout -zz
+-r scripts/layout_png.py``). The pair's sixteen fingers run A A B B B B A A B B A A A A B B with a dummy finger at
+each end, so that both devices share one centroid, and the two halves of the pair, its cascodes, precharge devices
+and second stage are mirrored about one axis. The cell is 472.45 um2. In the sign-off run of 09193d1, ``signoff run
+signoff/sar_comparator.toml`` passed DRC with no violation, LVS with 42 devices and 8 ports matched (parallel
+fingers as one), extraction with 104.3 fF of wiring, comparator_noise at every corner (0.258 to 0.299 LSB), and
+its planted layout fault (tests/faults/open_pair_drain.patch, adapted to the sixteen-finger pair) caught by LVS.
+The planted circuit fault of sar_adc.toml (tests/faults/large_integration_caps.patch) now widens the second-stage
+inputs MRSP and MRSN, whose gates are most of the integration capacitance, from 1.0 to 3.5 um in the schematic and
+the layout, as a designer might to lower the noise; it gave 0.167 LSB at ss_cold and 0.190 at tt on a patched
+working copy (commit cb67841), and the sign-off run caught it on comparator_noise.
 
-The planted circuit fault of sar_adc.toml (tests/faults/large_integration_caps.patch) enlarges the integration
-capacitors to 4.0 x 2.4 um. It was checked on a patched working copy with ``signoff sim signoff/sar_adc.toml
-cmp_noise --corner CORNER -j 1`` after ``make netlists layout``: 0.186 LSB at ss_cold, 0.228 at tt and 0.253 at
-ff_hot (12, 15 and 13 s of CPU), so comparator_noise fails at ss_cold. The 3.0 x 2.4 um capacitors of its earlier
-version gave 0.198 LSB at ss_cold with these sources, too close to the floor to rely on. ``signoff run
-signoff/sar_adc.toml --only faults -j 2`` once ran the row on its own patched copy of a still earlier version
-(0.187 LSB at ss_cold, failed), but its clean run started every row of the configuration and was stopped, so the
-fault check itself did not finish here.
+Every figure below is of the extracted comparator (capacitance only), from ``signoff sim signoff/sar_adc.toml
+cmp_noise --corner CORNER`` or the crossing configuration described in Sampling network at the crossings, on a
+working copy of the sources committed as 61bb4d4, one ngspice thread a run. The noise bench fires the comparator
+after a reset as long as a conversion's, finds its trip point with ideal inputs to 2.4 uV, and times the
+integration window 0.1 mV above it.
 
-The figures below come from ``signoff sim signoff/sar_adc.toml BENCH --corner CORNER -j 1``, on the extracted
-comparator, and the same with ``--schematic`` on the schematic, one ngspice thread each. Times are CPU times of
-each run.
+===========================================  =========  ===========  ==========
+Corner or crossing                           noise_lsb  Window (ns)  Trip (mV)
+===========================================  =========  ===========  ==========
+tt                                           0.271      2.06         -0.021
+ss_cold                                      0.258      5.28         -0.016
+ff_hot                                       0.299      1.39         -0.026
+ss, 85 C, 1.62 V, passives low               0.326      2.99         -0.023
+ff, -40 C, 1.62 V, passives high             0.213      1.80         -0.013
+ff, -40 C, 1.98 V, passives high             0.215      1.33         -0.013
+ff, 85 C, 1.62 V, passives high              0.293      1.79         -0.021
+===========================================  =========  ===========  ==========
 
-=========  ===========  =========  ============  ==================  =================  ==========
-Corner     View         noise_lsb  kickback_lsb  decision_shift_lsb  vcm_msb_shift_lsb  CPU (s)
-=========  ===========  =========  ============  ==================  =================  ==========
-tt         schematic    0.390      3.4e-4        1.6e-4              5.6e-5             7 + 73
-tt         extracted    0.305      6.2e-4        1.0e-4              4.5e-4             10 + 85
-ss_cold    schematic    0.339      6.2e-5        2.2e-4              2.4e-4             7 + 86
-ss_cold    extracted    0.302      4.5e-4        1.8e-4              1.1e-3             9 + 86
-ff_hot     schematic    0.465      3.2e-4        6.8e-5              2.7e-5             6 + 87
-ff_hot     extracted    0.353      1.4e-3        5.0e-5              2.4e-4             9 + 103
-=========  ===========  =========  ============  ==================  =================  ==========
+The run folders keep no CPU time for these runs, and the sign-off run's cmp_noise times are in CPU time below.
 
-The CPU column gives cmp_noise, then kickback. The noise bench first finds the trip point to 2.4 uV and then
-times the integration window 0.1 mV above it. The extracted comparator trips at -1.39 mV (tt), -2.52 mV
-(ss_cold) and -1.14 mV (ff_hot) without mismatch, from its wiring, and its windows are 1.19, 1.57 and 0.85 ns.
-The schematic has no wiring at all now, so its first-stage nodes carry about 10 to 14 fF instead of 17 to 19 fF
-and its noise reads 12 to 32 % higher. At ff_hot the schematic alone reads 0.465 LSB, over the row's 0.45. The
-extracted figures are the ones the row judges.
+ff_hot against ss_cold is 1.16, and the whole spread over the corners and crossings is 0.213 to 0.326 LSB, against
+the review's window of 0.22 to 0.33 (H1) at the corners and the row's 0.2 to 0.45. The two fast cold crossings lie
+0.005 and 0.007 LSB under 0.22 and above the row's floor. Without mismatch the comparator trips within 0.03 mV of
+zero at every corner, where the comparator of dd4d73c tripped at -1.1 to -2.5 mV from its wiring.
 
-The kickback bench's fixture (benches/top_plate.spice, shared with the model's trip run) now also holds the switch
-in hold on the top plate. In the sign-off run of c329c50 it gave 6.0e-4, 4.4e-4 and 1.3e-3 LSB of kickback and
-decision shifts of 9.9e-5, 1.8e-4 and 4.9e-5 LSB at tt, ss_cold and ff_hot, within 0.2e-4 LSB of the figures above.
+Ten mismatch samples of the noise bench at each corner (``--samples 10 -j 2``; tt and ss_cold are the sample runs
+of the offset budgets below, ff_hot a run of the same sources):
 
-Offset over ten mismatch samples at tt (``--samples 10 -j 2``):
+=========  ====================  ===================  ===============  =========================
+Corner     Offset, one sigma     Range (mV)           Noise (LSB)      Before (dd4d73c)
+=========  ====================  ===================  ===============  =========================
+tt         3.25 mV               -4.44 to +5.52       0.268 to 0.275   22.0 mV, 0.23 to 0.35 LSB
+ss_cold    3.12 mV               -3.98 to +6.37       0.255 to 0.262   29.3 mV, 0.17 to 0.58 LSB
+ff_hot     4.03 mV               -7.67 to +3.39       0.293 to 0.308   0.31 to 0.40 LSB
+=========  ====================  ===================  ===============  =========================
 
-===========  ===================  ==========================  ===============  =======
-View         Offset, one sigma    Range                       Decision time    CPU (s)
-===========  ===================  ==========================  ===============  =======
-schematic    15.6 mV              -30.6 to 15.7 mV            0.28 to 0.34 ns  268
-extracted    22.0 mV              -19.0 to 45.2 mV            0.57 to 0.85 ns  307
-===========  ===================  ==========================  ===============  =======
+The review's budget of 8 mV one sigma (G1) is met at every corner, and the noise no longer follows the offset: at
+ss_cold it spans 0.007 LSB over ten samples, against 0.41 LSB before.
 
-The offset is larger than the first cut's 13.6 mV. The delayed latch leaves the first stage less gain at the
-decision than the first cut had, so the latch's own mismatch counts for more. The offset is folded into the trip
-point of every decision and gates nothing, but it moves the usable input range by as much, which the 8-level rows
-at nominal devices cannot see.
+Offset budget (G1, H2)
+----------------------
 
-At ss_cold the slowest decision within microvolts of the trip point takes 1.91 ns of the 41.7 ns half clock. That
-is the offset bench's decision time on the extracted comparator without mismatch (offset -2.52 mV), run by
-ngspice from a scratch copy of signoff's deck with the ss_cold corner files, temperature and supply (31 s of
-CPU). The power-down paths are those of the first cut, and pd_current was not run.
+``make offset-budget BUDGET_CORNER=CORNER`` runs the noise bench with ten mismatch samples and then
+``scripts/offset_budget.py`` on the nominal run folder. For each device it steps the threshold by +-5 mV with a
+source in series with the gate, and again with the kit's own delvto for every device above 1 % of the total,
+finds how far the trip point moves with the bench's own search, and multiplies the slope by the device's one-sigma
+threshold mismatch from the kit's model cards. The table lists the pairs above 0.5 % of the variance; every other
+device moves the trip point by less than 0.001 mV per mV.
 
-Noise at the crossings, run once outside CI. Each run is signoff's own deck for cmp_noise (its run.sp header, the
-netlist and its .spiceinit), copied into a scratch folder with the corner files, temperature and supply changed by
-hand, and run by ngspice with one thread. Passives follow the specification's crossings, although the comparator
-holds no resistor or MIM capacitor. Times are CPU times.
+Before the redesign, on the comparator of dd4d73c (budgets kept from the runs of that comparator), the second-stage
+inputs MRSP and MRSN carried 89 % of the variance at tt and 91 % at ss_cold. Their trip-point slopes of 0.22 (tt)
+and 0.31 (ss_cold) met 55.45 mV of threshold mismatch one sigma, since the kit gives a 0.42/0.15 um nfet_01v8 a
+geometry factor of 4.15. The budget gave 18.0 mV at tt against 22.0 mV measured, and 25.8 against 29.3 mV at
+ss_cold.
 
-===========================================  =========  =========  ================
-Crossing                                     Schematic  Extracted  CPU (s), both
-===========================================  =========  =========  ================
-ss, 85 C, 1.62 V, passives low               0.342      0.281      5 + 7
-ff, -40 C, 1.62 V, passives high             0.255      0.230      6 + 7
-ff, -40 C, 1.98 V, passives high             0.373      0.279      6 + 8
-ff, 85 C, 1.62 V, passives high              0.369      0.286      6 + 7
-===========================================  =========  =========  ================
+The redesigned comparator, on the sources of 6c5425b:
 
-Over the three corners and four crossings the extracted noise spans 0.230 to 0.353 LSB, and ff_hot against
-ss_cold is 1.17. The plan's 0.30 to 0.36 LSB is met at all three corners, with little margin at ss_cold (0.002
-LSB) and tt (0.005 LSB). Every crossing is well under 0.45, and the lowest, ff at -40 C and 1.62 V, is 0.030 LSB
-over the row's floor of 0.2.
+====================  ==================  ===========  ============  ===========  ===========  ===========
+Pair                  Fingers x W/L (um)  Sigma (mV)   Slope, tt     Share, tt    Slope, ss    Share, ss
+====================  ==================  ===========  ============  ===========  ===========  ===========
+MINP / MINN           8 x 2/0.15          3.52         0.964         83.8 %       0.984        93.4 %
+MLPP / MLPN           2 x 2/0.3           5.35         0.240         12.0 %       0.142        4.5 %
+MRSP / MRSN           1 x 1/0.4           8.42         0.079         3.2 %        0.052        1.5 %
+MCASP / MCASN         1 x 2/0.3           6.20         0.061         1.0 %        0.046        0.6 %
+Sum in quadrature                                                    5.25 mV                   5.07 mV
+Measured, 10 samples                                                 3.25 mV                   3.12 mV
+====================  ==================  ===========  ============  ===========  ===========  ===========
+
+The slopes are the delvto slopes in mV of trip point per mV of threshold. The pair now carries 84 % of the variance
+at tt and 93 % at ss_cold. Both sums are about 1.6 times the measured sigma. Ten samples leave a sigma uncertain by
+about 24 %, and the kit's mismatch model moves more than the threshold, so the budget is read as the split between
+devices and not as a prediction of the sigma.
+
+The ss_cold budget ran after a first attempt stopped: with the series sources in the deck, ngspice's time step
+collapsed at the first time point of one trial, and a copy of that trial ran with gmin 1e-11 S. The script now
+runs such a trial once more with that gmin and lists it. At ss_cold 78 of 422 trials ran again in that way, many of
+them within microvolts of the trip point; at tt none did. The noise bench itself, run with gmin 1e-11 S throughout
+as a check, collapsed in four of its fifteen trials, so the effect of that gmin on a decision could not be measured
+apart. The ss_cold slopes of the devices that matter agree with their series-source slopes within 7 %, and the
+shares follow those at tt. CPU time of the budgets' ngspice runs: 510 s at tt and 1771 s at ss_cold, plus about
+2.5 minutes for each samples run.
+
+The same script splits the bench's .noise by device: the pair gives 79 % of the noise power at tt and 83 % at
+ss_cold, and the cascodes 16 % and 15 %. .noise sees the second stage only through its small-signal coupling
+onto the first-stage outputs at one bias. Its own noise enters while the latch regenerates and is divided by the
+first stage's gain then, which ngspice cannot simulate, as it has no periodic noise analysis and no device noise in
+transient. As an estimate outside the repository, each second-stage device's thermal noise, 4kT gamma/gm with gamma
+1.5 and gm averaged over the bench's integration window, was weighted by the window as the bench weighs white
+noise and referred to the input through the device's offset slope at tt. On the schematic noise bench at tt,
+ss_cold and ff_hot (``signoff sim ... cmp_noise --schematic``, sources of 6c5425b) it adds 1.7, 0.8 and 2.1 % to
+the noise in quadrature, mostly from the latch PMOS, so the model's noise figures leave out about 2 % at most.
 
 Sampling network at the crossings
 ---------------------------------
@@ -666,118 +699,146 @@ both inputs, and part of each DAC step reaches VCM through the input pair by the
 from one seeded generator, so Icarus and Verilator give the same bits. ``make model`` builds it with its testbench
 into one Verilator binary, and the block runs set it through plusargs.
 
-The model bench (``scripts/model_bench.py``) and the transfer bench run four block decks at the sign-off's corner
-and seed before the model: cdac (capacitances, with the sample's MIM mismatch), cmp_noise (noise from .noise),
-cmp_trip and track (pedestal line and track memory fitted over six steps, with the holds shortened to 120 ns). The
-trip run (``benches/cmp_trip.sp``) puts the comparator on the real array, drivers, VCM node and switch in hold, and
-searches the trip point of the first decision over 80 mV on each side of VCM in twelve trials. It reads VCM, the
-offset against VCM, each input's move after a decision of either outcome, and the top plate's move over an MSB step
-of each half, which gives the whole top-plate capacitance. The model then converts 64 DC inputs across one code
-width from VREF/2, 10^4 times each, for the random bit, and a coherent 1 Vpp sine of 1024 conversions (83 cycles)
-for SNDR. The transfer bench converts the eight levels of the transistor run with the model's noise off.
+The model bench (``scripts/model_bench.py``) and the transfer bench run block decks at the sign-off's corner and
+seed before the model (``scripts/model_blocks.py``). Each figure of a sample comes from one of two draws, or from
+runs without mismatch:
 
-The sign-off run of c329c50 gave, without mismatch (the model bench, rows entropy, rnd_bias and sndr), and over the
-ten mismatch samples of each corner:
+=================================================  ================================  ===========================
+Figure                                             Deck                              Draw
+=================================================  ================================  ===========================
+Capacitance of every half, pair and dummy          cdac                              the sample's MIM draw
+Comparator noise                                   cmp_noise (.noise)                the sample's own comparator
+Comparator trip point with ideal inputs            cmp_noise (its own search)        the same run
+VCM                                                cdac                              the sample's run
+Top plate's shift of the trip point, kicks,        cmp_trip_nominal, against         no mismatch
+VCM coupling and parasitics                        cdac_nominal and
+                                                   cmp_noise_nominal
+Pedestal line and track memory                     track_nominal, with the           no mismatch
+                                                   comparator on the top plate
+=================================================  ================================  ===========================
+
+The sample's offset is its trip point with ideal inputs plus the top plate's shift without mismatch (the top
+plate's trip point less the trip point with ideal inputs, both searched to 39 uV), which is -0.31 mV at tt,
++0.06 mV at ss_cold and -0.97 mV at ff_hot. No
+.noise runs in a deck with the switch in hold (review case H4). The noise bench's search covers 40 mV on each side
+in twelve halvings, down to 20 uV, in a sample run, and fifteen in the comparator_noise row's own run. The parasitics
+are the nominal steps less the nominal array, so the sample's MIM draw does not leak into them. A run without
+mismatch is its own nominal run. Every sample prints offset_mv, offset_ideal_inputs_mv, offset_shift_mv and
+noise_lsb.
+
+The trip run (``benches/cmp_trip.sp``) puts the comparator on the real array, drivers, VCM node and switch in hold,
+fires it after a reset as long as a conversion's, and searches the trip point of the first decision over 2.5 mV on
+each side of the trip point with ideal inputs in seven trials. It reads the trip point against VCM's level without
+the comparator, each input's move after a decision of either outcome, and the top plate's move over an MSB step of
+each half, which gives the whole top-plate capacitance. The track run has the extracted comparator and the VCM
+divider on the top plate, clocked as in a conversion, so its pedestal holds the charge that the comparator's reset
+draws. The model then converts 64 DC inputs across one code width from VREF/2, 10^4 times each (10^3 in a
+mismatch sample, whose random-bit figures no row reads), for the random bit, and a coherent 1 Vpp sine of 1024
+conversions (83 cycles) about the input of the middle code for SNDR. The inputs of the 0 to 1 and 1022 to 1023
+transitions are found with the model's noise off, in twenty halvings. The transfer bench converts the eight levels
+of the transistor run with the model's noise off.
+
+The sign-off run of 09193d1 gave, without mismatch (the model bench, rows entropy, rnd_bias and sndr):
 
 =========================================  =========  =========  =========
 Figure                                     tt         ss_cold    ff_hot
 =========================================  =========  =========  =========
-Averaged entropy of RND                    0.979      0.976      0.992
-Entropy given DOUT[0]                      0.651      0.647      0.722
-Bias of RND                                -0.0006    -0.0005    +0.0023
-SNDR without mismatch (dB)                 57.4       57.5       56.6
-SNDR over ten samples (dB)                 55.3-57.6  53.6-58.9  54.6-57.2
-Averaged entropy over ten samples          0.93-0.99  0.83-1.00  0.98-1.00
-Comparator noise over ten samples (LSB)    0.23-0.35  0.17-0.58  0.31-0.40
-Offset on the top plate over ten (mV)      -36 to 31  -97 to 36  -30 to 32
+Averaged entropy of RND                    0.961      0.951      0.978
+Entropy given DOUT[0]                      0.603      0.588      0.645
+Bias of RND                                +0.0004    -0.0027    -0.0008
+SNDR without mismatch (dB)                 57.8       57.7       57.7
+Comparator noise (LSB)                     0.270      0.258      0.298
+Offset on the top plate (mV)               -0.34      +0.05      -1.00
 VCM against VREF/2 (LSB)                   -2.71      -2.66      -2.93
-Top-plate parasitics, steps (fF)           285.6      285.5      284.8
-Top-plate parasitics, small signal (fF)    275.4      275.7      274.5
-Codes per ideal LSB from the model         1.038      1.030      1.050
+Top-plate parasitics, steps (fF)           269.7      271.2      268.1
+Top-plate parasitics, small signal (fF)    257.2      258.8      255.3
+Pedestal slope (LSB/V)                     1.22       0.67       1.85
+Codes per ideal LSB from the model         1.036      1.028      1.047
 =========================================  =========  =========  =========
 
-Each model run, block runs included, took 38 to 52 s of CPU (33 runs, 24.2 minutes). The block runs take about
-nine tenths of it: cdac 1 to 2 s, cmp_noise 7 to 15 s, cmp_trip 17 to 27 s and track 7 to 12 s; the model itself
-converts 640,000 times in 4.6 to 7.9 s. ``model/error_budget.py`` reads the same runs; its table is in the datasheet.
+The samples are in SNDR with mismatch. Each model run, block runs included, took 66 to 83 s of CPU in the sign-off
+run (33 runs, 42.4 minutes), and 60 to 80 s (38.2 minutes) in the CI run of 6c5425b with the same decks, which is
+the spread that the machine's load gives. Averages of the sign-off run: cdac 1.6 s, cmp_noise 14.4 s, and in a
+sample run cdac_nominal 1.5 s, cmp_noise_nominal 7.9 s, cmp_trip_nominal 26.9 s and track_nominal 24.4 s; the
+model converts 640,000 times in 4 to 8 s without mismatch and 64,000 times in under 1 s in a sample. The plan's
+60 s a run is missed (CPU time). ``model/error_budget.py`` reads the same runs; its table is in the datasheet.
 
-SNDR with mismatch (F4)
------------------------
+SNDR with mismatch (F4, G1 to G4)
+---------------------------------
 
-The model misses the sndr row in one of the thirty mismatch samples: ss_cold sample 4 gives 53.6 dB, because
-cmp_noise estimates 0.58 LSB of comparator noise in that sample's draw. The estimate at ss_cold follows the trip
-point that the same draw finds (``signoff sim -j 8 signoff/sar_adc.toml cmp_noise --corner ss_cold --samples 10``,
-extracted comparator, 1 minute 44 seconds of CPU):
+With the comparator of dd4d73c the model missed the sndr row in one of thirty samples (ss_cold sample 4, 53.6 dB),
+because cmp_noise estimated 0.58 LSB of comparator noise in that sample's draw, and the row was listed as out of
+reach after three attempts on the comparator's latch delay, tail switch and pair width. The review of dd4d73c found
+the cause in the comparator's second stage (Comparator, Offset budget), and found that the model had paired one
+comparator's noise with another's offset. With the redesigned comparator, one draw a sample, the sign-off run of
+09193d1 gave over the ten mismatch samples of each corner:
 
-===========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Trip (mV)    -39.2  -19.9  -19.2  -9.0   2.8    6.9    13.9   26.6   46.7   50.6
-Noise (LSB)  0.584  0.366  0.352  0.318  0.279  0.286  0.247  0.226  0.179  0.174
-===========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+=========================================  ===============  ===============  ===============
+Figure, ten samples                        tt               ss_cold          ff_hot
+=========================================  ===============  ===============  ===============
+SNDR (dB)                                  55.6 to 57.8     55.9 to 58.0     55.1 to 57.5
+Comparator noise (LSB)                     0.269 to 0.276   0.255 to 0.262   0.293 to 0.308
+Offset on the top plate (mV)               -4.8 to +5.2     -3.9 to +6.5     -8.6 to +2.4
+Offset, one sigma (mV)                     3.25             3.12             4.03
+Input of the 0 to 1 transition (V)         0.013 to 0.023   0.010 to 0.020   0.015 to 0.027
+Input of the 1022 to 1023 transition (V)   1.167 to 1.178   1.174 to 1.184   1.156 to 1.169
+=========================================  ===============  ===============  ===============
 
-At a negative trip point the input on the top plate's side sits below VCM, where the lvt pair at -40 C is near
-threshold. In sample 4 with the other input raised by 19.6 mV, so that the common mode at the trip point is 0.6 V,
-the estimate is 0.33 LSB (run by hand from that sample's deck with the sign-off's .spiceinit). In the macro the top
-plate meets the trip point at VCM plus the offset, so the same happens there.
-
-Three changes were tried on the comparator schematic (``signoff sim ... cmp_noise --schematic``, ten samples at
-ss_cold, and tt and ff_hot without mismatch). The schematic comparator, without the layout's parasitics, gives
-0.39 LSB at tt and 0.46 LSB at ff_hot, and 0.25 to 0.80 LSB over the ten samples at ss_cold.
-
-=======================================  =====================  ==========  ==========  ==================================
-Change                                   ss_cold, ten samples   tt          ff_hot      Result
-=======================================  =====================  ==========  ==========  ==================================
-Schematic as drawn                       0.25 to 0.80 LSB       0.390 LSB   0.465 LSB
-Latch delay MDLN/MDLP L 0.7 to 1.0 um    0.21 to 0.63 LSB       0.371 LSB   0.452 LSB   spread kept, the window shortens
-Tail switch 2 um at L 0.15 um            0.19 to 0.68 LSB       0.349 LSB   0.433 LSB   spread kept
-Input pair 16 um in eight fingers        seven searches failed  0.273 LSB   0.371 LSB   trip searches out of range
-=======================================  =====================  ==========  ==========  ==================================
-
-None narrows the spread, which follows the pair's common mode at the trip point rather than the latch timing or the
-pair current. The row stays open with its best figure, 53.6 dB, and the next step is a first stage whose gain at the
-latch's firing does not fall with the common mode. A higher VCM would also help, but it moves the input range and
-the plan's VCM of VREF/2.
+Without mismatch the model gives 57.8, 57.7 and 57.7 dB. The worst sample, ff_hot sample 6, gives 55.1 dB, 1.1 dB
+over the row; its DAC draw carries 0.365 LSB of error and its comparator 0.321 LSB of noise in codes, and the error
+budget (datasheet) sums them to 54.9 dB. Every sample meets comparator_noise_mismatch and both input-range rows with
+margin. The noise spans 0.007 to 0.015 LSB within a corner, where it spanned 0.41 LSB at ss_cold before.
 
 CPU time (R6, F1)
 -----------------
 
-Each run's time in the sign-off run of c329c50 above, from the time stamps of its run folder (first file written
-to last). Every run is one ngspice thread (or one Verilator, Icarus or OpenROAD process), and up to eight ran side
-by side on the eight hardware threads, so each run here took its time in CPU as well. The sign-off's spec check took
-1002 s of wall time and its faults 84 s. The last column is the run of 107c7db, before the model, the flow and the
-logic bench around the model.
+Each run's time in the sign-off run of 09193d1, from the time stamps of its run folder (first file written to
+last). Every run is one ngspice thread (or one Verilator, Icarus or OpenROAD process), and up to eight ran side by
+side on the eight cores, so each run took its time in CPU as well. The sign-off's spec check took 1677 s of wall
+time and its faults 136 s. The last columns are the CI run of 6c5425b, whose benches differ only in the transistor
+controller's reltol (5e-5 against 1e-4) and the sample's random bits (10^4 against 10^3), and the run of c329c50
+with the comparator before the redesign.
 
-============  =====  ===========  =============  ==========  =========================  ===========
-Bench         Runs   Simulated    CPU a run (s)  CPU in all  Controller                 107c7db
-============  =====  ===========  =============  ==========  =========================  ===========
-power         3      2 x 4.45 us  512 to 550     26.4 min    transistors, then d_cosim  31.2 min
-model         33                  38 to 52       24.2 min    RTL in the model
-wake          24     2.62 us      33 to 43       14.9 min    d_cosim                    19.9 min
-transfer      3      8.45 us      149 to 170     8.0 min     d_cosim, then the model    8.7 min
-cmp_offset    10                  25 to 34       4.9 min     none                       6.1 min
-kickback      3                   84 to 96       4.5 min     none                       5.3 min
-sine_tt       1      16.4 us      210            3.5 min     d_cosim                    5.2 min
-logic_flow    1                   186            3.1 min     OpenROAD
-pd_abort      6      1.2 us       11 to 14       1.2 min     d_cosim                    1.9 min
-track         3      3.8 us       15 to 20       0.9 min     none                       1.1 min
-cmp_noise     3                   8 to 9         0.4 min     none                       0.6 min
-cdac          13                  1 to 2         0.3 min     none                       0.3 min
-pd_current    1      1.2 us       11             0.2 min     transistors                0.3 min
-logic_bench   1                   1              0.0 min     Icarus                     0.0 min
-============  =====  ===========  =============  ==========  =========================  ===========
+============  =====  ===========  =============  ==========  =========================  ===========  ===========
+Bench         Runs   Simulated    CPU a run (s)  CPU in all  Controller                 6c5425b      c329c50
+============  =====  ===========  =============  ==========  =========================  ===========  ===========
+model         33                  66 to 85       42.9 min    RTL in the model           38.6 min     24.2 min
+power         3      2 x 4.45 us  798 to 854     41.7 min    transistors, then d_cosim  49.8 min     26.4 min
+wake          24     2.62 us      52 to 67       24.1 min    d_cosim                    22.8 min     14.9 min
+transfer      3      8.45 us      278 to 306     14.7 min    d_cosim, then the model    11.8 min     8.0 min
+sine_tt       1      16.4 us      430            7.2 min     d_cosim                    5.7 min      3.5 min
+cmp_offset    10                  34 to 44       6.4 min     none                       6.4 min      4.9 min
+kickback      3                   114 to 126     5.9 min     none                       5.7 min      4.5 min
+logic_flow    1                   259            4.3 min     OpenROAD                   4.0 min      3.1 min
+pd_abort      6      1.2 us       15 to 24       1.9 min     d_cosim                    2.0 min      1.2 min
+track         3      3.8 us       18 to 23       1.0 min     none                       0.9 min      0.9 min
+cmp_noise     3                   14 to 19       0.8 min     none                       0.9 min      0.4 min
+cdac          13                  1 to 2         0.4 min     none                       0.4 min      0.3 min
+pd_current    1      1.2 us       16             0.3 min     transistors                0.2 min      0.2 min
+logic_bench   1                   1              0.0 min     Icarus                     0.0 min      0.0 min
+============  =====  ===========  =============  ==========  =========================  ===========  ===========
 
-The runs add up to 92.4 minutes, and the whole CI run to 97.2 minutes of CPU and 19 minutes 13 seconds on 8 cores,
-against a budget of 150 minutes of CPU and 30 minutes on 8 cores, with at most 60 s for each model run (the build, pytest, the three faults, which rerun comparator_noise, rnd_bias and logic_bench at every corner, and
-the comparator's own sign-off take the rest). The benches that did not change ran 10 to 30 % faster than in the
-run of 107c7db, from a lighter load on the machine: runs of one deck in different batches differ by up to 1.5
-times (Step control). The CI runs of 3b3611c and 77da4c9, with the same benches but for the model's trip search
-and sine, took 93.8 and 129.7 minutes of CPU and 18 minutes 52 seconds and 24 minutes 47 seconds, within both
-budgets too. The demo bench has no row, so the sign-off does
-not run it; ``make demo`` took 1 minute 30 seconds on a built tree, the table included (run of 107c7db).
+The runs add up to 151.6 minutes, and the whole CI run to 158.6 minutes of CPU and 31 minutes 45 seconds on 8
+cores, against the plan's 150 minutes of CPU and 30 minutes on 8 cores, with at most 60 s for each model run. The
+run of 6c5425b took 156.0 minutes and 33 minutes 53 seconds. Both miss the budget, by about 6 % of CPU and of wall
+time, and the item is on the open list.
 
-The first cut took 289 minutes of CPU and 65 minutes on 8 cores. With the controller in d_cosim a microsecond of
-conversion costs about 16 to 21 s of CPU at the chosen step control, against about 125 s with the controller on
-transistors. Each run also spends a few seconds before its first time point reading the kit under the sign-off's
-.spiceinit (ngbehavior=hsa). The 80 s that the first cut's records gave was a deck run by hand without it.
+Where it goes. The redesigned comparator integrates for up to 6 ns at ss_cold, so the conversion benches run at
+reltol 5e-5 in place of 1e-4, which holds one trip point (Step control) and costs the wake, transfer and sine runs
+about half as much again as in c329c50, together with the comparator's larger extracted netlist. One draw a sample
+makes every model sample run the array, the comparator's search with ideal inputs, the top plate's trip run and the
+track run without mismatch as well as its own decks, since runs share no results, and the track run now carries the
+extracted comparator. That is about 50 s of each sample run's 66 to 85 s. The wall time follows the transistor
+power run at ss_cold: its job is queued behind every run of the locked rows, starts 12 to 14 minutes into the
+sign-off, and takes 13 to 18 minutes.
 
-The sign-off now takes 16 minutes on 8 cores and 82 minutes of CPU, inside the 30 minutes and the 90 minutes that
-the part before the model may take. That leaves about 68 minutes of the 150 for the model (30 runs of at most 60 s),
-the flow and the faults.
+What was tried. The transistor controller went from reltol 5e-5 to 1e-4 (same codes at ss_cold, about 13 % less CPU
+in that run); a mismatch sample converts 10^3 random bits an input (about 5 s a run); the model's searches lost the
+trials that did not set their resolution. A 0.2 ns step in the top plate's trip run, a coarse step in the noise
+bench's reset, and KLU for the comparator-only decks either moved a trip point or saved nothing measurable (design
+failures, Model run over its CPU budget). The same decks also ran 10 to 25 % slower in one CI run than in the
+other, so a figure a few percent under the budget would not hold from run to run. The next step is a model whose
+samples need no runs without mismatch, or a transistor power run that starts first.
+
+Each run also spends a few seconds before its first time point reading the kit under the sign-off's .spiceinit
+(ngbehavior=hsa). The demo bench has no row, so the sign-off does not run it.

@@ -12,8 +12,9 @@ from bench_run import BenchError, environment, has_mismatch
 
 # Random bit: DC inputs across one LSB from mid-scale
 # A mismatch sample converts a tenth as many bits. The entropy and bias rows judge the run without
-# mismatch, and a sample's random-bit figures are printed for the record, where 10^3 bits an input leave
-# the averaged entropy within about 0.001 of its value; that saves about 5 s of CPU in each sample run.
+# mismatch, and a sample's random-bit figures are printed for the record, where 10^3 bits an input moved the
+# averaged entropy by at most 0.008 (0.715 against 0.723 in the worst tt sample); that saves about 5 s of CPU
+# in each sample run.
 INPUTS = 64
 BITS_PER_INPUT = 10000
 SAMPLE_BITS_PER_INPUT = 1000

@@ -30,8 +30,8 @@ SAMPLE_SEARCH = {"trials": 12}
 # ss_cold and ff_hot.
 NOMINAL_SEARCH = {"trip_centre": 0, "trip_range": 0.0025, "trials": 7, "search_only": 1}
 # Search the trip point on the top plate over 2.5 mV on each side of that point in 7 halvings, which
-# leave the last two trials 0.033 LSB apart at 1.2 V. Without mismatch the two trip points lie about
-# 0.1 mV apart.
+# leave the last two trials 0.033 LSB apart at 1.2 V. Without mismatch the top plate trips 0.3 mV below
+# the trip point with ideal inputs at tt, 0.1 mV above it at ss_cold and 1.0 mV below it at ff_hot.
 TRIP_RANGE_V = 0.0025
 TRIP_TRIALS = 7
 PARASITICS = ("c_parasitic_ff", "c_parasitic_slope_ff_per_v")

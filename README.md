@@ -45,35 +45,40 @@ within 1 LSB. The controller also goes through the stock OpenROAD flow on sky130
 ## Results
 
 The datasheet (doc/datasheet.rst) is the user guide: operation, ports, timing, every result with its source, the
-input range, the random bit, the error budget and plots. Its figures come from the sign-off run of c329c50 recorded
-in doc/runs.rst. The leaves are schematics and the comparator is its extracted layout in every run. "transistors"
-marks the whole macro on transistors with the controller's gate netlist in ngspice's d_cosim (the power rows run
-the controller's kit cells on transistors), "model" the real-number model set by block runs at the same corner and
-mismatch sample. Every row that is not met is on the list in `signoff/pending`.
+input range, the random bit, the error budget and plots. Its figures come from the sign-off run of 09193d1 recorded
+in doc/runs.rst, which ended SIGNOFF PASS for both configurations. The leaves are schematics and the comparator is
+its extracted layout in every run. "transistors" marks the whole macro on transistors with the controller's gate
+netlist in ngspice's d_cosim (the power rows run the controller's kit cells on transistors), "model" the real-number
+model set by block runs at the same corner and mismatch sample. What is not met yet is on the list in
+`signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| First code after wake against the second, worst of 8 levels | 2 LSB | 0 | 0 | 0 | transistors |
-| End-point INL at the 8 levels | 2 LSB | 0.29 | 0.98 | 0.60 | transistors |
-| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.020 to 1.173 V | 0.012 to 1.176 V | 0.026 to 1.168 V | transistors |
-| SNDR, sixteen conversions of a 1 Vpp sine, no noise | 54 dB | 64.8 | | | transistors |
-| Total supply power at 1 MS/s | 150 uW | 51.2 | 45.3 | 67.8 | transistors |
-| Power-down current, clock stopped | 10 uA | | | 0.78 | transistors |
-| Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.305 | 0.302 | 0.353 | comparator, extracted |
-| Signal-dependent kickback on the top plate | 0.25 LSB | 0.0006 | 0.0004 | 0.0013 | comparator on the array, extracted |
-| Comparator offset, one sigma of 10 samples | reported | 22.0 mV | | | comparator, extracted |
+| First code after wake against the second, worst of 8 levels | 2 LSB | 1 | 1 | 1 | transistors |
+| End-point INL at the 8 levels | 2 LSB | 0.29 | 1.05 | 0.90 | transistors |
+| Usable input range, from the 8-level codes | 0.1 to 1.1 V | 0.019 to 1.172 V | 0.015 to 1.179 V | 0.023 to 1.166 V | transistors |
+| SNDR, sixteen conversions of a 1 Vpp sine, no noise | 54 dB | 61.9 | | | transistors |
+| Total supply power at 1 MS/s | 150 uW | 54.3 | 50.3 | 70.5 | transistors |
+| Power-down current, clock stopped | 10 uA | | | 0.80 | transistors |
+| Comparator noise, estimate from .noise | 0.2 to 0.45 LSB | 0.271 | 0.258 | 0.299 | comparator, extracted |
+| Comparator noise, each of 10 mismatch samples | 0.2 to 0.45 LSB | 0.269 to 0.276 | 0.255 to 0.262 | 0.293 to 0.308 | model's comparator runs, extracted |
+| Signal-dependent kickback on the top plate | 0.25 LSB | 0.003 | 0.012 | 0.022 | comparator on the array, extracted |
+| Comparator offset, one sigma of 10 samples | reported | 3.25 mV | 3.12 mV | 4.03 mV | comparator, extracted |
 | Tracking error after one track phase | 0.5 LSB | 0.27 | 0.46 | 0.46 | switch, array and drivers |
 | Model against transistors, codes at the 8 levels | 1 LSB | 1 | 1 | 1 | model |
-| Averaged entropy of RND, 64 inputs over one code | 0.5 (0.7 stretch) | 0.979 | 0.976 | 0.992 | model |
-| Entropy of RND given DOUT[0] | | 0.651 | 0.647 | 0.722 | model |
-| Bias of RND over one code | +-0.05 | -0.0006 | -0.0005 | +0.0023 | model |
-| SNDR of a 1 Vpp sine, worst of 10 mismatch samples | 54 dB | 55.3 | **53.6** | 54.6 | model |
+| Inputs of the first and last transitions, 10 mismatch samples | 0.1 and 1.1 V | 0.023 and 1.167 V | 0.020 and 1.174 V | 0.027 and 1.156 V | model |
+| Averaged entropy of RND, 64 inputs over one code | 0.5 (0.7 stretch) | 0.961 | 0.951 | 0.978 | model |
+| Entropy of RND given DOUT[0] | | 0.603 | 0.588 | 0.645 | model |
+| Bias of RND over one code | +-0.05 | +0.0004 | -0.0027 | -0.0008 | model |
+| SNDR of a 1 Vpp sine, worst of 10 mismatch samples | 54 dB | 55.6 | 55.9 | 55.1 | model |
 | Controller bench failures and unknown outputs after reset | 0 | 0 and 0 | | | Icarus, RTL and gate netlist |
 | Flow violations, setup and hold slack at slow and fast, 5 % derate | 0, 0 ns, 0 ns | 0, 17.68 ns, 0.156 ns | | | OpenROAD |
 
-The SNDR with mismatch misses 54 dB in one sample of ten at ss_cold: the comparator offset of that sample puts
-its top-plate input below VCM, where the lvt input pair is near threshold at -40 C and its noise doubles. It is
-the one open row, with three recorded attempts on the comparator (run records, SNDR with mismatch).
+The comparator offset at ss_cold and ff_hot is the model's samples' (row comparator_offset_model). Every row is met
+at every corner and in every mismatch sample. The open list holds one crossing outside the sign-off's corners
+(tracking at ss, 85 C, 1.62 V with passives low) and two CPU budgets of the plan: the whole sign-off took 158.6
+minutes of CPU and 31 minutes 45 seconds on 8 cores against 150 and 30, and a model run 66 to 85 s against 60
+(doc/runs.rst, CPU time).
 
 ## Running it
 
@@ -93,7 +98,7 @@ make demo
 The demo fails when a code lies further from the line through the end codes than the specification's end-point INL
 of 2 LSB allows, or when that line has fewer than 1.02 or more than 1.06 codes per ideal LSB.
 
-This runs the tests and the whole sign-off of both configurations, as CI does (about 19 minutes on 8 cores and 97 minutes of CPU):
+This runs the tests and the whole sign-off of both configurations, as CI does (about 32 minutes on 8 cores and 159 minutes of CPU, over the plan's 30 and 150):
 
 ```
 make check
@@ -108,7 +113,8 @@ and the netlist it comes from.
 `make offset-budget BUDGET_CORNER=ss_cold` budgets the comparator's offset and input-referred noise by device at one
 corner. It runs cmp_noise with ten mismatch samples, steps the threshold of every device of the extracted comparator
 around the nominal trip point, weighs each slope with the kit's threshold mismatch, and compares the sum with the
-samples' sigma. The tables go to build/work/budget_ss_cold/budget/budget.md (about 11 minutes of CPU on two cores).
+samples' sigma. The tables go to build/work/budget_ss_cold/budget/budget.md (about 11 minutes of CPU at tt and 32 at
+ss_cold, on two cores).
 Add `BUDGET_FLAGS=--schematic` to budget the schematic instead. The sign-off does not run it.
 
 ## Repository
