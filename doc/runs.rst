@@ -614,13 +614,13 @@ finds how far the trip point moves with the bench's own search, and multiplies t
 threshold mismatch from the kit's model cards. The table lists the pairs above 0.5 % of the variance; every other
 device moves the trip point by less than 0.001 mV per mV.
 
-Before the redesign, on the comparator of dd4d73c (budgets kept from the runs of that comparator), the second-stage
+Before the redesign, on the extracted comparator of dd4d73c (budgets kept from the runs of that comparator), the second-stage
 inputs MRSP and MRSN carried 89 % of the variance at tt and 91 % at ss_cold. Their trip-point slopes of 0.22 (tt)
 and 0.31 (ss_cold) met 55.45 mV of threshold mismatch one sigma, since the kit gives a 0.42/0.15 um nfet_01v8 a
 geometry factor of 4.15. The budget gave 18.0 mV at tt against 22.0 mV measured, and 25.8 against 29.3 mV at
 ss_cold.
 
-The redesigned comparator, on the sources of 6c5425b:
+The redesigned comparator, extracted, on the sources of 6c5425b (``make offset-budget`` at tt and ss_cold):
 
 ====================  ==================  ===========  ============  ===========  ===========  ===========
 Pair                  Fingers x W/L (um)  Sigma (mV)   Slope, tt     Share, tt    Slope, ss    Share, ss
