@@ -22,6 +22,9 @@ half of the next step moves the top plate toward the trip point. The LSB decisio
 half-LSB pair. The twelfth comparison is the random one. Its decision becomes RND, DOUT and RND load together, and
 VALID is high for one clock. Conversions run back to back, one every 1 us at 12 MHz.
 
+The macro has no power-on reset, and PD is the controller's only reset. Hold PD high while VDD comes up.
+Without that reset, the first codes that VALID flags after power-up can be wrong.
+
 RND is the sign of the residue, which lies within half an LSB of the trip point, plus the comparator's noise. At
 a fixed input it is therefore random, and its probability of being 1 follows the input's place within its code.
 Averaged over one code it is unbiased. Note that the LSB decision sees the same noise, so near the edges of a code
@@ -39,7 +42,9 @@ VSS        supply     0 V             Ground
 VREF       supply     1.2 V           DAC reference from an outside buffer (10 ohm, 100 nF in the benches)
 VIN        analog in  see below       Input, sampled on the top plate (500 ohm source in the benches)
 CLK        in         VDD             12 MHz clock, twelve clocks a conversion
-PD         in         VDD             Power-down and reset, asynchronous, active high
+PD         in         VDD             Power-down and reset, asynchronous, active high. Hold PD high
+                                      while VDD comes up. Without that reset, the first codes that
+                                      VALID flags after power-up can be wrong.
 DOUT[9:0]  out        VDD             Code of the last conversion, straight binary, 0 after PD
 RND        out        VDD             Random bit of the last conversion, 0 after PD
 VALID      out        VDD             High for one clock when DOUT and RND change
@@ -78,7 +83,7 @@ Results
 Every figure below comes from the sign-off run recorded in the run records (Sign-off run), on a clean clone of
 commit 09193d1. The Source column says what was simulated: *transistors* is the whole macro with every analog
 block on transistors and the controller as its gate netlist in ngspice's d_cosim (the power rows run the
-controller's kit cells on transistors); *extracted* is the comparator's drawn layout, extracted with capacitance,
+controller's cells on transistors from the kit's cell netlists); *extracted* is the comparator's drawn layout, extracted with capacitance,
 which every bench uses in place of its schematic; *schematic* is a block's schematic with estimated wire loads;
 *model* is the real-number model, set by block runs at the same corner and mismatch sample; *logic* is the
 controller's RTL and gate netlist in Icarus, and *flow* its routed layout in OpenROAD. The comparator is the
@@ -120,11 +125,12 @@ Worst setup slack, slow and fast, 5 % derate            0 ns            17.68 ns
 Worst hold slack, slow and fast, 5 % derate             0 ns            0.156 ns                            flow
 ======================================================  ==============  ==========  ==========  ==========  ===========
 
-The power at ss_cold and ff_hot is printed by the same bench, and the row holds it at tt. The comparator offset at
-tt comes from the offset bench (row comparator_offset), and at ss_cold and ff_hot from the model's mismatch samples
-(row comparator_offset_model: the noise bench's own trip search plus the top plate's shift; 3.25 mV at tt). The
-transfer's model codes differ from the transistors' by 1 LSB at two or three levels of each corner, and agree at the
-others.
+The power at ss_cold and ff_hot is printed by the same bench, and the row holds it at tt. The kit's cell netlists
+that the power bench runs for the controller carry no junction or wiring capacitance, so the power rows understate
+the controller's share of the supply power. The comparator offset at tt comes from the offset bench (row
+comparator_offset), and at ss_cold and ff_hot from the model's mismatch samples (row comparator_offset_model: the
+noise bench's own trip search plus the top plate's shift; 3.25 mV at tt). The transfer's model codes differ from the
+transistors' by 1 LSB at two or three levels of each corner, and agree at the others.
 
 Every row is met in every sample at every corner. The worst SNDR of the thirty mismatch samples is 55.1 dB (ff_hot),
 1.1 dB over the limit; the error budget below splits it.

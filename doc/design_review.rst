@@ -262,3 +262,9 @@ dd4d73c or hand calculations from them.
      - No .noise runs in a deck with the switch. The sample's noise and offset come from the noise bench, and the top
        plate's shift is measured apart without mismatch.
      - The block decks of the model bench (run records, Real-number model).
+   * - I1
+     - Documents of 096e40e left out that the power rows' controller cells carry no junction or wiring
+       capacitance, and that PD must be high while VDD comes up.
+     - Minor
+     - The datasheet and README state both.
+     - Datasheet (Operation, Ports, Results), README.

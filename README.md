@@ -37,7 +37,7 @@ within 1 LSB. The controller also goes through the stock OpenROAD flow on sky130
 | VREF | supply | 1.2 V | DAC reference from an outside buffer |
 | VIN | analog in | see the input range below | Input, sampled on the top plate |
 | CLK | digital in | VDD | 12 MHz clock, twelve clocks a conversion |
-| PD | digital in | VDD | Power-down and reset, asynchronous, active high |
+| PD | digital in | VDD | Power-down and reset, asynchronous, active high. Hold PD high while VDD comes up. Without that reset, the first codes that VALID flags after power-up can be wrong. |
 | DOUT[9:0] | digital out | VDD | Code of the last conversion, straight binary, 0 after PD |
 | RND | digital out | VDD | Masking bit of the last conversion, 0 after PD |
 | VALID | digital out | VDD | High for one clock when DOUT and RND change |
@@ -48,9 +48,10 @@ The datasheet (doc/datasheet.rst) is the user guide: operation, ports, timing, e
 input range, the random bit, the error budget and plots. Its figures come from the sign-off run of 09193d1 recorded
 in doc/runs.rst, which ended SIGNOFF PASS for both configurations. The leaves are schematics and the comparator is
 its extracted layout in every run. "transistors" marks the whole macro on transistors with the controller's gate
-netlist in ngspice's d_cosim (the power rows run the controller's kit cells on transistors), "model" the real-number
-model set by block runs at the same corner and mismatch sample. What is not met yet is on the list in
-`signoff/pending`.
+netlist in ngspice's d_cosim, "model" the real-number model set by block runs at the same corner and mismatch
+sample. The power rows run the controller's cells on transistors from the kit's cell netlists. Those netlists carry
+no junction or wiring capacitance, so the power rows understate the controller's share of the supply power. What is
+not met yet is on the list in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
