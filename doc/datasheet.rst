@@ -83,11 +83,11 @@ Results
 Every figure below comes from the sign-off run recorded in the run records (Sign-off run), on a clean clone of
 commit 09193d1. The Source column says what was simulated: *transistors* is the whole macro with every analog
 block on transistors and the controller as its gate netlist in ngspice's d_cosim (the power rows run the
-controller's cells on transistors from the kit's cell netlists); *extracted* is the comparator's drawn layout, extracted with capacitance,
-which every bench uses in place of its schematic; *schematic* is a block's schematic with estimated wire loads;
-*model* is the real-number model, set by block runs at the same corner and mismatch sample; *logic* is the
-controller's RTL and gate netlist in Icarus, and *flow* its routed layout in OpenROAD. The comparator is the
-extracted one in every transistor and model figure.
+controller's cells on transistors from the kit's cell netlists); *extracted* is the comparator's drawn layout,
+extracted with capacitance, which every bench uses in place of its schematic; *schematic* is a block's schematic
+with estimated wire loads; *model* is the real-number model, set by block runs at the same corner and mismatch
+sample; *logic* is the controller's RTL and gate netlist in Icarus, and *flow* its routed layout in OpenROAD. The
+comparator is the extracted one in every transistor and model figure.
 
 ======================================================  ==============  ==========  ==========  ==========  ===========
 Figure                                                  Limit           tt          ss_cold     ff_hot      Source
